@@ -1,0 +1,434 @@
+"""Measurement code of Lakra's command benches (trim, conv, ripple).
+
+One interactive ngspice session a bench (ngspice -p), driven from here: the trim search is
+Python, the simulations are ngspice's. Every figure comes from a simulation of the channel in
+spice/lakra.spice with the corner's models ($SIGNOFF_HEADER) and the leaf cells
+($SIGNOFF_NETLIST). A measurement that fails raises BenchError, and the bench then prints no
+figure and exits non-zero.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+NOMINAL_SLOPE = 0.15625      # V/us: 0.8 V full scale in 256 x 20 ns
+LSB = 3.125e-3               # V
+T_CLK = 20e-9                # s, 50 MHz count clock
+TRIM_BITS = 6
+TRIM_CODES = 1 << TRIM_BITS
+UNTRIMMED_CODE = 32
+DRIFT_TEMPS = (0.0, 27.0, 55.0, 85.0)
+DRIFT_VDDS = (1.62, 1.8, 1.98)
+TRIM_TEMP, TRIM_VDD = 27.0, 1.8
+VREF_WINDOW = (0.45, 1.25)   # V: outside it the core is taken as off
+HOLD_ERROR_MAX = 5e-3        # V: |IZ - VHOLD| beyond it, the amplifier has railed
+RAIL_MARGIN = 0.2            # V: VG closer than this to a rail, the amplifier has railed
+RAMP_RESET_MAX = 5e-3        # V: RAMP during RST
+SENTINEL = -1.2345e30        # a measure that fails leaves this
+
+
+class BenchError(RuntimeError):
+    """The circuit did not do its job, or a measurement or simulation failed."""
+
+
+# ---------------------------------------------------------------- parsing
+
+_VALUE = re.compile(r"^@v\s+(\S+)\s+(\S+)\s*$")
+
+
+def parse_values(lines, names):
+    """Values printed as '@v NAME NUMBER', each of `names` exactly once, as floats."""
+    found = {}
+    for line in lines:
+        m = _VALUE.match(line.strip())
+        if not m:
+            continue
+        name, text = m.group(1), m.group(2)
+        if name in found:
+            raise BenchError(f"value {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError as exc:
+            raise BenchError(f"value {name} is not a number: {text!r}") from exc
+        if not math.isfinite(value):
+            raise BenchError(f"value {name} is not finite: {text!r}")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"values missing: {', '.join(missing)}")
+    return {n: found[n] for n in names}
+
+
+_FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|"
+                    r"no such vector|is not available|simulation\(s\) aborted", re.IGNORECASE)
+_PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+def fatal_lines(lines):
+    """ngspice lines that void a run (its prompt lines, which echo the commands, aside)."""
+    return [l for l in lines if not _PROMPT.match(l) and _FATAL.search(l)]
+
+
+# ---------------------------------------------------------------- the figures
+
+def trim_bits(code):
+    """T0..T5 of a trim code, T0 first."""
+    if not (isinstance(code, int) and 0 <= code < TRIM_CODES):
+        raise BenchError(f"trim code {code!r} outside 0..{TRIM_CODES - 1}")
+    return [(code >> i) & 1 for i in range(TRIM_BITS)]
+
+
+def slope_vus(t_low, t_high, v_low=0.2, v_high=0.6):
+    """Ramp slope in V/us from its crossing times (s) of v_low and v_high."""
+    if not (t_low > 0 and t_high > t_low):
+        raise BenchError(f"ramp crossings out of order or missing: {t_low!r}, {t_high!r}")
+    return (v_high - v_low) / (t_high - t_low) / 1e6
+
+
+def trim_search(measure, target=NOMINAL_SLOPE):
+    """Code whose slope is nearest `target`; slope rises with code (row trim_step_positive).
+
+    Binary search from the top bit: a bit is kept when the slope with it is at most the
+    target. The kept code c then has s(c) <= target < s(c + 1) if the slope is monotonic, so
+    c and c + 1 are measured and the nearer one is taken. Returns (code, {code: slope}).
+    `measure(code)` returns the slope of one code, or raises.
+    """
+    slopes = {}
+
+    def s(code):
+        if code not in slopes:
+            value = measure(code)
+            if not (value > 0):
+                raise BenchError(f"slope of code {code} is {value!r}")
+            slopes[code] = value
+        return slopes[code]
+
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = code | (1 << bit)
+        if s(trial) <= target:
+            code = trial
+    candidates = [code] + ([code + 1] if code + 1 < TRIM_CODES else [])
+    best = min(candidates, key=lambda c: (abs(s(c) - target), c))
+    return best, dict(slopes)
+
+
+def drift_pct(slopes, ref=(TRIM_TEMP, TRIM_VDD), temps=DRIFT_TEMPS, vdds=DRIFT_VDDS):
+    """Worst |s / s_ref - 1| in %, over every (temp, vdd) point, all of which must be there."""
+    points = [(t, v) for t in temps for v in vdds]
+    missing = [p for p in points if p not in slopes]
+    if missing:
+        raise BenchError(f"drift points missing: {missing}")
+    if ref not in slopes:
+        raise BenchError(f"reference point {ref} missing")
+    s_ref = slopes[ref]
+    if not s_ref > 0:
+        raise BenchError(f"reference slope {s_ref!r}")
+    return max(abs(slopes[p] / s_ref - 1.0) for p in points) * 100.0
+
+
+def span_and_mid(codes):
+    """code_mid = code(0.4 V); span_codes = code(0.6 V) - code(0.2 V)."""
+    for vin in (0.2, 0.4, 0.6):
+        if vin not in codes:
+            raise BenchError(f"no conversion of {vin} V")
+    return codes[0.4], codes[0.6] - codes[0.2]
+
+
+def ripple_shift_lsb(shifts, slope):
+    """Worst code shift, in LSB, from crossing-time shifts (s) at ripple phases 0/90/180/270.
+
+    d(phi) = c + A cos(phi - phi0): c is the mean of the four, and
+    A = sqrt(((d0 - d180) / 2)^2 + ((d90 - d270) / 2)^2). The worst phase shifts the code by
+    |c| + A, taken to volts by the measured slope (V/us) and to LSB by 3.125 mV.
+    """
+    for phase in (0, 90, 180, 270):
+        if phase not in shifts:
+            raise BenchError(f"no crossing at ripple phase {phase}")
+    if not slope > 0:
+        raise BenchError(f"slope {slope!r}")
+    d0, d90, d180, d270 = (shifts[p] for p in (0, 90, 180, 270))
+    c = (d0 + d90 + d180 + d270) / 4.0
+    a = math.hypot((d0 - d180) / 2.0, (d90 - d270) / 2.0)
+    return (abs(c) + a) * slope * 1e6 / LSB
+
+
+def code_from_bits(levels, vdd):
+    """An 8-bit code from the analog levels of code[7:0] (MSB first); each level must be a
+    clear 0 or 1 (within 10% of a rail)."""
+    if len(levels) != 8:
+        raise BenchError(f"{len(levels)} code bits")
+    code = 0
+    for level in levels:
+        if level > 0.9 * vdd:
+            bit = 1
+        elif level < 0.1 * vdd:
+            bit = 0
+        else:
+            raise BenchError(f"code bit at {level!r} V is neither 0 nor 1")
+        code = (code << 1) | bit
+    return code
+
+
+def check_on_state(v):
+    """The channel did its job: core on, amplifier holding IZ, ramp reset (dict of volts)."""
+    vref, iz, vhold, vg, vdd = v["vref"], v["iz"], v["vhold"], v["vg"], v["vdd"]
+    if not (VREF_WINDOW[0] <= vref <= VREF_WINDOW[1]):
+        raise BenchError(f"core off: VREF {vref:.4f} V outside {VREF_WINDOW}")
+    if abs(iz - vhold) > HOLD_ERROR_MAX:
+        raise BenchError(f"amplifier railed: IZ - VHOLD = {1e3 * (iz - vhold):.2f} mV")
+    if not (RAIL_MARGIN <= vg <= vdd - RAIL_MARGIN):
+        raise BenchError(f"amplifier railed: VG {vg:.3f} V within {RAIL_MARGIN} V of a rail")
+    if "ramp_reset" in v and abs(v["ramp_reset"]) > RAMP_RESET_MAX:
+        raise BenchError(f"RAMP at {1e3 * v['ramp_reset']:.2f} mV during RST")
+
+
+# ---------------------------------------------------------------- the session
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class Ngspice:
+    """One interactive ngspice session (pipe mode) on one deck."""
+
+    def __init__(self, deck_text, workdir, name="bench"):
+        os.makedirs(workdir, exist_ok=True)
+        self.workdir = workdir
+        self.deck = os.path.join(workdir, f"{name}.sp")
+        with open(self.deck, "w") as f:
+            f.write(deck_text)
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
+        self.log = open(os.path.join(workdir, f"{name}.log"), "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", self.deck], cwd=workdir,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.run([])                      # the deck is read: its errors surface here
+
+    def run(self, commands):
+        """Run control commands; return what ngspice printed. Raises on a fatal line."""
+        self.count += 1
+        mark = f"@@done{self.count}"
+        for c in list(commands) + [f"echo {mark}"]:
+            self.log.write("> " + c + "\n")
+            self.proc.stdin.write(c + "\n")
+        self.proc.stdin.flush()
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise BenchError("ngspice ended unexpectedly; see " + self.log.name)
+            line = line.rstrip("\n")
+            self.log.write(line + "\n")
+            if line.strip() == mark:
+                break
+            out.append(line)
+        self.log.flush()
+        bad = fatal_lines(out)
+        if bad:
+            raise BenchError("ngspice: " + bad[0].strip())
+        return out
+
+    def values(self, commands, names):
+        return parse_values(self.run(commands), names)
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.wait(timeout=60)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            self.proc.kill()
+        self.log.close()
+
+
+# ---------------------------------------------------------------- the channel deck
+
+def env_corner():
+    """The corner that signoff runs this bench at (its environment)."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": os.environ["SIGNOFF_DIR"],
+        }
+    except KeyError as exc:
+        raise BenchError(f"not run by signoff: {exc.args[0]} is not set") from exc
+
+
+T_REL = 1.5e-6      # s: RST released (PWL drive); the core and the loop settle before it
+T_STOP = 7.5e-6     # s: the slowest corner's ramp (0.125 V/us) passes 0.6 V by 6.3 us
+
+
+def channel_deck(corner, root, counter=False, ripple=False):
+    """The whole channel at the corner, with real source impedances and edges.
+
+    Parameters the session alters: vdd, vin, b0..b5 (trim bits), and with ripple rip_a (V)
+    and rip_ph (deg). RST comes from a PWL source with 0.2 ns edges through 2 kohm, released
+    at T_REL; with `counter`, from the controller (d_cosim) through a dac_bridge instead.
+    """
+    vdd = corner["vdd"]
+    lines = [
+        "Lakra channel bench (written by benches/lakra_bench.py)",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {root}/spice/lakra.spice",
+        f".param vdd={vdd} vin=0.4 " + " ".join(f"b{i}=0" for i in range(TRIM_BITS))
+        + " rip_a=0 rip_ph=0",
+    ]
+    if ripple:
+        lines.append("Vdd vdd_src 0 DC {vdd} SIN({vdd} {rip_a} 1Meg 0 0 {rip_ph})")
+    else:
+        lines.append("Vdd vdd_src 0 DC {vdd}")
+    lines += [
+        "Rs vdd_src vdd 1",
+        "* VIN from a source with 1 kohm",
+        "Vvin vin_src 0 DC {vin}",
+        "Rvin vin_src vin 1k",
+        "* trim pins through 10 kohm",
+    ]
+    for i in range(TRIM_BITS):
+        lines += [f"Vt{i} t{i}_src 0 DC {{b{i}*vdd}}", f"Rt{i} t{i}_src t{i} 10k"]
+    lines += [
+        "Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra",
+        "* CMP leaves through adc_bridge at VDD/2 with 5 fF",
+        "Ccmp cmp 0 5f",
+        f"Acmp [cmp] [dcmp] cmpbridge",
+        f".model cmpbridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
+    ]
+    if counter:
+        lines += [
+            "* 50 MHz clock with 0.2 ns edges; reset released at 100 ns; start at 1.2 us",
+            "Vclk clk 0 PULSE(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)",
+            "Vrstn rstn 0 PWL(0 0 100n 0 100.2n {vdd})",
+            "Vstart start 0 PWL(0 0 1.2u 0 1.2002u {vdd} 1.24u {vdd} 1.2402u 0)",
+            "Ain [clk rstn start] [dclk drstn dstart] inbridge",
+            f".model inbridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
+            "Actl [dclk drstn dstart dcmp] [drst dval dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctl",
+            f".model ctl d_cosim simulation=\"{root}/build/cosim/lakra_cosim.so\"",
+            "* controller bits reach the pins through dac_bridge, 0.2 ns edges, 2 kohm",
+            "Aout [drst dval dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] "
+            "[rst_d val c7 c6 c5 c4 c3 c2 c1 c0] outbridge",
+            f".model outbridge dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
+            "Rrst rst_d rst 2k",
+        ]
+        for n in ("val", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0"):
+            lines.append(f"Cl{n} {n} 0 5f")
+    else:
+        lines += [
+            "* RST: high, released at T_REL with a 0.2 ns edge, through 2 kohm",
+            f"Vrst rst_src 0 PWL(0 {{vdd}} {T_REL} {{vdd}} {T_REL + 0.2e-9} 0)",
+            "Rrst rst_src rst 2k",
+        ]
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Channel:
+    """A session on the channel deck, with the steps the benches share."""
+    session: Ngspice
+    vdd: float
+    counter: bool = False
+    log: list = field(default_factory=list)
+
+    def set(self, temp=None, vdd=None, code=None, vin=None, **params):
+        cmds = []
+        if temp is not None:
+            cmds.append(f"option temp={temp}")
+        if vdd is not None:
+            self.vdd = vdd
+            cmds.append(f"alterparam vdd={vdd}")
+        if code is not None:
+            for i, b in enumerate(trim_bits(code)):
+                cmds.append(f"alterparam b{i}={b}")
+        if vin is not None:
+            cmds.append(f"alterparam vin={vin}")
+        for k, v in params.items():
+            cmds.append(f"alterparam {k}={v}")
+        self.session.run(cmds)
+
+    def measure(self, meas_lines, names):
+        """Run .meas lines; every name must come back measured (a sentinel catches a failed
+        measure, which would otherwise keep an old value)."""
+        cmds = [f"let {n} = {SENTINEL}" for n in names] + list(meas_lines)
+        cmds += [f'echo "@v {n} $&{n}"' for n in names]
+        v = self.session.values(cmds, names)
+        failed = [n for n in names if v[n] == SENTINEL]
+        if failed:
+            raise BenchError(f"measure failed: {', '.join(failed)}")
+        return v
+
+    def transient(self, tstop=T_STOP):
+        """One transient; returns RST's release time and the on-state checks before it."""
+        self.session.run(["reset", f"tran 2n {tstop} 0 10n"])
+        trel = self.measure([f"meas tran trel when v(rst)={self.vdd / 2} fall=1"],
+                            ["trel"])["trel"]
+        if not trel > 100e-9:
+            raise BenchError("RST never released")
+        w = f"from={trel - 300e-9} to={trel - 20e-9}"
+        v = self.measure([
+            f"meas tran vref avg v(vref) {w}",
+            f"meas tran iz avg v(xdut.iz) {w}",
+            f"meas tran vhold avg v(xdut.vhold) {w}",
+            f"meas tran vg avg v(xdut.vg) {w}",
+            f"meas tran ramp_reset max v(ramp) {w}",
+            f"meas tran vdd avg v(vdd) {w}",
+        ], ["vref", "iz", "vhold", "vg", "ramp_reset", "vdd"])
+        check_on_state(v)
+        v["trel"] = trel
+        return v
+
+    def ramp_slope(self, trel):
+        """Slope (V/us) from RAMP's 0.2 V and 0.6 V crossings after the release; the
+        amplifier must hold IZ within 5 mV of VHOLD throughout."""
+        v = self.measure([f"meas tran t02 when v(ramp)=0.2 rise=1 td={trel}",
+                          f"meas tran t06 when v(ramp)=0.6 rise=1 td={trel}"],
+                         ["t02", "t06"])
+        s = slope_vus(v["t02"] - trel, v["t06"] - trel)
+        h = self.measure([f"meas tran hold max abs(v(xdut.iz)-v(xdut.vhold)) "
+                          f"from={trel} to={v['t06']}"], ["hold"])["hold"]
+        if h > HOLD_ERROR_MAX:
+            raise BenchError(f"amplifier lost IZ during the ramp: {1e3 * h:.2f} mV")
+        return s
+
+    def slope(self, code, temp=None, vdd=None):
+        self.set(temp=temp, vdd=vdd, code=code)
+        op = self.transient()
+        s = self.ramp_slope(op["trel"])
+        self.log.append(f"slope code={code} temp={temp} vdd={self.vdd} s={s:.6f} V/us")
+        return s
+
+    def trim(self, target=NOMINAL_SLOPE):
+        """The corner's trim code at 27 C, 1.8 V (its process, res and cap)."""
+        return trim_search(lambda c: self.slope(c, temp=TRIM_TEMP, vdd=TRIM_VDD), target)
+
+
+def root_dir():
+    return os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+
+def open_channel(name, counter=False, ripple=False):
+    corner = env_corner()
+    deck = channel_deck(corner, root_dir(), counter=counter, ripple=ripple)
+    session = Ngspice(deck, corner["dir"], name)
+    return corner, Channel(session, corner["vdd"], counter=counter)
+
+
+def print_figures(figures):
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")

@@ -1,0 +1,31 @@
+"""trim bench: the corner's trim code at 27 C and 1.8 V, then the trimmed slope's drift.
+
+At the corner's process (and its res and cap): binary search at 27 C, 1.8 V for the code whose
+slope is nearest 0.15625 V/us (monotonic by row trim_step_positive); then the slope at that one
+code at 0, 27, 55, 85 C x 1.62, 1.8, 1.98 V. One ngspice session. Prints code and drift_pct
+(worst deviation from the 27 C, 1.8 V slope, in %), and slope_vus at 27 C, 1.8 V.
+"""
+import sys
+
+from lakra_bench import (DRIFT_TEMPS, DRIFT_VDDS, TRIM_TEMP, TRIM_VDD, BenchError,
+                         drift_pct, open_channel, print_figures)
+
+
+def main():
+    corner, ch = open_channel("trim")
+    try:
+        code, _ = ch.trim()
+        slopes = {(t, v): ch.slope(code, temp=t, vdd=v) for t in DRIFT_TEMPS for v in DRIFT_VDDS}
+    finally:
+        ch.session.close()
+    print("\n".join(ch.log), file=sys.stderr)
+    print_figures({"code": code, "drift_pct": drift_pct(slopes),
+                   "slope_vus": slopes[(TRIM_TEMP, TRIM_VDD)]})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as exc:
+        print(f"trim: {exc}", file=sys.stderr)
+        sys.exit(1)

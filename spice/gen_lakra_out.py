@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""Types out spice/lakra_out.spice, the Lakra output stage.
+
+This script is the hand-written source of lakra_out; the .spice file is its output.
+Run from the project root:  python3 spice/gen_lakra_out.py  (writes spice/lakra_out.spice)
+
+The block: a PMOS cascode mirror whose source devices share the gate line VG (driven by
+the lead's amplifier, which holds IZ at VHOLD), a 94 + 6-bit binary steered trim DAC,
+the ramp capacitor C_R and its reset switch.
+
+    I_RAMP = I_unit * (94 + code),  I_unit = I_ZTC / N_IN,  code = T5..T0
+
+Every unit (input and output alike) is the same four devices, each its own instance:
+    MS  source   pfet_01v8      gate VG,   source VDD          (sets the unit current)
+    MC  cascode  pfet_01v8_lvt  gate VCAS                      (output impedance, headroom)
+    MA  switch   pfet_01v8_lvt  to RAMP (output units) or IZ (input units)
+    MB  switch   pfet_01v8_lvt  to the dump node, which is VSS
+so the input branch, the base units and the trim units see the same devices, the same
+drain node and the same leakage. A unit never switches off: its T bit only steers it.
+Reasons for each size sit beside its parameter below; figures are from the runs recorded
+in docs/notes-out.md.
+"""
+import os
+import sys
+
+# ---------------------------------------------------------------- sizes and reasons
+# Source device (the matched one). pfet_01v8, not _lvt: the LVT matching constant is
+# 10.9 mV*um against 5.86 mV*um for pfet_01v8 (kit models_global, "Matching constants"),
+# and at 20 nA a pfet_01v8 of L = 5 um needs V_SG = 0.86 (ff, 85 C) .. 1.00 V (ss, 0 C),
+# so VG sits 0.55..1.1 V, inside the amplifier's 0.2 .. VDD-0.2 V swing at every corner.
+# W at the kit minimum and L = 5 um: VG carries about 262 such gates, and the gate
+# capacitance (about 9 fF each in saturation) must stay near 2.5 pF for the amplifier;
+# a longer L (deeper strong inversion) would cost 2.2 fF/um of L per unit on VG. At 20 nA
+# this device runs at gm/Id about 15 /V (vdsat about 0.09 V): moderate-to-strong
+# inversion; sigma(Vth) = 5.86 mV / sqrt(2.1 um2) = 4.0 mV, so 6% per unit, and with 100
+# input and 126 output units (code 32) the mirror ratio's sigma is about 0.8%.
+SRC = dict(model="sky130_fd_pr__pfet_01v8", w=0.42, l=5.0)
+# Cascode: pfet_01v8_lvt (V_SG about 0.2..0.55 V at 20 nA), wide and short for a small
+# V_SG so VCAS = VDD - V_SD(source) - V_SG(cascode) leaves room for RAMP up to 0.85 V at
+# ss, 0 C, 1.62 V; L = 2 um keeps its own r_o and gm*r_o high (unit r_out >> 10 Gohm).
+CAS = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.84, l=2.0)
+# Steering switches: pfet_01v8_lvt at its minimum size, gate at 0 V (on) or VDD (off).
+# On at RAMP = 0 it works saturated and holds the cascode drain at its V_SG (0.3..0.75 V);
+# at RAMP = 0.85 V it is in triode and drops a few mV at 20 nA. Off, its gate is 0.7 V or
+# more above its source, so it leaks nothing measurable even at ff, 85 C.
+SW = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=0.35)
+# Cascode bias: N_BIAS source units (gate VG, so the bias tracks I_ZTC) feed an NMOS diode
+# MNB1; MNB2 copies the current and draws it out of the PMOS diodes MPD (pfet_01v8_lvt,
+# long and narrow so their V_SG is the cascode's V_SG plus a source-device headroom of
+# about 0.25 V, tracking the cascode's threshold over process and temperature):
+#   VCAS = VDD - V_SG(MPD)
+N_BIAS = 2
+# Dump node: VSS itself. A steered-off unit's MB switch then works saturated and holds
+# that unit's cascode drain at the switch's V_SG (0.3..0.75 V), where the units on RAMP
+# sit for RAMP below about 0.5 V: the off units' cascodes stay saturated, and a bit flip
+# moves no cascode far from its operating point.
+DUMP = "VSS"
+NB = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=4.0)
+PD = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=20.0)
+N_PD = 2            # MPD diodes in parallel (each its own instance), one unit current each
+# Trim DAC: B = 94 base units (the window 93.5 < B <= 94.5 of the architecture's "Trim"
+# paragraph and design review R6), binary groups 1..32 units.
+N_BASE = 94
+BITS = 6
+# Mirror input: N_IN units, so I_unit = I_ZTC / N_IN = 2.0 uA / 100 = 20 nA at tt and the
+# ratio is a unit count: I_RAMP(code) = I_ZTC * (94 + code) / 100.
+N_IN = 100
+# Ramp capacitor: N_CAP cap_mim_m3_1 tiles (the kit's generator draws at most 30 x 30 um),
+# C = 2.0 fF/um2 * (w + 0.15) (l + 0.15) each. Chosen so the code-32 slope is about 2%
+# below 0.15625 V/us at tt (the ramp bench reads 0.153 V/us; see the notes).
+N_CAP = 9
+CAP = dict(model="sky130_fd_pr__cap_mim_m3_1", w=30.0, l=29.9)
+# Reset switch: nfet_01v8 across C_R, R_on about 0.2 kohm at 1.62 V, so RAMP stays under
+# 1 mV with up to 3.8 uA of ramp current flowing into it while RST is high; its channel
+# charge (about 10 fC) is small against C_R (16 pF). Driven from RST through two
+# inverters so RST high shorts C_R (design review R11).
+RSTSW = dict(model="sky130_fd_pr__nfet_01v8", w=6.0, l=0.35)
+# Logic inverters for T0..T5 and RST: static, small.
+INVN = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=0.35)
+INVP = dict(model="sky130_fd_pr__pfet_01v8", w=0.84, l=0.35)
+# Wire load estimates (removed when the block is drawn): VG runs past every unit gate,
+# RAMP past 157 switch drains and the cap array, VCAS past 262 cascode gates.
+WIRES = [("VG", "VSS", "200f"), ("RAMP", "VSS", "150f"), ("VCAS", "VSS", "100f"),
+         ("IZ", "VSS", "20f")]
+
+
+def mos(name, d, g, s, b, dev):
+    w, l = dev["w"], dev["l"]
+    a = w * 0.29
+    p = 2 * (w + 0.29)
+    return (f"X{name} {d} {g} {s} {b} {dev['model']} w={w:g} l={l:g} "
+            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
+
+
+def unit(tag, ramp_node, ramp_gate, dump_gate):
+    """One unit: source, cascode, switch to ramp_node, switch to DUMP."""
+    s, c = f"s_{tag}", f"c_{tag}"
+    return [mos(f"MS_{tag}", s, "VG", "VDD", "VDD", SRC),
+            mos(f"MC_{tag}", c, "VCAS", s, "VDD", CAS),
+            mos(f"MA_{tag}", ramp_node, ramp_gate, c, "VDD", SW),
+            mos(f"MB_{tag}", DUMP, dump_gate, c, "VDD", SW)]
+
+
+def inverter(name, out, inp):
+    return [mos(f"MN_{name}", out, inp, "VSS", "VSS", INVN),
+            mos(f"MP_{name}", out, inp, "VDD", "VDD", INVP)]
+
+
+def netlist():
+    L = []
+    L.append("* lakra_out: Lakra output stage (PMOS cascode mirror, 94 + 6-bit steered trim DAC,")
+    L.append("* ramp capacitor C_R, reset switch).")
+    L.append("* GENERATED by spice/gen_lakra_out.py -- do not edit; the script is the source and")
+    L.append("* carries the reasons for every size.")
+    L.append("*")
+    L.append("* Ports: VDD VSS; IZ: the mirror input branch delivers I_ZTC into IZ (core's M4 sinks it);")
+    L.append("* VG: gate line of all unit source devices, driven by lakra_amp (IZ up -> VG up);")
+    L.append("* RST: high shorts C_R; T0..T5: trim code (T high steers the group to RAMP);")
+    L.append("* RAMP: top of C_R.  I_RAMP = I_ZTC * (94 + code) / %d." % N_IN)
+    L.append("* Units: %d input, %d base, %d trim (groups 1,2,4,8,16,32), %d bias; every unit its own"
+             % (N_IN, N_BASE, 2 ** BITS - 1, N_BIAS))
+    L.append("* instances. Source %s W=%g L=%g; cascode %s W=%g L=%g;"
+             % (SRC["model"], SRC["w"], SRC["l"], CAS["model"], CAS["w"], CAS["l"]))
+    L.append("* switches %s W=%g L=%g. C_R = %d x cap_mim_m3_1 %g x %g um."
+             % (SW["model"], SW["w"], SW["l"], N_CAP, CAP["w"], CAP["l"]))
+    L.append("")
+    L.append(".subckt lakra_out VDD VSS IZ VG RST T0 T1 T2 T3 T4 T5 RAMP")
+    L.append("")
+    L.append("* ---- trim pins: TB = not T (gates the switches to RAMP), TP = T (gates the switches")
+    L.append("* to DUMP); static CMOS inverters")
+    for b in range(BITS):
+        L += inverter(f"T{b}A", f"TB{b}", f"T{b}")
+        L += inverter(f"T{b}B", f"TP{b}", f"TB{b}")
+    L.append("")
+    L.append("* ---- reset: RST -> RSTB -> RSTP, two inverters, so RST high turns MRST on (review R11)")
+    L += inverter("RSTA", "RSTB", "RST")
+    L += inverter("RSTB", "RSTP", "RSTB")
+    L.append("* reset switch across C_R")
+    L.append(mos("MRST", "RAMP", "RSTP", "VSS", "VSS", RSTSW))
+    L.append("")
+    L.append("* ---- ramp capacitor C_R: %d tiles, RAMP (c0, top plate) to VSS (c1)" % N_CAP)
+    for k in range(N_CAP):
+        L.append(f"XCR{k} RAMP VSS {CAP['model']} w={CAP['w']:g} l={CAP['l']:g}")
+    L.append("")
+    L.append("* ---- cascode bias: VCAS = VDD - V_SG(MPD); the current comes from %d source units" % N_BIAS)
+    L.append("* (gate VG: tracks I_ZTC) through the NMOS mirror MNB1 -> MNB2")
+    for k in range(N_BIAS):
+        L.append(mos(f"MS_b{k}", "NB", "VG", "VDD", "VDD", SRC))
+    L.append(mos("MNB1", "NB", "NB", "VSS", "VSS", NB))
+    L.append(mos("MNB2", "VCAS", "NB", "VSS", "VSS", NB))
+    for k in range(N_PD):
+        L.append(mos(f"MPD{k}", "VCAS", "VCAS", "VDD", "VDD", PD))
+    L.append("")
+    L.append("* ---- mirror input branch: %d units into IZ (switch to IZ always on, to DUMP always off)"
+             % N_IN)
+    for i in range(N_IN):
+        L += unit(f"i{i}", "IZ", "VSS", "VDD")
+    L.append("")
+    L.append("* ---- base units: %d, always to RAMP" % N_BASE)
+    for i in range(N_BASE):
+        L += unit(f"o{i}", "RAMP", "VSS", "VDD")
+    for b in range(BITS):
+        L.append("")
+        L.append(f"* ---- trim group {b}: {2 ** b} unit(s), to RAMP when T{b} is high, else to DUMP")
+        for i in range(2 ** b):
+            L += unit(f"t{b}_{i}", "RAMP", f"TB{b}", f"TP{b}")
+    L.append("")
+    L.append("* ---- wire load estimates")
+    for i, (a, b, c) in enumerate(WIRES):
+        L.append(f"CW{i} {a} {b} {c} $ wire load estimate")
+    L.append("")
+    L.append(".ends lakra_out")
+    return "\n".join(L) + "\n"
+
+
+if __name__ == "__main__":
+    here = os.path.dirname(os.path.abspath(__file__))
+    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(here, "lakra_out.spice")
+    with open(out, "w") as f:
+        f.write(netlist())
