@@ -13,6 +13,8 @@
 // a trip between edges m-1 and m (ideal code m-1) is in sync1 after edge m, in sync2 after
 // edge m+1, and seen by the state machine at edge m+2, when count = m+1. So LATENCY = 2.
 
+`timescale 1ns/1ps
+
 module lakra_ctrl #(
   parameter int RESET_CYCLES = 8,
   parameter int LATENCY      = 2
@@ -77,8 +79,11 @@ module lakra_ctrl #(
         end
         COUNT: begin
           if (sync2) begin
-            // Floor at 0: a trip seen within the latency is code 0.
-            code  <= (count < CW'(LATENCY)) ? 8'd0 : 8'(count - CW'(LATENCY));
+            // Floor at 0: a trip seen within the latency is code 0. Ceiling at 255: a trip
+            // in the last count (seen at count 256 + LATENCY) must not wrap to 0.
+            if (count < CW'(LATENCY))            code <= 8'd0;
+            else if (count - CW'(LATENCY) > 255) code <= 8'd255;
+            else                                 code <= 8'(count - CW'(LATENCY));
             state <= DONE;
           end else if (count == LAST) begin
             code  <= 8'd255;                      // over-range

@@ -57,7 +57,7 @@ N_BIAS = 2
 DUMP = "VSS"
 NB = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=4.0)
 PD = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=20.0)
-N_PD = 2            # MPD diodes in parallel (each its own instance), one unit current each
+N_PD = 1            # MPD diodes in parallel (each its own instance), one unit current each
 # Trim DAC: B = 94 base units (the window 93.5 < B <= 94.5 of the architecture's "Trim"
 # paragraph and design review R6), binary groups 1..32 units.
 N_BASE = 94
