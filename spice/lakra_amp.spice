@@ -9,28 +9,28 @@
 * pair has no room at a 0.45 V common mode: design review R3); nfet_01v8 mirror load; nfet_01v8
 * common-source second stage with a pfet_01v8 current-source load from VBP; Miller capacitor
 * with a series resistor.
-* Polarity: INP is the gate of the pair device whose drain is the mirror's output side (XM2), so
-* INP up -> first-stage output up -> second stage (inverting) output... see below: INP drives
-* the diode side (XM1), INN the output side (XM2). INP up -> less current in XM1 -> less
-* mirrored current in XM4 -> XM2's current wins -> N1 up -> XM6 sinks more -> OUT down?  No:
-* the pair is PMOS, so INP up means LESS current in XM1 -> the mirror pulls less -> N1 (XM2's
-* drain) rises -> XM6 (NMOS CS) pulls OUT down.  That would be inverting, so the inputs are
-* wired the other way: INP on XM2 (output side), INN on XM1 (diode side):
-*   INP up -> less current in XM2 -> N1 falls -> XM6 sinks less -> OUT (VG) rises.  Non-inverting.
+* Polarity: INP (IZ) is on XM2, the pair device at the mirror's output side; INN (VHOLD) on
+* XM1, the diode side. INP up -> less current in XM2 -> N1 falls -> the second stage XM6 sinks
+* less -> OUT (VG) rises. So OUT follows INP: non-inverting, as the loop needs.
 *
 * Bias: VBP from the core; a pfet_01v8 W=2 L=2 at VBP carries 1.0 uA (core contract).
-* Tail: two such units, 2 uA (1 uA per side). Second stage: four units, 4 uA. Total 6 uA
-* (budget: amp <= 15 uA).
+* Tail: two such units, 2 uA (1 uA per side). Second stage: eight units, 8 uA, for an output
+* pole gm6 / C(VG) well above the loop's crossover with the mirror's ~2.5 pF of gates on VG.
+* Total 10 uA (budget: amp <= 15 uA).
 *
 * Loop: the IZ node is a high-impedance node (M4's drain against a PMOS cascode), so it is an
 * integrator inside the loop; the Miller capacitor alone would add a second integrator. RZ in
-* series with CC puts a left-half-plane zero at about 1 / (CC (RZ - 1/gm6)), below the loop's
-* crossover, so the amplifier looks like a flat gain gm(pair) x RZ there and the loop crosses
-* over with one integrator (the IZ node) and the output pole gm6 / C(VG).
+* series with CC puts a left-half-plane zero at about 1 / (CC (RZ - 1/gm6)) (about 0.3 MHz),
+* below the loop's crossover, so the amplifier looks like a flat gain gm(pair) x RZ there and
+* the loop crosses over (about 1.2 MHz) on one integrator: the IZ node, made slower and
+* predictable by CI (5.4 pF on INP), and the output pole gm6 / C(VG) above it. Sizes from a
+* Tian loop-gain sweep against the output stage at tt (CI 3.5/5 pF x CC 3.2/5 pF x RZ
+* 140/230/370 kohm): CC 3.6 pF, RZ 140 kohm, CI 5.4 pF gave 63..70 deg; larger RZ moved the
+* crossover past the output pole.
 *
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um, one finger each.
 
-.subckt lakra_amp VDD VSS INP INN OUT VBP CCW=20 RZL=60 CIW=30
+.subckt lakra_amp VDD VSS INP INN OUT VBP
 
 * Tail current source: 2 x (W=2, L=2) at VBP, 1 uA each, same unit as the core's contract device
 XMT1 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,10 +65,17 @@ XM7F OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XM7G OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7H OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Miller compensation: CC (cap_mim_m3_1) in series with RZ (res_high_po)
-XCC NC N1 sky130_fd_pr__cap_mim_m3_1 w={CCW} l={CCW} mult=1
-XCI INP VSS sky130_fd_pr__cap_mim_m3_1 w={CIW} l={CIW} mult=1
-XRZ OUT NC VSS sky130_fd_pr__res_high_po_0p35 l={RZL} mult=1
+* Miller compensation: CC = two cap_mim_m3_1 30 x 30 um tiles (3.6 pF; the kit draws at most
+* 30 x 30 um a tile) in series with RZ = three res_high_po_0p35 segments of 50 um (140 kohm)
+XCC1 NC N1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC2 NC N1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRZ1 OUT NZ1 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRZ2 NZ1 NZ2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRZ3 NZ2 NC VSS sky130_fd_pr__res_high_po_0p35 l=50
+* CI: three 30 x 30 um tiles (5.4 pF) from INP (IZ) to VSS, the loop's integrating node
+XCI1 INP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCI2 INP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCI3 INP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire load estimate: VG runs along the mirror row
 CW1 OUT VSS 20f
