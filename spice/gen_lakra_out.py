@@ -5,20 +5,24 @@ This script is the hand-written source of lakra_out; the .spice file is its outp
 Run from the project root:  python3 spice/gen_lakra_out.py  (writes spice/lakra_out.spice)
 
 The block: a PMOS cascode mirror whose source devices share the gate line VG (driven by
-the lead's amplifier, which holds IZ at VHOLD), a 94 + 6-bit binary steered trim DAC,
+lakra_amp, which holds IZ at VHOLD), a 94 + 6-bit binary steered trim DAC,
 the ramp capacitor C_R and its reset switch.
 
     I_RAMP = I_unit * (94 + code),  I_unit = I_ZTC / N_IN,  code = T5..T0
 
-Every unit (input and output alike) is the same four devices, each its own instance:
+Every unit (input, base and trim alike) is the same two devices, each its own instance:
     MS  source   pfet_01v8      gate VG,   source VDD          (sets the unit current)
     MC  cascode  pfet_01v8_lvt  gate VCAS                      (output impedance, headroom)
-    MA  switch   pfet_01v8_lvt  to RAMP (output units) or IZ (input units)
-    MB  switch   pfet_01v8_lvt  to the dump node, which is VSS
-so the input branch, the base units and the trim units see the same devices, the same
-drain node and the same leakage. A unit never switches off: its T bit only steers it.
+Input units' cascodes end on IZ, base units' on RAMP. The cascodes of one trim group end
+on the group's node, which one pair of switches steers:
+    MA  switch   pfet_01v8_lvt  to RAMP when the group's T bit is high
+    MB  switch   pfet_01v8_lvt  to the dump node, which is VSS, when it is low
+A unit never switches off: its T bit only steers it. One switch pair a group, not a
+unit: the channel's transients run through this block, and 402 fewer devices halve the
+simulation time. The switch of a group passes at most 32 x 20 nA with a gate at 0 V, so
+its drop is millivolts across a cascode: the unit currents do not see it.
 Reasons for each size sit beside its parameter below; figures are from the runs recorded
-in docs/notes-out.md.
+in docs/notes.md.
 """
 import os
 import sys
@@ -79,7 +83,7 @@ RSTSW = dict(model="sky130_fd_pr__nfet_01v8", w=6.0, l=0.35)
 INVN = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=0.35)
 INVP = dict(model="sky130_fd_pr__pfet_01v8", w=0.84, l=0.35)
 # Wire load estimates (removed when the block is drawn): VG runs past every unit gate,
-# RAMP past 157 switch drains and the cap array, VCAS past 262 cascode gates.
+# RAMP past 94 cascode and 6 switch drains and the cap array, VCAS past 262 cascode gates.
 WIRES = [("VG", "VSS", "200f"), ("RAMP", "VSS", "150f"), ("VCAS", "VSS", "100f"),
          ("IZ", "VSS", "20f")]
 
@@ -92,13 +96,11 @@ def mos(name, d, g, s, b, dev):
             f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
 
 
-def unit(tag, ramp_node, ramp_gate, dump_gate):
-    """One unit: source, cascode, switch to ramp_node, switch to DUMP."""
-    s, c = f"s_{tag}", f"c_{tag}"
+def unit(tag, drain):
+    """One unit: source and cascode, the cascode's drain on drain."""
+    s = f"s_{tag}"
     return [mos(f"MS_{tag}", s, "VG", "VDD", "VDD", SRC),
-            mos(f"MC_{tag}", c, "VCAS", s, "VDD", CAS),
-            mos(f"MA_{tag}", ramp_node, ramp_gate, c, "VDD", SW),
-            mos(f"MB_{tag}", DUMP, dump_gate, c, "VDD", SW)]
+            mos(f"MC_{tag}", drain, "VCAS", s, "VDD", CAS)]
 
 
 def inverter(name, out, inp):
@@ -151,19 +153,21 @@ def netlist():
     for k in range(N_PD):
         L.append(mos(f"MPD{k}", "VCAS", "VCAS", "VDD", "VDD", PD))
     L.append("")
-    L.append("* ---- mirror input branch: %d units into IZ (switch to IZ always on, to DUMP always off)"
-             % N_IN)
+    L.append("* ---- mirror input branch: %d units into IZ" % N_IN)
     for i in range(N_IN):
-        L += unit(f"i{i}", "IZ", "VSS", "VDD")
+        L += unit(f"i{i}", "IZ")
     L.append("")
     L.append("* ---- base units: %d, always to RAMP" % N_BASE)
     for i in range(N_BASE):
-        L += unit(f"o{i}", "RAMP", "VSS", "VDD")
+        L += unit(f"o{i}", "RAMP")
     for b in range(BITS):
         L.append("")
-        L.append(f"* ---- trim group {b}: {2 ** b} unit(s), to RAMP when T{b} is high, else to DUMP")
+        L.append(f"* ---- trim group {b}: {2 ** b} unit(s) on node G{b}, steered to RAMP when T{b} is high,")
+        L.append(f"* else to DUMP")
         for i in range(2 ** b):
-            L += unit(f"t{b}_{i}", "RAMP", f"TB{b}", f"TP{b}")
+            L += unit(f"t{b}_{i}", f"G{b}")
+        L.append(mos(f"MA_{b}", "RAMP", f"TB{b}", f"G{b}", "VDD", SW))
+        L.append(mos(f"MB_{b}", DUMP, f"TP{b}", f"G{b}", "VDD", SW))
     L.append("")
     L.append("* ---- wire load estimates")
     for i, (a, b, c) in enumerate(WIRES):

@@ -1,0 +1,82 @@
+loopcore: loop gain of the reference core's TIA loop (Tian's injection)
+* The four leaves as in spice/lakra.spice. The core's loop is broken inside lakra_core between
+* the gain stage's diode node VGD and the PMOS sources' gate line VG, by the core's own probe:
+* a 0 V source VLB (VG to VGD) and a 0 A current source ILB into VGD, whose ac values are the
+* core's parameters lbv and lbi (0 in the channel). Both stay in the circuit in both runs, so
+* the loop keeps its own loads. Run 1: lbv = 1, Tv = -v(VGD)/v(VG). Run 2: lbi = 1,
+* Ti = -i(VGD side)/i(VG side).
+* T = (Tv Ti - 1) / (Tv + Ti + 2). Phase margin = 180 + phase(T) at |T| = 1.
+* The operating point is checked first: core on, |IZ - VHOLD| <= 5 mV, VG 0.2 V inside the
+* rails; otherwise nothing is printed. RST high (C_R shorted), trim code 32, VIN 0.4 V.
+.param va=1 ia=0
+Vdd vdd_src 0 DC {vdd}
+Rs vdd_src vdd 1
+Xcore vdd 0 vref iz vhold vbp lakra_core lbv={va} lbi={ia}
+Xamp  vdd 0 iz vhold g vbp lakra_amp
+Xout  vdd 0 iz g rst t0 t1 t2 t3 t4 t5 ramp lakra_out
+Xcmp  vdd 0 ramp vin cmp vbp lakra_cmp
+* wire load estimates as in spice/lakra.spice
+CWIZ iz 0 10f
+CWVH vhold 0 10f
+CWVB vbp 0 30f
+CWRA ramp 0 15f
+CWVG g 0 20f
+Vrst rst_src 0 DC {vdd}
+Rrst rst_src rst 2k
+Vt5 t5_src 0 DC {vdd}
+Rt5 t5_src t5 10k
+Rt0 t0 0 10k
+Rt1 t1 0 10k
+Rt2 t2 0 10k
+Rt3 t3 0 10k
+Rt4 t4 0 10k
+Vvin vin_src 0 DC 0.4
+Rvin vin_src vin 1k
+Ccmp cmp 0 5f
+.control
+op
+let ok = 1
+let dh = abs(v(iz) - v(vhold))
+if dh > 5e-3
+  let ok = 0
+  echo "amplifier railed: IZ - VHOLD beyond 5 mV"
+end
+if v(g) < 0.2
+  let ok = 0
+end
+if v(g) > vdd - 0.2
+  let ok = 0
+end
+if v(vref) < 0.45
+  let ok = 0
+  echo "core off"
+end
+if v(vref) > 1.25
+  let ok = 0
+end
+if ok > 0
+  ac dec 20 100 1e9
+  let tv = -v(xcore.vgd)/v(xcore.vg)
+  alterparam va=0
+  alterparam ia=1
+  reset
+  ac dec 20 100 1e9
+  let ix = -i(v.xcore.vlb)
+  let iy = 1 - ix
+  let ti = -iy/ix
+  let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let mag = db(t)
+  let ph = 180/pi*cph(t)
+  let ugf_hz = -1
+  meas ac ugf_hz when mag=0 fall=1
+  if ugf_hz > 0
+    meas ac phu find ph at=ugf_hz
+    let pm_deg = 180 + phu
+    meas ac dc_gain_db find mag at=100
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_hz = $&ugf_hz"
+    echo "dc_gain_db = $&dc_gain_db"
+  end
+end
+.endc
+.end

@@ -1,0 +1,74 @@
+ramp: untrimmed ramp slope (code 32) of the whole channel, from RAMP's 0.2 V and 0.6 V crossings
+* Method (architecture, "Benches and what they print", ramp; design review R10, R11):
+* the channel (spice/lakra.spice: core, amplifier, output stage, comparator) from its operating
+* point; RST high until t_rel = 1.5 us (RAMP must stay within 5 mV of 0 V over 1.0..1.5 us, or
+* the bench prints nothing), then a 0.2 ns fall through 2 kohm, as from the logic's bridge.
+* Code 32 (T5 high, the rest low), each pin through 10 kohm. VIN 0.4 V through 1 kohm.
+*   slope_vus   = 0.4 V / (t(0.6 V) - t(0.2 V)), in V/us
+* Also printed, for the channel's budgets (no row of their own):
+*   rst_mv      = largest |RAMP| over 1.0..1.5 us, RST high
+*   pedestal_mv = RAMP at t_rel, extrapolated back along the 0.2 -> 0.6 V line
+*   vref_v      = VREF at 1.4 us
+* Prints nothing unless the core is on (VREF 0.45..1.25 V), the amplifier holds IZ within
+* 5 mV of VHOLD with VG at least 0.2 V inside the rails over the whole run, RAMP was reset, and
+* the ramp crossed 0.6 V.
+
+Vdd vdd_src 0 {vdd}
+Rs vdd_src vdd 1
+Vvin vin_src 0 0.4
+Rvin vin_src vin 1k
+* code 32: T5 high, T4..T0 low, each through 10 kohm
+Vt5 t5s 0 {vdd}
+Rt5 t5s t5 10k
+Rt4 0 t4 10k
+Rt3 0 t3 10k
+Rt2 0 t2 10k
+Rt1 0 t1 10k
+Rt0 0 t0 10k
+* RST: high until 1.5 us, then a 0.2 ns fall, through 2 kohm
+Vrst rsts 0 PWL(0 {vdd} 1.5u {vdd} 1.5002u 0)
+Rrst rsts rst 2k
+Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
+.include spice/lakra.spice
+* the counter's input bridge: 5 fF
+Ccmp cmp 0 5f
+
+.control
+save v(ramp) v(vref) v(xdut.iz) v(xdut.vhold) v(xdut.vg) v(vdd)
+tran 2n 7.5u 0 10n
+* sentinels: a failed measure leaves its preset, which the checks below refuse
+let t02 = -1
+let t06 = -1
+let vrmax = 1
+let vrmin = -1
+let vref_v = -1
+meas tran vrmax max v(ramp) from=1u to=1.5u
+meas tran vrmin min v(ramp) from=1u to=1.5u
+meas tran t02 when v(ramp)=0.2 rise=1 from=1.5u
+meas tran t06 when v(ramp)=0.6 rise=1 from=1.5u
+meas tran vref_v find v(vref) at=1.4u
+let dh = v(xdut.iz) - v(xdut.vhold)
+let dhmax = vecmax(abs(dh))
+let vgmax = vecmax(v(xdut.vg))
+let vgmin = vecmin(v(xdut.vg))
+let vddmin = vecmin(v(vdd))
+let core_ok = (vref_v gt 0.45) & (vref_v lt 1.25)
+let rst_ok = (vrmax lt 5e-3) & (vrmin gt -5e-3)
+let loop_ok = (dhmax lt 5e-3) & (vgmin gt 0.2) & (vgmax lt vddmin - 0.2)
+let ramp_ok = (t02 gt 1.5u) & (t06 gt t02)
+if core_ok & rst_ok & loop_ok & ramp_ok
+  let slope_vus = 0.4 / (t06 - t02) / 1e6
+  let rst_mv = 1e3 * abs(vrmax)
+  if abs(vrmin) gt abs(vrmax)
+    let rst_mv = 1e3 * abs(vrmin)
+  end
+  let pedestal_mv = 1e3 * (0.2 - slope_vus * 1e6 * (t02 - 1.5001u))
+  echo "slope_vus = $&slope_vus"
+  echo "rst_mv = $&rst_mv"
+  echo "pedestal_mv = $&pedestal_mv"
+  echo "vref_v = $&vref_v"
+else
+  echo "ramp: core $&core_ok, reset $&rst_ok, loop $&loop_ok (max |IZ-VHOLD| $&dhmax, VG from $&vgmin to $&vgmax), crossings $&ramp_ok; no figures"
+end
+.endc
+.end

@@ -1,0 +1,119 @@
+trimdac: lakra_out trim DAC, I(RAMP) at all 64 codes with RAMP held at 0.4 V, by DC op
+* Method (architecture, "Benches and what they print", trimdac; design review R6, R10):
+* RAMP is held at 0.4 V by a source, and I(RAMP) is read by one DC operating point per
+* code, 64 codes in one session: a DC sweep of the code source 0..63 (one operating point a
+* code, bounded by count). Only ratios are printed, so C_R and I_ZTC cancel:
+*   range_pct    = 100 (s63 - s0) / (s63 + s0)
+*   step_max_pct = max over k of 100 (s(k+1) - s(k)) / sc,  sc = (s0 + s63) / 2
+*   step_min_pct = min of the same
+* Every code's value is preset to an impossible one (-1 A); a code whose operating point
+* fails the checks (IZ within 5 mV of VHOLD, VG at least 0.2 V from either rail) keeps it.
+* Any value left at the preset, or any two codes with the same value (a stale result),
+* makes the bench print nothing.
+
+Vdd vdd_src 0 {vdd}
+Rs vdd_src vdd 1
+
+* DEVELOPMENT STAND-IN for the core's M4 (to be replaced by lakra_core): ideal 2.0 uA sink at IZ
+Iztc iz 0 2u
+* DEVELOPMENT STAND-IN for the core's VHOLD (to be replaced by lakra_core)
+Vhold vhold 0 0.45
+* DEVELOPMENT STAND-IN for lakra_amp (to be replaced): ideal VCVS, gain 1e4, driving VG from
+* IZ - VHOLD (IZ up -> VG up), so IZ sits within 0.1 mV of VHOLD. The nodesets start Newton
+* near the loop's solution: signoff runs ngspice in HSPICE-compatible mode, where every
+* point of a DC sweep is solved from scratch, and from a cold start the unbounded VCVS
+* finds a false solution (VG near 1 kV) or needs seconds of gmin stepping per point.
+Eamp vg 0 iz vhold 1e4
+.nodeset v(vg)={vdd-0.95} v(xout.vcas)={vdd-0.76} v(xout.nb)=0.57 v(iz)=0.45
+
+* trim bits: the code is one swept source; each bit is vdd times that bit of the code, and
+* reaches its pin through 10 kohm (a CMOS output's drive)
+Vcode code 0 0
+Bb0 b0 0 V = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
+Bb1 b1 0 V = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))
+Bb2 b2 0 V = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))
+Bb3 b3 0 V = {vdd}*(floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(code)+0.5)/16))
+Bb4 b4 0 V = {vdd}*(floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32))
+Bb5 b5 0 V = {vdd}*(floor(floor(v(code)+0.5)/32) - 2*floor(floor(v(code)+0.5)/64))
+Rt0 b0 t0 10k
+Rt1 b1 t1 10k
+Rt2 b2 t2 10k
+Rt3 b3 t3 10k
+Rt4 b4 t4 10k
+Rt5 b5 t5 10k
+* reset held low (switch open) through 2 kohm, as from the logic bridge
+Vrst rsts 0 0
+Rrst rsts rst 2k
+* RAMP held at 0.4 V; I(RAMP), the current that the DAC delivers into RAMP, = i(vramp)
+Vramp ramp 0 0.4
+
+Xout vdd 0 iz vg rst t0 t1 t2 t3 t4 t5 ramp lakra_out
+
+.control
+set num_threads=1
+* one DC operating point per code, codes 0..63: a DC sweep of the code source, each point
+* solved from the previous one (64 points, bounded by count)
+dc vcode 0 63 1
+let npts = length(v(code))
+let iramp = i(vramp)
+* operating-point checks per point: the (stand-in) amplifier holds IZ at VHOLD and VG is
+* not railed
+let izerr = abs(v(iz) - v(vhold))
+let vgmin = v(vg)
+let vgmax = v(vdd) - v(vg)
+* sentinel: every code preset to an impossible current (-1 A)
+let s = vector(64)*0 - 1
+let n = 0
+repeat 64
+  if n lt npts
+    let kc = floor(v(code)[n] + 0.5)
+    if (izerr[n] lt 5e-3) & (vgmin[n] gt 0.2) & (vgmax[n] gt 0.2) & (kc ge 0) & (kc le 63)
+      let s[kc] = iramp[n]
+    end
+  end
+  let n = n + 1
+end
+* every code present (no preset left) and no value repeated (a stale result)
+let bad = 0
+let i = 0
+repeat 64
+  if s[i] le 0
+    let bad = bad + 1
+  end
+  let j = i + 1
+  repeat 63
+    if j lt 64
+      if s[j] eq s[i]
+        let bad = bad + 1
+      end
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+if bad eq 0
+  let sc = (s[0] + s[63]) / 2
+  let range_pct = 100 * (s[63] - s[0]) / (s[63] + s[0])
+  let stmax = -1e9
+  let stmin = 1e9
+  let i = 0
+  repeat 63
+    let st = 100 * (s[i+1] - s[i]) / sc
+    if st gt stmax
+      let stmax = st
+    end
+    if st lt stmin
+      let stmin = st
+    end
+    let i = i + 1
+  end
+  let step_max_pct = stmax
+  let step_min_pct = stmin
+  echo "range_pct = $&range_pct"
+  echo "step_max_pct = $&step_max_pct"
+  echo "step_min_pct = $&step_min_pct"
+else
+  echo "trimdac: $&bad code(s) missing or repeated; no figures"
+end
+.endc
+.end
