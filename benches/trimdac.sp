@@ -7,24 +7,15 @@ trimdac: lakra_out trim DAC, I(RAMP) at all 64 codes with RAMP held at 0.4 V, by
 *   step_max_pct = max over k of 100 (s(k+1) - s(k)) / sc,  sc = (s0 + s63) / 2
 *   step_min_pct = min of the same
 * Every code's value is preset to an impossible one (-1 A); a code whose operating point
-* fails the checks (IZ within 5 mV of VHOLD, VG at least 0.2 V from either rail) keeps it.
+* fails the checks (core on: VREF 0.45..1.25 V; IZ within 5 mV of VHOLD; VG at least 0.2 V
+* from either rail) keeps it. The whole channel is simulated: lakra_core, lakra_amp,
+* lakra_out and lakra_cmp (VIN 0.4 V).
 * Any value left at the preset, or any two codes with the same value (a stale result),
 * makes the bench print nothing.
 
 Vdd vdd_src 0 {vdd}
 Rs vdd_src vdd 1
 
-* DEVELOPMENT STAND-IN for the core's M4 (to be replaced by lakra_core): ideal 2.0 uA sink at IZ
-Iztc iz 0 2u
-* DEVELOPMENT STAND-IN for the core's VHOLD (to be replaced by lakra_core)
-Vhold vhold 0 0.45
-* DEVELOPMENT STAND-IN for lakra_amp (to be replaced): ideal VCVS, gain 1e4, driving VG from
-* IZ - VHOLD (IZ up -> VG up), so IZ sits within 0.1 mV of VHOLD. The nodesets start Newton
-* near the loop's solution: signoff runs ngspice in HSPICE-compatible mode, where every
-* point of a DC sweep is solved from scratch, and from a cold start the unbounded VCVS
-* finds a false solution (VG near 1 kV) or needs seconds of gmin stepping per point.
-Eamp vg 0 iz vhold 1e4
-.nodeset v(vg)={vdd-0.95} v(xout.vcas)={vdd-0.76} v(xout.nb)=0.57 v(iz)=0.45
 
 * trim bits: the code is one swept source; each bit is vdd times that bit of the code, and
 * reaches its pin through 10 kohm (a CMOS output's drive)
@@ -47,7 +38,11 @@ Rrst rsts rst 2k
 * RAMP held at 0.4 V; I(RAMP), the current that the DAC delivers into RAMP, = i(vramp)
 Vramp ramp 0 0.4
 
-Xout vdd 0 iz vg rst t0 t1 t2 t3 t4 t5 ramp lakra_out
+* the whole channel: core, amplifier, output stage and comparator, VIN at 0.4 V
+Vvin vin_src 0 0.4
+Rvin vin_src vin 1k
+Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
+.include spice/lakra.spice
 
 .control
 set num_threads=1
@@ -56,18 +51,19 @@ set num_threads=1
 dc vcode 0 63 1
 let npts = length(v(code))
 let iramp = i(vramp)
-* operating-point checks per point: the (stand-in) amplifier holds IZ at VHOLD and VG is
+* operating-point checks per point: the core is on, the amplifier holds IZ at VHOLD and VG is
 * not railed
-let izerr = abs(v(iz) - v(vhold))
-let vgmin = v(vg)
-let vgmax = v(vdd) - v(vg)
+let izerr = abs(v(xdut.iz) - v(xdut.vhold))
+let vgmin = v(xdut.vg)
+let vgmax = v(vdd) - v(xdut.vg)
+let vrefp = v(vref)
 * sentinel: every code preset to an impossible current (-1 A)
 let s = vector(64)*0 - 1
 let n = 0
 repeat 64
   if n lt npts
     let kc = floor(v(code)[n] + 0.5)
-    if (izerr[n] lt 5e-3) & (vgmin[n] gt 0.2) & (vgmax[n] gt 0.2) & (kc ge 0) & (kc le 63)
+    if (izerr[n] lt 5e-3) & (vrefp[n] gt 0.45) & (vrefp[n] lt 1.25) & (vgmin[n] gt 0.2) & (vgmax[n] gt 0.2) & (kc ge 0) & (kc le 63)
       let s[kc] = iramp[n]
     end
   end

@@ -2,6 +2,7 @@
 // (vlnggen reorders separate ports; vectors keep the bit order).
 //   in[3] clk   in[2] rst_n   in[1] start   in[0] cmp
 //   out[9] ramp_rst   out[8] valid   out[7:0] code
+`timescale 1ns/1ps
 module lakra_cosim (
   input  logic [3:0] in,
   output logic [9:0] out
