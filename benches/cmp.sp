@@ -10,8 +10,8 @@ cmp: lakra_cmp alone, trip point and delay at the ramp's slope, VIN 0.4 V (also 
 *   (alterparam and reset keep the mismatch draw).
 * - cin_ff = the largest mean INP current over the ramp's slope in three 300 ns windows (before,
 *   across and after the crossing): the capacitance that the comparator adds to C_R.
-* - idd_ua = mean current into the comparator's VDD pin over the VIN = 0.4 V run (the bias
-*   stand-in's own 1 uA is not counted).
+* - idd_ua = mean current into the comparator's VDD pin over the VIN = 0.4 V run (the core's
+*   own current is not counted).
 * - psrr_1m_db = input-referred supply rejection at 1 MHz by .ac at the balanced point
 *   (INP = INN = 0.4 V): 20 log10(|E/v(INP)| / |E/v(VDD)|), E the high-gain node.
 * Checks before any figure: at t = 0 (INP = 0 < VIN) OUT is low, the supply current is
@@ -24,10 +24,11 @@ Rs vdd_src vdd 1
 * ammeter: the comparator's own supply current
 Vm vdd vddc 0
 
-* DEVELOPMENT STAND-IN for the core's VBP (to be replaced by lakra_core): a diode-connected
-* pfet_01v8 W = 2 L = 2 fed by an ideal 1 uA sink, so that one unit carries 1.0 uA
-XB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ib vbp 0 1u
+* VBP from the real core (its own supply, not through the comparator's ammeter). The core's
+* ramp transistor M4 (drain IZ) is held at VHOLD by an ideal stand-in for the amplifier, EIZ:
+* the comparator bench needs only VBP, which does not depend on IZ's load.
+Xcore vdd 0 vref iz vhold vbp lakra_core
+EIZ iz 0 vhold 0 1
 
 * VIN through 1 kohm
 Vin vin_src 0 DC {vin}

@@ -365,8 +365,16 @@ class Channel:
     def measure(self, meas_lines, names):
         """Run .meas lines; every name must come back measured (a sentinel catches a failed
         measure, which would otherwise keep an old value)."""
-        cmds = [f"let {n} = {SENTINEL}" for n in names] + list(meas_lines)
-        cmds += [f'echo "@v {n} $&{n}"' for n in names]
+        # Results are kept under m_NAME: a vector named as a node (vref, vdd) would shadow
+        # that node's voltage in the plot, and the measure would read its own sentinel.
+        lines = []
+        for line in meas_lines:
+            words = line.split(None, 3)
+            if len(words) < 4 or words[0] != "meas" or words[2] not in names:
+                raise BenchError(f"not a measure of a listed name: {line!r}")
+            lines.append(f"{words[0]} {words[1]} m_{words[2]} {words[3]}")
+        cmds = [f"let m_{n} = {SENTINEL}" for n in names] + lines
+        cmds += [f'echo "@v {n} $&m_{n}"' for n in names]
         v = self.session.values(cmds, names)
         failed = [n for n in names if v[n] == SENTINEL]
         if failed:

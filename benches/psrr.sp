@@ -35,6 +35,9 @@ let herr0 = abs(v(xdut.iz) - v(xdut.vhold))
 let vg0 = v(xdut.vg)
 let vdd0 = v(vdd)
 let ok0 = (vref0 gt 0.45) & (vref0 lt 1.25) & (herr0 lt 5e-3) & (vg0 gt 0.2) & (vg0 lt vdd0 - 0.2)
+* kept as control variables: the next analysis makes a new plot, where these vectors are gone
+set ok0 = "$&ok0"
+set vref0 = "$&vref0"
 ac dec 20 10 100meg
 let p10k = -1
 let p1m = -1
@@ -42,6 +45,8 @@ meas ac m10k find vdb(vref) at=10k
 meas ac m1m find vdb(vref) at=1meg
 let p10k = -m10k
 let p1m = -m1m
+set p10k = "$&p10k"
+set p1m = "$&p1m"
 * supply sweep: every point solved from scratch (HSPICE-compatible mode), two points
 dc Vdd 1.62 1.98 0.36
 let np = length(v(vref))
@@ -57,17 +62,17 @@ if np eq 2
   let okh = (vh gt 0.45) & (vh lt 1.25) & (hh lt 5e-3) & (gh gt 0.2) & (gh lt v(vdd)[1] - 0.2)
   let okdc = okl & okh
 end
-if ok0 & okdc & (p10k gt 0) & (p1m gt 0)
+if $ok0 & okdc & ($p10k gt 0) & ($p1m gt 0)
   let dvref = abs(vh - vl)
   let psrr_dc_db = 20 * log10(0.36 / dvref)
   let dvref_mv = 1e3 * (vh - vl)
   echo "psrr_dc_db = $&psrr_dc_db"
-  echo "psrr_10k_db = $&p10k"
-  echo "psrr_1m_db = $&p1m"
+  echo "psrr_10k_db = $p10k"
+  echo "psrr_1m_db = $p1m"
   echo "dvref_mv = $&dvref_mv"
-  echo "vref_v = $&vref0"
+  echo "vref_v = $vref0"
 else
-  echo "psrr: on-state at the corner $&ok0, at 1.62 and 1.98 V $&okdc; no figures"
+  echo "psrr: on-state at the corner $ok0, at 1.62 and 1.98 V $&okdc; no figures"
 end
 .endc
 .end

@@ -11,7 +11,7 @@
 *           -> SC (pfet_01v8 pair, NMOS mirror)    -> E
 *           -> M9 (NMOS CS, one bias unit as load) -> F -> inverter -> OUT
 *
-* Why this chain (see docs/notes-cmp.md for the runs):
+* Why this chain (see docs/notes.md for the runs):
 * - Input range 0 .. >= 0.85 V at ss, 0 C, 1.62 V (design review R3): S1 is a pfet_01v8_lvt
 *   pair with its n-well on its common source CS1, so no body effect lifts its V_SG (about
 *   0.46 V at tt, 0.60 V at ss 0 C, 0.27 V at ff 85 C). Its loads are res_high_po resistors
