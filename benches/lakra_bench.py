@@ -27,6 +27,7 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 VREF_WINDOW = (0.45, 1.25)   # V: outside it the core is taken as off
 HOLD_ERROR_MAX = 5e-3        # V: |IZ - VHOLD| beyond it, the amplifier has railed
 RAIL_MARGIN = 0.2            # V: VG closer than this to a rail, the amplifier has railed
+SLOPE_VIN = 0.7              # V: VIN while a slope is measured with the controller running
 RAMP_RESET_MAX = 5e-3        # V: RAMP during RST
 SENTINEL = -1.2345e30        # a measure that fails leaves this
 
@@ -388,7 +389,9 @@ class Channel:
                             ["trel"])["trel"]
         if not trel > 100e-9:
             raise BenchError("RST never released")
-        w = f"from={trel - 300e-9} to={trel - 20e-9}"
+        # the on-state window is one whole period of the ripple bench's 1 MHz, so a rippled
+        # run's mean is not read as an offset
+        w = f"from={trel - 1.02e-6} to={trel - 20e-9}"
         v = self.measure([
             f"meas tran vref avg v(vref) {w}",
             f"meas tran iz avg v(xdut.iz) {w}",
@@ -408,14 +411,18 @@ class Channel:
                           f"meas tran t06 when v(ramp)=0.6 rise=1 td={trel}"],
                          ["t02", "t06"])
         s = slope_vus(v["t02"] - trel, v["t06"] - trel)
-        h = self.measure([f"meas tran hold max abs(v(xdut.iz)-v(xdut.vhold)) "
-                          f"from={trel} to={v['t06']}"], ["hold"])["hold"]
+        # meas max takes a vector, not an expression: the error is formed first
+        self.session.run(["let hold_err = abs(v(xdut.iz) - v(xdut.vhold))"])
+        h = self.measure([f"meas tran hold max hold_err from={trel} to={v['t06']}"],
+                         ["hold"])["hold"]
         if h > HOLD_ERROR_MAX:
             raise BenchError(f"amplifier lost IZ during the ramp: {1e3 * h:.2f} mV")
         return s
 
     def slope(self, code, temp=None, vdd=None):
-        self.set(temp=temp, vdd=vdd, code=code)
+        # With the controller in the loop, a conversion ends (and RST returns) once RAMP
+        # passes VIN; VIN is set above the 0.6 V measuring point so the ramp runs past it.
+        self.set(temp=temp, vdd=vdd, code=code, vin=SLOPE_VIN if self.counter else None)
         op = self.transient()
         s = self.ramp_slope(op["trel"])
         self.log.append(f"slope code={code} temp={temp} vdd={self.vdd} s={s:.6f} V/us")

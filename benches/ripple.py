@@ -17,9 +17,12 @@ AMPLITUDE = 0.020   # V, on the source side of the 1 ohm
 FREQ = 1e6
 
 
-def crossing(ch):
+def crossing(ch, slope=False):
+    """Crossing time after RST's release; with `slope`, also the ramp's slope, whose check
+    holds IZ within 5 mV of VHOLD all through the ramp (clean run only: with the ripple on,
+    the amplifier's 1 MHz error is the thing measured, and only its mean is checked)."""
     op = ch.transient()
-    s = ch.ramp_slope(op["trel"])
+    s = ch.ramp_slope(op["trel"]) if slope else None
     t = ch.measure([f"meas tran tx when v(cmp)={ch.vdd / 2} rise=1 td={op['trel']}"],
                    ["tx"])["tx"]
     return t - op["trel"], s
@@ -30,7 +33,7 @@ def main():
     try:
         trim, _ = ch.trim()
         ch.set(temp=corner["temp"], vdd=corner["vdd"], code=trim, vin=0.4, rip_a=0)
-        t_clean, slope = crossing(ch)
+        t_clean, slope = crossing(ch, slope=True)
         shifts = {}
         for phase in (0, 90, 180, 270):
             ph0 = (phase - 360.0 * FREQ * T_REL) % 360.0

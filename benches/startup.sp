@@ -44,7 +44,9 @@ tran 0.1u 201u 0 0.5u uic
 let tend = 201e-6
 let t1 = tend - 10e-6
 meas tran vf avg v(vref) from=$&t1 to=$&tend
-meas tran dhf max abs(v(xdut.iz)-v(xdut.vhold)) from=$&t1 to=$&tend
+* meas max takes a vector, not an expression
+let herr = abs(v(xdut.iz) - v(xdut.vhold))
+meas tran dhf max herr from=$&t1 to=$&tend
 meas tran vgfmin min v(xdut.vg) from=$&t1 to=$&tend
 meas tran vgfmax max v(xdut.vg) from=$&t1 to=$&tend
 meas tran vddf min v(vdd) from=$&t1 to=$&tend
@@ -68,7 +70,9 @@ tran 0.5u 1.2m 0 1u uic
 let tend = 1.2e-3
 let t1 = tend - 10e-6
 meas tran vs avg v(vref) from=$&t1 to=$&tend
-meas tran dhs max abs(v(xdut.iz)-v(xdut.vhold)) from=$&t1 to=$&tend
+* meas max takes a vector, not an expression
+let herr = abs(v(xdut.iz) - v(xdut.vhold))
+meas tran dhs max herr from=$&t1 to=$&tend
 meas tran vgsmin min v(xdut.vg) from=$&t1 to=$&tend
 meas tran vgsmax max v(xdut.vg) from=$&t1 to=$&tend
 meas tran vdds min v(vdd) from=$&t1 to=$&tend

@@ -13,3 +13,52 @@ Each entry: what was run, what failed, why, and what changed.
 - **vlnggen made no named library from .sv files.** Run: `ngspice vlnggen lakra_cosim.sv
   lakra_ctrl.sv`. It names its output after the first file ending in .v, and with none it
   wrote a library called `.so`. Fix: the Makefile copies the sources to build/cosim/*.v first.
+
+## Reference core (spice/lakra_core.spice)
+
+- **The TIA loop rang.** Run: benches/loopcore.sp at tt on the first cut: phase margin -29 deg
+  at 14.9 MHz (the transient showed VREF oscillating). Cause: the loop's poles at X7, VG and
+  the PMOS sources' gates were all of the same order; nothing dominated. Fix: CX7, 5 x
+  cap_mim_m3_1 30 x 30 um (~9.2 pF) from X7 to VDD. Trials at 0.3 / 1 / 3 / 5 / 10 / 30 pF gave
+  no usable figure / -16 / 27 / 61 / 78 / 87 deg; 5 MIM squares give 76 deg at 216 kHz at
+  tt (75 deg ss_cold, 78.5 deg ff_hot). A cap at VG (5 pF) or an extra 10 pF at Z did not help.
+- **VREF moved 6 mV/V with VDD (psrr_dc_db 44.4 dB, own row at least 51 dB).** Run:
+  benches/psrr.sp at tt (VREF -2.16 mV from 1.62 to 1.98 V), then a DC supply sweep of the core
+  alone. Cause: I(ML8), the TIA pair's current, fell 1.8% over the sweep while the second
+  loop's copy MLC held its current: MLC (pfet_01v8_lvt W 1 / L 2) had its drain on a diode at
+  0.68 V, so its V_SD (1.2 V at 1.8 V) followed VDD and its output conductance moved the
+  ML8 : MLC ratio, hence M8's current density and V_A. Fix: MLCK, an lvt cascode from VPC
+  (W 8 / L 0.5, body on its source for a low V_SG), which holds MLC at V_SD 0.65 V (ML8 sits
+  at 0.73 V). VREF now moves 0.12 mV over 1.62..1.98 V (core alone). The changed ratio moved
+  M8's current density and so the ZTC: I(M4)'s spread over 0..85 C went from 0.53% to 1.4% at
+  tt. R3 and R_C were re-chosen from a grid at tt, ss_cold and ff_hot (R3 4 x 52 um, R_C
+  24 x 88 um): spread 0.29 / 0.63 / 0.63%, I(M4) 1998 nA at tt, 27 C.
+
+## Benches
+
+- **A measured vector shadowed a node.** Run: trim, conv and ripple at tt printed "core off:
+  VREF 0". Cause: the command benches stored measures as `vref`, `vdd`; a vector of that name
+  in the plot is read instead of the node voltage by later measures. Fix: lakra_bench.py keeps
+  every measure as m_NAME and refuses a measure line that names no listed figure.
+- **psrr lost its readings between analyses.** Run: benches/psrr.sp at tt printed nothing for
+  the DC figure. Cause: each analysis makes a new plot, and vectors made with `let` in the
+  earlier plot are not seen from the new one. Fix: the readings kept across analyses are
+  control variables (`set`).
+- **`meas ... max abs(a - b)` is refused.** Run: trim, ripple and startup at tt: "no such
+  vector as 'abs(v(xdut.iz)-v(xdut.vhold))'". Cause: ngspice's MAX/MIN measures take a
+  vector, not an expression. Fix: the error is formed with `let` first.
+- **Trim inside the conversion bench cut its ramp short.** Run: conv at tt: the 0.6 V crossing
+  was never found. Cause: with the controller in the loop a conversion ends when RAMP passes
+  VIN (0.4 V by default) and RST returns; the slope needs RAMP up to 0.6 V. Fix: VIN is set to
+  0.7 V while a slope is measured with the controller running.
+- **The ripple bench read the ripple as an amplifier fault.** Run: ripple at tt: "amplifier
+  railed: IZ - VHOLD = -10.7 mV". Cause: the on-state check averaged IZ - VHOLD over 300 ns,
+  a third of the 1 MHz ripple period. Fix: the window is one whole period (1 us) before RST's
+  release, and the ramp's 5 mV hold check runs on the clean ramp only.
+- **The comparator's noise bench did not end.** Run: cmpnoise at tt, first cut, which found the
+  trip point by a DC sweep of INP in 10 nV steps: every point needed gmin stepping, and after
+  20 minutes it was stopped. Fix: a DC-only feedback (an inductor from a follower source)
+  puts the comparator at its trip point in one operating point, and the noise input reaches
+  INP through 1 F; .noise then sees the loop open. With 1 MH the loop was still closed below
+  about 1 kHz (the comparator's gain is ~2e6) and the figure read 2.4 mV; 1e12 H opens it
+  (gain flat at 128.6 dB from 10 Hz, figure 52.5 uV at tt).
