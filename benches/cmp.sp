@@ -78,7 +78,7 @@ foreach v 0.4 0.2 0.6
   let hi = v(out) gt $vh
   let n = length(hi)
   let dd = hi[1,n-1] - hi[0,n-2]
-  let ntr = mean(abs(dd))*length(dd)
+  let ntr = floor(mean(abs(dd))*length(dd) + 0.5)
   if ntr <> 1
     set ok = 0
     echo "cmp: OUT made $&ntr transitions at VIN = $v"

@@ -175,6 +175,18 @@ def code_from_bits(levels, vdd):
     return code
 
 
+_TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+def check_analysis_temp(lines, temp):
+    """The transient ran at the temperature asked for (ngspice says so at each analysis)."""
+    temps = [float(m.group(1)) for m in map(_TEMP_LINE.search, lines) if m]
+    if not temps:
+        raise BenchError("ngspice did not say at what temperature it ran")
+    if any(abs(t - temp) > 1e-6 for t in temps):
+        raise BenchError(f"analysis ran at {temps[-1]} C, not at {temp} C")
+
+
 def check_on_state(v):
     """The channel did its job: core on, amplifier holding IZ, ramp reset (dict of volts)."""
     vref, iz, vhold, vg, vdd = v["vref"], v["iz"], v["vhold"], v["vg"], v["vdd"]
@@ -345,11 +357,14 @@ class Channel:
     session: Ngspice
     vdd: float
     counter: bool = False
+    temp: float = None
     log: list = field(default_factory=list)
 
     def set(self, temp=None, vdd=None, code=None, vin=None, **params):
         cmds = []
         if temp is not None:
+            # kept and set again after every reset: reset restores the deck's .temp
+            self.temp = temp
             cmds.append(f"option temp={temp}")
         if vdd is not None:
             self.vdd = vdd
@@ -384,7 +399,10 @@ class Channel:
 
     def transient(self, tstop=T_STOP):
         """One transient; returns RST's release time and the on-state checks before it."""
-        self.session.run(["reset", f"tran 2n {tstop} 0 10n"])
+        cmds = ["reset"] + ([f"option temp={self.temp}"] if self.temp is not None else [])
+        out = self.session.run(cmds + [f"tran 2n {tstop} 0 10n"])
+        if self.temp is not None:
+            check_analysis_temp(out, self.temp)
         trel = self.measure([f"meas tran trel when v(rst)={self.vdd / 2} fall=1"],
                             ["trel"])["trel"]
         if not trel > 100e-9:

@@ -61,7 +61,7 @@ if on_f
   set tlfs = "$&tlf"
 else
   set ok = 0
-  echo "startup: the fast (1 us) start left the core off: VREF $&vf V, max |IZ-VHOLD| $&dhf V, VG $&vgfmin..$&vgfmax V"
+  echo "startup: the fast (1 us) start left the core off: VREF $&vf V, max |IZ-VHOLD| $&dhf V, VG from $&vgfmin to $&vgfmax V"
 end
 * ---- slow start: 1 ms ramp, held 200 us
 alterparam tr=1m
@@ -79,7 +79,7 @@ meas tran vdds min v(vdd) from=$&t1 to=$&tend
 let on_s = (vs gt 0.45) & (vs lt 1.25) & (dhs lt 5e-3) & (vgsmin gt 0.2) & (vgsmax lt vdds - 0.2)
 if on_s = 0
   set ok = 0
-  echo "startup: the slow (1 ms) start left the core off: VREF $&vs V, max |IZ-VHOLD| $&dhs V, VG $&vgsmin..$&vgsmax V"
+  echo "startup: the slow (1 ms) start left the core off: VREF $&vs V, max |IZ-VHOLD| $&dhs V, VG from $&vgsmin to $&vgsmax V"
 end
 if $ok > 0
   let bads = abs(v(vref)/$vfs - 1) gt 0.01

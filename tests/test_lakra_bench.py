@@ -185,3 +185,21 @@ def test_session_measures_and_catches_failed_measure(tmp_path):
             s.run(["print v(nonexistent)"])
     finally:
         s.close()
+
+
+# ---- the analysis temperature: reset restores the deck's .temp, so each run is checked
+
+def test_analysis_temp_read_from_ngspice():
+    lb.check_analysis_temp(["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000"], 85.0)
+    lb.check_analysis_temp(["Doing analysis at TEMP = 0.000000 and TNOM = 27.000000"], 0.0)
+
+
+@pytest.mark.parametrize("lines", [
+    ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"],   # reset undid the temp
+    ["Initial Transient Solution"],                                 # not said at all
+    ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000",
+     "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"],   # one of two wrong
+])
+def test_analysis_temp_wrong_or_missing_fails(lines):
+    with pytest.raises(lb.BenchError):
+        lb.check_analysis_temp(lines, 85.0)

@@ -1,0 +1,40 @@
+coretemp: lakra_core alone, I(M4) over temperature (the ZTC sweep of the core's derivation)
+* M4's drain IZ is held at VHOLD by an ideal stand-in for the amplifier (EIZ) and its current
+* read through VM. DC sweep of temperature 0 to 85 C in 5 C steps at the corner's process and
+* supply. Prints I(M4) in nA at each step (i4_tNN) and spread_pct = (max - min) / I(27 C) in
+* %, with vref_v at 27 C. The core must be on (VREF in 0.45..1.25 V at every step), else
+* nothing is printed. These figures are for the datasheet's plot; no row judges them: the
+* trimmed drift of the whole channel is the trim bench's.
+Vdd vdd 0 DC {vdd}
+Xcore vdd 0 vref izs vhold vbp lakra_core
+EIZ iz 0 vhold 0 1
+VM iz izs 0
+.control
+set num_threads=1
+dc temp 0 85 5
+let i4 = i(vm)*1e9
+let vmin = vecmin(v(vref))
+let vmax = vecmax(v(vref))
+if vmin > 0.45
+  if vmax < 1.25
+    let n = length(i4)
+    let k = 0
+    while k < n
+      let tk = 5*k
+      let ik = i4[k]
+      set tn = "$&tk"
+      echo "i4_t$tn = $&ik"
+      let k = k + 1
+    end
+    let i27 = i4[5]*0.2 + i4[6]*0.8
+    let sp = (vecmax(i4) - vecmin(i4))/i27*100
+    let vr = v(vref)[5]*0.2 + v(vref)[6]*0.8
+    echo "spread_pct = $&sp"
+    echo "vref_v = $&vr"
+  end
+end
+if vmin <= 0.45
+  echo "coretemp: core off: VREF min $&vmin V"
+end
+.endc
+.end
