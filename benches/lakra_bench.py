@@ -132,6 +132,48 @@ def drift_pct(slopes, ref=(TRIM_TEMP, TRIM_VDD), temps=DRIFT_TEMPS, vdds=DRIFT_V
     return max(abs(slopes[p] / s_ref - 1.0) for p in points) * 100.0
 
 
+DAC_LINE = re.compile(r"^trimdac code (\S+) iramp (\S+)\s*$")
+
+
+def dac_currents(lines, n=TRIM_CODES):
+    """I(RAMP) of every trim code from the trimdac deck's lines "trimdac code K iramp I".
+    Each code 0..n-1 exactly once, each current finite and positive (the deck leaves -1 A
+    on a code whose operating point failed its checks), no two codes equal (a stale value)."""
+    cur = {}
+    for line in lines:
+        m = DAC_LINE.match(line.strip())
+        if not m:
+            continue
+        try:
+            k, i = float(m.group(1)), float(m.group(2))
+        except ValueError as exc:
+            raise BenchError(f"garbled line: {line.strip()!r}") from exc
+        if k != int(k) or not 0 <= k < n:
+            raise BenchError(f"no such code: {line.strip()!r}")
+        k = int(k)
+        if k in cur:
+            raise BenchError(f"code {k} given twice")
+        if not (math.isfinite(i) and i > 0):
+            raise BenchError(f"code {k}: no valid current ({i!r})")
+        cur[k] = i
+    missing = [k for k in range(n) if k not in cur]
+    if missing:
+        raise BenchError(f"codes missing: {missing}")
+    vals = [cur[k] for k in range(n)]
+    if len(set(vals)) != n:
+        raise BenchError("two codes gave the same current (a stale result)")
+    return vals
+
+
+def dac_figures(s):
+    """Trim DAC figures from I(RAMP) per code, ratios only (architecture, trimdac):
+    range_pct = 100 (s63 - s0) / (s63 + s0); steps 100 (s(k+1) - s(k)) / sc, sc = (s0 + s63) / 2."""
+    sc = (s[0] + s[-1]) / 2.0
+    steps = [100.0 * (b - a) / sc for a, b in zip(s, s[1:])]
+    return {"range_pct": 100.0 * (s[-1] - s[0]) / (s[-1] + s[0]),
+            "step_max_pct": max(steps), "step_min_pct": min(steps)}
+
+
 def span_and_mid(codes):
     """code_mid = code(0.4 V); span_codes = code(0.6 V) - code(0.2 V)."""
     for vin in (0.2, 0.4, 0.6):

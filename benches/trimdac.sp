@@ -2,7 +2,9 @@ trimdac: lakra_out trim DAC, I(RAMP) at all 64 codes with RAMP held at 0.4 V, by
 * Method (architecture, "Benches and what they print", trimdac; design review R6, R10):
 * RAMP is held at 0.4 V by a source, and I(RAMP) is read by one DC operating point per
 * code, 64 codes in one session: a DC sweep of the code source 0..63 (one operating point a
-* code, bounded by count). Only ratios are printed, so C_R and I_ZTC cancel:
+* code, bounded by count). The deck prints each code's current; benches/trimdac_post.py (the
+* bench's post script, arithmetic in lakra_bench.dac_figures, tested by pytest) prints ratios
+* only, so C_R and I_ZTC cancel:
 *   range_pct    = 100 (s63 - s0) / (s63 + s0)
 *   step_max_pct = max over k of 100 (s(k+1) - s(k)) / sc,  sc = (s0 + s63) / 2
 *   step_min_pct = min of the same
@@ -10,8 +12,8 @@ trimdac: lakra_out trim DAC, I(RAMP) at all 64 codes with RAMP held at 0.4 V, by
 * fails the checks (core on: VREF 0.45..1.25 V; IZ within 5 mV of VHOLD; VG at least 0.2 V
 * from either rail) keeps it. The whole channel is simulated: lakra_core, lakra_amp,
 * lakra_out and lakra_cmp (VIN 0.4 V).
-* Any value left at the preset, or any two codes with the same value (a stale result),
-* makes the bench print nothing.
+* Any value left at the preset, a missing or garbled line, or any two codes with the same
+* value (a stale result), makes the post script fail and print nothing.
 
 Vdd vdd_src 0 {vdd}
 Rs vdd_src vdd 1
@@ -69,47 +71,13 @@ repeat 64
   end
   let n = n + 1
 end
-* every code present (no preset left) and no value repeated (a stale result)
-let bad = 0
+* every code's current, preset or measured, for benches/trimdac_post.py, which checks that
+* each is present, valid and unrepeated and prints the figures
 let i = 0
 repeat 64
-  if s[i] le 0
-    let bad = bad + 1
-  end
-  let j = i + 1
-  repeat 63
-    if j lt 64
-      if s[j] eq s[i]
-        let bad = bad + 1
-      end
-    end
-    let j = j + 1
-  end
+  let si = s[i]
+  echo "trimdac code $&i iramp $&si"
   let i = i + 1
-end
-if bad eq 0
-  let sc = (s[0] + s[63]) / 2
-  let range_pct = 100 * (s[63] - s[0]) / (s[63] + s[0])
-  let stmax = -1e9
-  let stmin = 1e9
-  let i = 0
-  repeat 63
-    let st = 100 * (s[i+1] - s[i]) / sc
-    if st gt stmax
-      let stmax = st
-    end
-    if st lt stmin
-      let stmin = st
-    end
-    let i = i + 1
-  end
-  let step_max_pct = stmax
-  let step_min_pct = stmin
-  echo "range_pct = $&range_pct"
-  echo "step_max_pct = $&step_max_pct"
-  echo "step_min_pct = $&step_min_pct"
-else
-  echo "trimdac: $&bad code(s) missing or repeated; no figures"
 end
 .endc
 .end

@@ -34,6 +34,7 @@ import sys
 # so VG sits 0.55..1.1 V, inside the amplifier's 0.2 .. VDD-0.2 V swing at every corner.
 # W at the kit minimum and L = 5 um: VG carries about 262 such gates, and the gate
 # capacitance (about 9 fF each in saturation) must stay near 2.5 pF for the amplifier;
+# (since the ripple filter R_F, only the 102 input and bias gates load the amplifier directly);
 # a longer L (deeper strong inversion) would cost 2.2 fF/um of L per unit on VG. At 20 nA
 # this device runs at gm/Id about 15 /V (vdsat about 0.09 V): moderate-to-strong
 # inversion; sigma(Vth) = 5.86 mV / sqrt(2.1 um2) = 4.0 mV, so 6% per unit, and with 100
@@ -79,13 +80,26 @@ CAP = dict(model="sky130_fd_pr__cap_mim_m3_1", w=30.0, l=29.9)
 # charge (about 10 fC) is small against C_R (16 pF). Driven from RST through two
 # inverters so RST high shorts C_R (design review R11).
 RSTSW = dict(model="sky130_fd_pr__nfet_01v8", w=6.0, l=0.35)
+# Supply-ripple filter on the output units' gates. The amplifier holds VG against VSS above
+# its loop's crossover (about 1 MHz), so 20 mV of 1 MHz VDD ripple moved every source
+# device's V_SG by nearly 20 mV; at gm/Id ~ 15 that is a 30% current ripple on RAMP, and the
+# ripple bench read 3.6 LSB (row ripple_mid: at most 1). The output units (base and trim)
+# take their gates from VGF, a low-pass of VG referred to VDD: R_F from VG to VGF and C_F
+# from VGF to VDD. At DC no current flows in R_F, so VGF = VG and the mirror ratio is
+# untouched; above the corner VGF follows VDD, so the output units' V_SG holds still. The
+# input units (the amplifier's loop) and the cascode bias stay on VG: the loop is unchanged.
+# R_F = 8 x 80 um res_high_po_0p35 (~640 kohm); C_F = 5 cap_mim_m3_1 30 x 30 um tiles
+# (~9.2 pF) plus the output units' own gate capacitance (~1.4 pF, mostly to VDD): corner
+# ~23 kHz, so about 1/40 of the ripple at 1 MHz; kT/C on VGF ~20 uV rms (0.03% of I_RAMP).
+RF = dict(model="sky130_fd_pr__res_high_po_0p35", l=80.0, n=8)
+CF = dict(model="sky130_fd_pr__cap_mim_m3_1", w=30.0, l=30.0, n=5)
 # Logic inverters for T0..T5 and RST: static, small.
 INVN = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=0.35)
 INVP = dict(model="sky130_fd_pr__pfet_01v8", w=0.84, l=0.35)
 # Wire load estimates (removed when the block is drawn): VG runs past every unit gate,
 # RAMP past 94 cascode and 6 switch drains and the cap array, VCAS past 262 cascode gates.
-WIRES = [("VG", "VSS", "200f"), ("RAMP", "VSS", "150f"), ("VCAS", "VSS", "100f"),
-         ("IZ", "VSS", "20f")]
+WIRES = [("VG", "VSS", "80f"), ("VGF", "VSS", "130f"), ("RAMP", "VSS", "150f"),
+         ("VCAS", "VSS", "100f"), ("IZ", "VSS", "20f")]
 
 
 def mos(name, d, g, s, b, dev):
@@ -96,10 +110,10 @@ def mos(name, d, g, s, b, dev):
             f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
 
 
-def unit(tag, drain):
-    """One unit: source and cascode, the cascode's drain on drain."""
+def unit(tag, drain, gate="VG"):
+    """One unit: source (gate on gate) and cascode, the cascode's drain on drain."""
     s = f"s_{tag}"
-    return [mos(f"MS_{tag}", s, "VG", "VDD", "VDD", SRC),
+    return [mos(f"MS_{tag}", s, gate, "VDD", "VDD", SRC),
             mos(f"MC_{tag}", drain, "VCAS", s, "VDD", CAS)]
 
 
@@ -116,7 +130,8 @@ def netlist():
     L.append("* carries the reasons for every size.")
     L.append("*")
     L.append("* Ports: VDD VSS; IZ: the mirror input branch delivers I_ZTC into IZ (core's M4 sinks it);")
-    L.append("* VG: gate line of all unit source devices, driven by lakra_amp (IZ up -> VG up);")
+    L.append("* VG: gate line of the input and bias units, driven by lakra_amp (IZ up -> VG up); the")
+    L.append("* output units' gates are on VGF, VG through a low-pass referred to VDD (ripple filter);")
     L.append("* RST: high shorts C_R; T0..T5: trim code (T high steers the group to RAMP);")
     L.append("* RAMP: top of C_R.  I_RAMP = I_ZTC * (94 + code) / %d." % N_IN)
     L.append("* Units: %d input, %d base, %d trim (groups 1,2,4,8,16,32), %d bias; every unit its own"
@@ -153,19 +168,26 @@ def netlist():
     for k in range(N_PD):
         L.append(mos(f"MPD{k}", "VCAS", "VCAS", "VDD", "VDD", PD))
     L.append("")
+    L.append("* ---- ripple filter: the output units' gate line VGF = VG low-passed against VDD")
+    nodes = ["VG"] + [f"RF_{k}" for k in range(1, RF["n"])] + ["VGF"]
+    for k in range(RF["n"]):
+        L.append(f"XRF{k} {nodes[k]} {nodes[k + 1]} VSS {RF['model']} l={RF['l']:g}")
+    for k in range(CF["n"]):
+        L.append(f"XCF{k} VGF VDD {CF['model']} w={CF['w']:g} l={CF['l']:g}")
+    L.append("")
     L.append("* ---- mirror input branch: %d units into IZ" % N_IN)
     for i in range(N_IN):
         L += unit(f"i{i}", "IZ")
     L.append("")
     L.append("* ---- base units: %d, always to RAMP" % N_BASE)
     for i in range(N_BASE):
-        L += unit(f"o{i}", "RAMP")
+        L += unit(f"o{i}", "RAMP", "VGF")
     for b in range(BITS):
         L.append("")
         L.append(f"* ---- trim group {b}: {2 ** b} unit(s) on node G{b}, steered to RAMP when T{b} is high,")
         L.append(f"* else to DUMP")
         for i in range(2 ** b):
-            L += unit(f"t{b}_{i}", f"G{b}")
+            L += unit(f"t{b}_{i}", f"G{b}", "VGF")
         L.append(mos(f"MA_{b}", "RAMP", f"TB{b}", f"G{b}", "VDD", SW))
         L.append(mos(f"MB_{b}", DUMP, f"TP{b}", f"G{b}", "VDD", SW))
     L.append("")

@@ -203,3 +203,55 @@ def test_analysis_temp_read_from_ngspice():
 def test_analysis_temp_wrong_or_missing_fails(lines):
     with pytest.raises(lb.BenchError):
         lb.check_analysis_temp(lines, 85.0)
+
+
+# ---- trim DAC arithmetic (design review R6) on a DAC with known units
+
+def dac_lines(currents):
+    return [f"trimdac code {k} iramp {i!r}" for k, i in enumerate(currents)]
+
+
+def test_dac_known_units():
+    u = 20e-9
+    s = lb.dac_currents(["noise"] + dac_lines([u * (94 + k) for k in range(64)]))
+    f = lb.dac_figures(s)
+    assert f["range_pct"] == pytest.approx(100 * 63 / (2 * 94 + 63), rel=1e-9)   # 25.10 %
+    assert f["step_max_pct"] == pytest.approx(100 / (94 + 31.5), rel=1e-9)        # 0.797 %
+    assert f["step_min_pct"] == pytest.approx(100 / (94 + 31.5), rel=1e-9)
+    # a base of 94.5 units gives exactly 25.000 % (the review's R6 case)
+    f2 = lb.dac_figures([u * (94.5 + k) for k in range(64)])
+    assert f2["range_pct"] == pytest.approx(25.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("k", [10, 50])
+def test_dac_worst_step_either_place(k):
+    u = 20e-9
+    big = [u * (94 + j + (0.5 if j > k else 0)) for j in range(64)]     # one step 1.5 units
+    small = [u * (94 + j - (0.5 if j > k else 0)) for j in range(64)]   # one step 0.5 unit
+    fb, fs = lb.dac_figures(big), lb.dac_figures(small)
+    assert fb["step_max_pct"] > 1.4 * fb["step_min_pct"]
+    assert fs["step_min_pct"] < 0.6 * fs["step_max_pct"]
+    sc = (big[0] + big[-1]) / 2
+    assert fb["step_max_pct"] == pytest.approx(100 * 1.5 * u / sc, rel=1e-9)
+
+
+def test_dac_negative_step_shows():
+    u = 20e-9
+    s = [u * (94 + j) for j in range(64)]
+    s[31], s[32] = s[32], s[31]                      # codes swapped: one step negative
+    assert lb.dac_figures(s)["step_min_pct"] < 0
+
+
+@pytest.mark.parametrize("mutate", [
+    lambda L: L[:-1],                                            # code 63 missing
+    lambda L: L + [L[5]],                                        # code 5 twice
+    lambda L: L[:7] + ["trimdac code 7 iramp abc"] + L[8:],      # garbled
+    lambda L: L[:7] + ["trimdac code 7 iramp -1.0"] + L[8:],     # preset left (op failed)
+    lambda L: L[:7] + ["trimdac code 7 iramp " + L[6].split()[-1]] + L[8:],  # stale repeat
+    lambda L: L[:7] + ["trimdac code 7.5 iramp 2e-6"] + L[8:],   # not a code
+])
+def test_dac_bad_input_fails(mutate):
+    u = 20e-9
+    lines = dac_lines([u * (94 + k) for k in range(64)])
+    with pytest.raises(lb.BenchError):
+        lb.dac_currents(mutate(lines))

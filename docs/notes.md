@@ -62,3 +62,15 @@ Each entry: what was run, what failed, why, and what changed.
   INP through 1 F; .noise then sees the loop open. With 1 MH the loop was still closed below
   about 1 kHz (the comparator's gain is ~2e6) and the figure read 2.4 mV; 1e12 H opens it
   (gain flat at 128.6 dB from 10 Hz, figure 52.5 uV at tt).
+
+## Output stage (spice/gen_lakra_out.py)
+
+- **1 MHz supply ripple moved the code by 3.6 LSB (row ripple_mid: at most 1).** Run: the
+  ripple bench at tt (20 mV at 1 MHz through 1 ohm, trimmed code 36): crossing shifts of
+  -21, +72, +14, -66 ns at the four phases. Cause: the amplifier holds VG against VSS above
+  its loop's crossover (about 1.2 MHz), so the ripple appears almost whole on every source
+  device's V_SG; at gm/Id ~ 15 that is a ~30% ripple on the ramp current. Fix: the output
+  units (base and trim) take their gates from VGF, VG through a low-pass referred to VDD
+  (R_F ~640 kohm, C_F ~9.2 pF to VDD, corner ~23 kHz). At DC VGF = VG; the input units and
+  the amplifier's loop are unchanged (loopamp 70 deg, was 67). The ripple bench then read
+  0.73 LSB at tt (shifts 5.7, 3.1, 10.0, 14.5 ns).
