@@ -60,8 +60,9 @@
 *   216 kHz (benches/loopcore.sp; see docs/notes.md).
 * - Start-up: MSU1 (pfet W 0.42 / L 20, gate VSS) pulls SU up with ~0.5 uA; once the core runs,
 *   MSU2 (a mirror of NB) sinks more than that and SU sits near VSS, so MSU3 (which pulls VG
-*   low, turning the PMOS sources on) is off (its current ~0.1 pA). In the zero-current state
-*   NB = 0, SU rises and MSU3 starts the core.
+*   low, turning the PMOS sources on) and MSU4 (which pulls the cascode bias VPC low) are off
+*   (~0.1 pA each). In the zero-current state NB = 0, SU rises, and MSU3 and MSU4 start the
+*   core: both the sources' gates and their cascodes' gates must be pulled.
 * - VBP: MVBP (an M4 unit, gate VREF, 2.0 uA) into two diode-connected pfet_01v8 W 2 / L 2:
 *   1.0 uA per unit for the amplifier's and comparator's tails (a temperature-flat bias).
 * - VLB / ILB: the loop-break probe of benches/loopcore.sp (ac values lbv, lbi; 0 V and 0 A
@@ -211,10 +212,15 @@ XRH3 RH_3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100.0
 XMVBP VBP VREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMBP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- start-up (see header): weak pull-up MSU1, release by MSU2 (NB mirror), kick MSU3
+* ---- start-up (see header): weak pull-up MSU1, release by MSU2 (NB mirror), kicks MSU3 (VG)
+* and MSU4 (VPC)
 XMSU1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSU3 VG SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MSU4 pulls VPC low with SU: in the zero state NB is 0, so VPC floats up to VDD - |V_T| and
+* the lvt cascodes block the very currents that would start the core (start-up took 185 us
+* at ss_cold through their leakage alone). W 1 / L 1 overpowers the MPCD diode (W 0.5 / L 4).
+XMSU4 VPC SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- loop-break probe (benches/loopcore.sp); 0 V, 0 A in use
 VLB VG VGD DC 0 AC {lbv}
 ILB VSS VGD DC 0 AC {lbi}

@@ -34,6 +34,15 @@ Each entry: what was run, what failed, why, and what changed.
   tt. R3 and R_C were re-chosen from a grid at tt, ss_cold and ff_hot (R3 4 x 52 um, R_C
   24 x 88 um): spread 0.29 / 0.63 / 0.63%, I(M4) 1998 nA at tt, 27 C.
 
+- **Start-up took 185 us at ss_cold (row startup_time: at most 100 us).** Run: the startup bench
+  at ss_cold (channel from all nodes at 0 V, 1 us supply ramp); tt 17.7 us, ff_hot 10.5 us.
+  Waveforms: the start-up pulled the PMOS sources' gate VG low at once, yet VREF crept from
+  4 mV to 28 mV over 140 us. Cause: in the zero state NB carries no current, so the cascode
+  bias VPC floats up to VDD - |V_T| and the lvt cascodes of every PMOS source (NB's own
+  among them) are off; only their leakage, least at ss and 0 C, could start the core. Fix:
+  MSU4 pulls VPC low with the same start-up signal SU. Start-up then 14.9 / 12.2 / 9.9 us at
+  ss_cold / tt / ff_hot. The planted fault core_no_startup removes MSU4 with MSU1 to MSU3.
+
 ## Benches
 
 - **A measured vector shadowed a node.** Run: trim, conv and ripple at tt printed "core off:
