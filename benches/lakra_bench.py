@@ -380,6 +380,11 @@ def channel_deck(corner, root, counter=False, ripple=False):
             "[rst_d val c7 c6 c5 c4 c3 c2 c1 c0] outbridge",
             f".model outbridge dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
             "Rrst rst_d rst 2k",
+            "* The controller holds RST high in reset and idle, but the digital outputs start at 0",
+            "* in the operating point; without this, the operating point has C_R unshorted,",
+            "* RAMP at VDD and the output units in triode, and the filtered gate line VGF of",
+            "* lakra_out (time constant ~7 us) is still recovering during the first ramp.",
+            f".ic v(rst)={vdd}",
         ]
         for n in ("val", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0"):
             lines.append(f"Cl{n} {n} 0 5f")

@@ -16,35 +16,46 @@
 *   MP2 -> T2   -> R3B -> B -> R1 -> E2 = emitters of Q2 (8 units) and RCB to VBB
 *   With V_A = V_B (the TIA) and RCA = RCB, Q1 and the R1 branch carry equal currents, so
 *     I_R1 = V_T ln 8 / R1 = 0.75 uA (PTAT), I_RC = V_EB1 / R_C = 0.32 uA (CTAT),
-*     I_P = I_R1 + I_RC = 1.07 uA,      V_A = V_B = 0.755 V,  V_EB1 = 0.672 V.
+*     I_P = I_R1 + I_RC = 1.07 uA,      V_A = V_B = 0.748 V,  V_EB1 = 0.672 V.
 *   TIA: M7 (gate A) and M8 (gate B), 4 units each, drains cascoded by MC7/MC8 at VC (drains at
-*     VHOLD = 0.441 V and D8), PMOS mirror ML8 (diode) -> ML7 at X7. X7 -> M9 -> MN9/MN10 ->
+*     VHOLD = 0.444 V and D8), PMOS mirror ML8 (diode) -> ML7 at X7, 7 lvt fingers W 2 / L 8
+*     each (112 um2 a side: the mirror's offset is the TIA's offset, amplified onto VREF by
+*     the PTAT weight). X7 -> M9 -> MN9/MN10 ->
 *     MPD (diode, VG): IZ-like negative feedback that sets I_P until I(M7) = I(M8), i.e.
 *     V_A = V_B within the pair's offset.
-*   Second loop (sets the bipolar bases): MLC copies ML8's current (1 : 4 in W, 1 : 3.53 as
-*     run), MNC1/MNC2 mirror it into Z against one PMOS unit MPZ; Z drives VBB (the PNP bases)
-*     through the follower MSF. It settles where I(M8) = 3.53 I_P = 3.76 uA (0.94 uA a unit).
-*   So   VREF = V_GS8(0.94 uA) + I_P R3 = 0.755 + 0.107 = 0.862 V, and M4 (same unit) at
-*        VREF carries 2.0 uA: it runs at 2.1x the current density of M7/M8.
+*   Second loop (sets the bipolar bases): MLC copies ML8's current, MNC1/MNC2 (W 2 / L 16)
+*     mirror it into Z against one PMOS unit MPZ; Z drives VBB (the PNP bases) through the
+*     follower MSF. It settles where I(M8) = k I_P with k = 3.31 as run: ML8 is 7 x W 2 / L 8
+*     and MLC 8 x W 0.5 / L 8 (14 : 4 in W; the narrow fingers carry less, and that
+*     difference moves with the process corner the way that keeps I(M4)'s corner spread
+*     small: -1.9% / +5.1% at ss / ff, against -7% / +10% with MLC as 2 x W 2 / L 8).
+*     I(M8) = 3.54 uA, 0.89 uA a unit.
+*   So   VREF = V_GS8(0.89 uA) + I_P R3 = 0.748 + 0.111 = 0.859 V, and M4 (same unit) at
+*        VREF carries 1.97 uA: it runs at 2.2x the current density of M7/M8.
+*   Mismatch: VREF's sigma is the channel's slope sigma divided by M4's gm/I (5.8 /V). The
+*     ratio devices of both loops are sized for it (first cut: ML W 4 / L 2, MLC W 1 / L 2,
+*     MNC W 2 / L 4: VREF sigma 7.9 mV, slope sigma ~4.6%; as now 3.1 mV and 1.8%, ramp bench
+*     with 30 mismatch samples at tt).
 *
 * Derivation of the ZTC (architecture, "The technique, and what SKY130 changes"): the kit's
 * nfet_01v8 mobility exponent is not the paper's -2, so the design aims at a flat I(M4), not a
 * flat VREF. The PTAT weight (R3 against R1), the CTAT share (R_C) and M8's density (the MLC
 * ratio) were chosen from sweeps of this core alone at 0, 27, 55, 85 C at tt, ss (1.62 V, res
-* and cap high) and ff (1.98 V, low), IZ held at VHOLD. Grid over R3 segment L 44..54 um and
-* R_C segment L 70..100 um (build/scratch sweeps, not committed); chosen R3 = 4 x 52 um,
-* R_C = 24 x 88 um:
-*   corner   I(M4) nA at 0 / 27 / 55 / 85 C        spread
-*   tt       2001.9 / 1998.2 / 2000.1 / 2003.9      0.29 %
-*   ss_cold  1943.6 / 1935.1 / 1932.2 / 1931.4      0.63 %
-*   ff_hot   2116.5 / 2116.6 / 2122.6 / 2129.9      0.63 %
-* Supply: VREF 0.861889 / 0.861822 / 0.861773 V at VDD 1.62 / 1.80 / 1.98 V (tt, 27 C), a
-* 0.12 mV move, about 70 dB at DC. Before MLC had its cascode MLCK the move was 2.2 mV
-* (44 dB): see docs/notes.md.
+* and cap high) and ff (1.98 V, low), IZ held at VHOLD. Grid over R3 segment L 40..56 um and
+* R_C segment L 80..96 um, and five ML/MLC geometries (sweeps of this core alone, decks not
+* committed); chosen R3 = 4 x 54 um, R_C = 24 x 88 um. The coretemp bench (benches/
+* coretemp.sp, 0..85 C in 5 C steps; plot docs/plots/core_temp.png) then gave:
+*   corner   I(M4) nA at 0 / 25 / 55 / 85 C        spread
+*   tt       1972.0 / 1968.5 / 1968.7 / 1970.0      0.19 %
+*   ss_cold  1931.4 / 1930.8 / 1933.0 / 1935.3      0.24 %
+*   ff_hot   2073.4 / 2069.1 / 2069.6 / 2071.7      0.22 %
+* Supply: VREF 0.859245 / 0.859215 / 0.859204 V at VDD 1.62 / 1.80 / 1.98 V (tt, 27 C, core
+* alone), a 0.04 mV move. Before MLC had its cascode MLCK the move was 2.2 mV (44 dB): see
+* docs/notes.md.
 *
 * Changes from the paper, and why:
 * - pnp_05v5 (the kit's vertical PNP, collector = substrate), Q1 : Q2 = 1 : 8 for a 3x3 array
-*   with Q1 in the centre (the layout plan); the bases sit at VBB (about 83 mV), set by the
+*   with Q1 in the centre (the layout plan); the bases sit at VBB (about 76 mV), set by the
 *   second loop above, not tied to VSS.
 * - res_high_po throughout (low tempco, high sheet); R1, R3A/R3B and RCA/RCB are repeated
 *   segments of one width each, so matched pairs are the same geometry.
@@ -53,23 +64,23 @@
 * - M7, M8 and M4 are the same W 3.2 / L 20 unit (4 + 4 + 1): L 20 for low mismatch and the
 *   model bin that M4's ZTC was found in; the architecture asks >= 200 um2 for M7/M8 in total
 *   (4 x 64 um2 = 256 um2 each).
-* - MC7/MC8 cascode the TIA pair at VC = 1.20 V (MVC diode + RH), so VHOLD = 0.44 V is set by
+* - MC7/MC8 cascode the TIA pair at VC = 1.19 V (MVC diode + RH), so VHOLD = 0.44 V is set by
 *   VC and a V_GS, not by VDD; the amplifier copies it onto M4's drain.
 * - CX7 (5 x cap_mim_m3_1 30 x 30 um, about 9.2 pF, X7 to VDD) is the TIA loop's dominant
-*   pole: without it the loop rang (phase margin -29 deg at 14.9 MHz); with it 76 deg at
-*   216 kHz (benches/loopcore.sp; see docs/notes.md).
+*   pole: without it the loop rang (phase margin -29 deg at 14.9 MHz); with it 68 deg at
+*   224 kHz at tt as now (benches/loopcore.sp; see docs/notes.md).
 * - Start-up: MSU1 (pfet W 0.42 / L 20, gate VSS) pulls SU up with ~0.5 uA; once the core runs,
 *   MSU2 (a mirror of NB) sinks more than that and SU sits near VSS, so MSU3 (which pulls VG
 *   low, turning the PMOS sources on) and MSU4 (which pulls the cascode bias VPC low) are off
 *   (~0.1 pA each). In the zero-current state NB = 0, SU rises, and MSU3 and MSU4 start the
 *   core: both the sources' gates and their cascodes' gates must be pulled.
-* - VBP: MVBP (an M4 unit, gate VREF, 2.0 uA) into two diode-connected pfet_01v8 W 2 / L 2:
+* - VBP: MVBP (an M4 unit, gate VREF, 1.97 uA) into two diode-connected pfet_01v8 W 2 / L 2:
 *   1.0 uA per unit for the amplifier's and comparator's tails (a temperature-flat bias).
 * - VLB / ILB: the loop-break probe of benches/loopcore.sp (ac values lbv, lbi; 0 V and 0 A
 *   and no effect in the channel).
 *
-* Current from VDD (tt, DC operating point of the core alone): 23.3 uA = 5 PMOS units 5.4 +
-* MPD 1.1 + M9 1.1 + ML7/ML8 7.5 + MLC 1.1 + MSF 3.6 + MBP1/2 2.0 + MSU1 0.5 + MPCD 1.1 uA
+* Current from VDD (tt, DC operating point of the core alone): 22.7 uA: five PMOS units 5.4,
+* MPD 1.1, M9 1.1, ML7/ML8 7.1, MLC 1.1, MSF (VBB follower), MBP1/2 2.0, MSU1 0.5, MPCD 1.1 uA
 * (budget <= 45 uA).
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um. No wire loads inside the
 * core yet (its nodes are local; estimates come with the layout).
@@ -89,8 +100,20 @@ XM8_3 D8 B VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=
 XMC7 X7 VC VHOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC8 X8 VC D8 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS mirror load, lvt for headroom at 1.62 V; X8 diode, X7 the TIA's high-gain node
-XML8 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML7 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML8_0 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_1 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_2 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_3 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_4 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_5 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_6 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_0 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_1 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_2 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_3 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_4 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_5 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_6 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dominant pole of the TIA loop, X7 to VDD (so VDD steps do not kick X7)
 XCX7_0 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_1 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -119,13 +142,21 @@ XMPBK NB VPC MPBc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 p
 XMPCD VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNPC VPC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- second loop: MLC copies ML8's current into N1; MLCK (lvt, body on its source, wide
-* and short for a low V_SG) cascodes MLC from VPC so its V_SD no longer follows VDD (this
-* was the supply sensitivity of VREF); MNC1/MNC2 mirror to Z against the unit MPZ
-XMLC MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- second loop: MLC (8 narrow fingers) copies ML8's current into N1; MLCK (lvt, body on
+* its source, wide and short for a low V_SG) cascodes MLC from VPC so its V_SD no longer
+* follows VDD (this was the supply sensitivity of VREF); MNC1/MNC2 (long, for matching)
+* mirror to Z against the unit MPZ
+XMLC_0 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLC_1 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLC_2 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLC_3 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLC_4 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLC_5 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLC_6 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLC_7 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLCK N1 VPC MLCc MLCc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNC1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC2 Z N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC2 Z N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Z's compensation (cap_mim_m3_1 20 x 20 um, ~0.8 pF) and the follower that drives VBB
 XCZ Z VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMSF VDD Z VBB VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -141,14 +172,14 @@ XQ2_5 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_6 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_7 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * ---- R3A / R3B: 4 x 52 um res_high_po_0p69 each (~100 kohm), the PTAT weight on VREF
-XR3A0 VREF R3A_1 VSS sky130_fd_pr__res_high_po_0p69 l=52.0
-XR3A1 R3A_1 R3A_2 VSS sky130_fd_pr__res_high_po_0p69 l=52.0
-XR3A2 R3A_2 R3A_3 VSS sky130_fd_pr__res_high_po_0p69 l=52.0
-XR3A3 R3A_3 A VSS sky130_fd_pr__res_high_po_0p69 l=52.0
-XR3B0 T2 R3B_1 VSS sky130_fd_pr__res_high_po_0p69 l=52.0
-XR3B1 R3B_1 R3B_2 VSS sky130_fd_pr__res_high_po_0p69 l=52.0
-XR3B2 R3B_2 R3B_3 VSS sky130_fd_pr__res_high_po_0p69 l=52.0
-XR3B3 R3B_3 B VSS sky130_fd_pr__res_high_po_0p69 l=52.0
+XR3A0 VREF R3A_1 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
+XR3A1 R3A_1 R3A_2 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
+XR3A2 R3A_2 R3A_3 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
+XR3A3 R3A_3 A VSS sky130_fd_pr__res_high_po_0p69 l=54.0
+XR3B0 T2 R3B_1 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
+XR3B1 R3B_1 R3B_2 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
+XR3B2 R3B_2 R3B_3 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
+XR3B3 R3B_3 B VSS sky130_fd_pr__res_high_po_0p69 l=54.0
 * ---- R1: 3 x 50 um res_high_po_0p69 (~72 kohm): V_T ln 8 / R1 = 0.75 uA
 XR10 B R1_1 VSS sky130_fd_pr__res_high_po_0p69 l=50.0
 XR11 R1_1 R1_2 VSS sky130_fd_pr__res_high_po_0p69 l=50.0
