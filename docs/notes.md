@@ -34,6 +34,22 @@ Each entry: what was run, what failed, why, and what changed.
   tt. R3 and R_C were re-chosen from a grid at tt, ss_cold and ff_hot (R3 4 x 52 um, R_C
   24 x 88 um): spread 0.29 / 0.63 / 0.63%, I(M4) 1998 nA at tt, 27 C.
 
+- **Slope sigma over budget from the core's ratio devices.** Run: the ramp bench with 30
+  mismatch samples at tt: VREF sigma 7.9 mV, so about 4.6% of slope (row slope_sigma: sigma/
+  mean at most 3%). Cause: VREF = V_GS8 + I_P R3 carries the TIA's offset (the lvt mirror
+  ML7/ML8, W 4 / L 2: ~4 mV referred to A/B) times the PTAT weight, and M8's current density
+  is set by the ratio MLC : ML8 and by MNC1 : MNC2 (W 1 / L 2 and W 2 / L 4: a few % each,
+  which moves V_A by that over M8's gm/I). Fix: ML7/ML8 as 7 fingers W 2 / L 8 each, MLC as
+  8 fingers W 0.5 / L 8, MNC1/MNC2 W 2 / L 16: VREF sigma 3.1 mV, slope sigma 1.8%.
+- **The matched ratio devices tripled I(M4)'s corner spread.** Run: core temperature sweeps at
+  three corners after the change above, first with MLC as 2 x W 2 / L 8 (the same finger as
+  ML8): I(M4) -7% at ss_cold and +10% at ff_hot against tt (was -3% / +6%), which with C_R's
+  corners leaves no untrimmed slope inside 0.125..0.1875 V/us at both ends. Cause: the first
+  cut's narrow MLC (W 1 against ML8's W 4) had a width-dependent threshold whose shift across
+  corners moved the ratio k the way that cancelled part of the ZTC current's process spread;
+  matched fingers removed that. Fix: MLC of narrow fingers again (8 x W 0.5 / L 8), chosen
+  among five geometries: -1.9% / +5.1%, then R3 re-chosen (4 x 54 um) for flatness (spread
+  0.19 / 0.24 / 0.22% at tt / ss_cold / ff_hot).
 - **Start-up took 185 us at ss_cold (row startup_time: at most 100 us).** Run: the startup bench
   at ss_cold (channel from all nodes at 0 V, 1 us supply ramp); tt 17.7 us, ff_hot 10.5 us.
   Waveforms: the start-up pulled the PMOS sources' gate VG low at once, yet VREF crept from
@@ -64,6 +80,19 @@ Each entry: what was run, what failed, why, and what changed.
   railed: IZ - VHOLD = -10.7 mV". Cause: the on-state check averaged IZ - VHOLD over 300 ns,
   a third of the 1 MHz ripple period. Fix: the window is one whole period (1 us) before RST's
   release, and the ramp's 5 mV hold check runs on the clean ramp only.
+- **Reset restored the deck's temperature.** Run: the trim bench at tt printed a drift of
+  0.011%; its log showed the same slope at 0, 27, 55 and 85 C. Cause: each transient runs
+  after `reset`, and ngspice's reset re-reads the deck's `.temp`, undoing `option temp`. Fix:
+  the temperature is set again after every reset, and every transient's "Doing analysis at
+  TEMP" line is checked against it (pytest covers the check). The drift at tt then read
+  0.25%.
+- **The conversion bench's first ramp ran 6% fast.** Run: conv at tt after the ripple filter:
+  trim code 28 where the trim bench found 36 (slope at code 32: 0.1616 against 0.1520 V/us).
+  Cause: the controller's outputs start at 0 in the operating point, so RST was low there:
+  C_R unshorted, RAMP at VDD, the output units in triode; when the controller then raised RST
+  the filtered gate line VGF (time constant ~7 us) was still recovering through the ramp.
+  The part itself holds RST high while idle. Fix: the bench starts with `.ic v(rst)=VDD`,
+  the controller's idle state.
 - **The comparator's noise bench did not end.** Run: cmpnoise at tt, first cut, which found the
   trip point by a DC sweep of INP in 10 nV steps: every point needed gmin stepping, and after
   20 minutes it was stopped. Fix: a DC-only feedback (an inductor from a follower source)
@@ -71,6 +100,21 @@ Each entry: what was run, what failed, why, and what changed.
   INP through 1 F; .noise then sees the loop open. With 1 MH the loop was still closed below
   about 1 kHz (the comparator's gain is ~2e6) and the figure read 2.4 mV; 1e12 H opens it
   (gain flat at 128.6 dB from 10 Hz, figure 52.5 uV at tt).
+
+## Amplifier (spice/lakra_amp.spice)
+
+- **Its offset failed the channel benches' 5 mV hold check in mismatch runs.** Run: the ramp
+  bench with 30 mismatch samples at tt: 16 of 30 samples printed nothing, with |IZ - VHOLD|
+  up to 10 mV (design review R2 holds it to 5 mV in every channel bench). Cause: the input
+  pair, lvt W 4 / L 1 (4 um2), has ~7.7 mV offset sigma at the kit's LVT matching constant.
+  Attempts: (1) 4 fingers W 4 / L 8 a side, mirror W 8 / L 8: 2 of 30 over (5.4, 5.6 mV;
+  static offsets, seen in the waveform); (2) 8 fingers a side with the same mirror: 0 of 30.
+- **The larger pair cost phase margin.** Run: benches/loopamp.sp at three corners: 46 deg at
+  ff_hot with 4 fingers, 43..48 deg with 8 (was 67..72). Cause: the mirror's N0 pole fell
+  (64 um2 gates) and the pair's gm rose (the crossover goes with gm x RZ / CI). Raising CI
+  alone lowered the margin further (37 deg at ff_hot with 9 pF): it moved the crossover
+  towards the RZ-CC zero. Fix: sweeps of CI x RZ x CC at tt and ff_hot; CC 3 tiles (5.4 pF),
+  CI 6 tiles (10.8 pF), RZ 6 segments (~280 kohm): 49.4 / 50.9 / 50.4 deg.
 
 ## Output stage (spice/gen_lakra_out.py)
 
