@@ -326,6 +326,8 @@ def env_corner():
 
 
 T_REL = 1.5e-6      # s: RST released (PWL drive); the core and the loop settle before it
+T_SEARCH = 1.0e-6   # s: RST's release is looked for after this (it is high before, from the
+                    #    operating point in PWL mode and from the controller's reset otherwise)
 T_STOP = 7.5e-6     # s: the slowest corner's ramp (0.125 V/us) passes 0.6 V by 6.3 us
 
 
@@ -343,7 +345,7 @@ def channel_deck(corner, root, counter=False, ripple=False):
         f".include {corner['netlist']}",
         f".include {root}/spice/lakra.spice",
         f".param vdd={vdd} vin=0.4 " + " ".join(f"b{i}=0" for i in range(TRIM_BITS))
-        + " rip_a=0 rip_ph=0",
+        + f" rip_a=0 rip_ph=0 trel={T_REL}",
     ]
     if ripple:
         lines.append("Vdd vdd_src 0 DC {vdd} SIN({vdd} {rip_a} 1Meg 0 0 {rip_ph})")
@@ -391,7 +393,7 @@ def channel_deck(corner, root, counter=False, ripple=False):
     else:
         lines += [
             "* RST: high, released at T_REL with a 0.2 ns edge, through 2 kohm",
-            f"Vrst rst_src 0 PWL(0 {{vdd}} {T_REL} {{vdd}} {T_REL + 0.2e-9} 0)",
+            "Vrst rst_src 0 PWL(0 {vdd} {trel} {vdd} {trel+0.2e-9} 0)",
             "Rrst rst_src rst 2k",
         ]
     lines += [".end", ""]
@@ -405,6 +407,7 @@ class Channel:
     vdd: float
     counter: bool = False
     temp: float = None
+    trel: float = T_REL
     log: list = field(default_factory=list)
 
     def set(self, temp=None, vdd=None, code=None, vin=None, **params):
@@ -421,6 +424,8 @@ class Channel:
                 cmds.append(f"alterparam b{i}={b}")
         if vin is not None:
             cmds.append(f"alterparam vin={vin}")
+        if "trel" in params:
+            self.trel = params["trel"]
         for k, v in params.items():
             cmds.append(f"alterparam {k}={v}")
         self.session.run(cmds)
@@ -444,15 +449,18 @@ class Channel:
             raise BenchError(f"measure failed: {', '.join(failed)}")
         return v
 
-    def transient(self, tstop=T_STOP):
-        """One transient; returns RST's release time and the on-state checks before it."""
+    def transient(self, tstop=None):
+        """One transient; returns RST's release time and the on-state checks before it.
+        tstop defaults to the PWL release time (parameter trel) plus T_STOP - T_REL."""
+        if tstop is None:
+            tstop = self.trel + (T_STOP - T_REL)
         cmds = ["reset"] + ([f"option temp={self.temp}"] if self.temp is not None else [])
         out = self.session.run(cmds + [f"tran 2n {tstop} 0 10n"])
         if self.temp is not None:
             check_analysis_temp(out, self.temp)
-        trel = self.measure([f"meas tran trel when v(rst)={self.vdd / 2} fall=1"],
+        trel = self.measure([f"meas tran trel when v(rst)={self.vdd / 2} fall=1 td={T_SEARCH}"],
                             ["trel"])["trel"]
-        if not trel > 100e-9:
+        if not trel > T_SEARCH:
             raise BenchError("RST never released")
         # the on-state window is one whole period of the ripple bench's 1 MHz, so a rippled
         # run's mean is not read as an offset

@@ -5,7 +5,7 @@ time T, so the bench runs at the corner's TRIMMED code (found at 27 C, 1.8 V as 
 does), where 0.4 V is crossed at 2.56 us; at the untrimmed code a corner's slope moves T and
 can hide the error. Then, at the corner's temperature and supply, VIN = 0.4 V: the
 comparator's crossing time clean and with the ripple at phases 0, 90, 180, 270 deg (phase at
-RST's release). With d(phi) = c + A cos(phi - phi0), prints dcode_lsb = |c| + A in LSB from
+RST's release). RST is released 40 us after the ripple starts (see SETTLE). With d(phi) = c + A cos(phi - phi0), prints dcode_lsb = |c| + A in LSB from
 dt x the measured slope / 3.125 mV; also the trim code and that slope.
 """
 import sys
@@ -15,6 +15,10 @@ from lakra_bench import (T_REL, BenchError, open_channel, print_figures, ripple_
 
 AMPLITUDE = 0.020   # V, on the source side of the 1 ohm
 FREQ = 1e6
+# The ripple runs this long before RST's release (a whole number of periods), clean runs too:
+# the ripple shifts the mirror's operating point through slow paths (the output units' gate
+# filter, ~7 us), so a release 1.5 us after the ripple starts read a third of the steady shift.
+SETTLE = 40e-6
 
 
 def crossing(ch, slope=False):
@@ -32,11 +36,12 @@ def main():
     corner, ch = open_channel("ripple", ripple=True)
     try:
         trim, _ = ch.trim()
-        ch.set(temp=corner["temp"], vdd=corner["vdd"], code=trim, vin=0.4, rip_a=0)
+        trel = T_REL + SETTLE
+        ch.set(temp=corner["temp"], vdd=corner["vdd"], code=trim, vin=0.4, rip_a=0, trel=trel)
         t_clean, slope = crossing(ch, slope=True)
         shifts = {}
         for phase in (0, 90, 180, 270):
-            ph0 = (phase - 360.0 * FREQ * T_REL) % 360.0
+            ph0 = (phase - 360.0 * FREQ * trel) % 360.0
             ch.set(rip_a=AMPLITUDE, rip_ph=ph0)
             t, _ = crossing(ch)
             shifts[phase] = t - t_clean
