@@ -93,6 +93,12 @@ Each entry: what was run, what failed, why, and what changed.
   the filtered gate line VGF (time constant ~7 us) was still recovering through the ramp.
   The part itself holds RST high while idle. Fix: the bench starts with `.ic v(rst)=VDD`,
   the controller's idle state.
+- **The ripple bench read the ripple before it had settled.** Run: a copy of the ripple deck
+  at ss_cold with RST released 1.5, 20.5, 40.5 and 60.5 us into the ripple: crossing shifts
+  17.9, 47.6, 50.8, 51.1 ns. Cause: the ripple started at t = 0 with the operating point, and
+  its effect reaches the ramp through slow paths (the output units' gate filter, ~7 us), so
+  the bench read a third of it. Fix: clean and rippled runs release RST 40 us into the run.
+  The row ripple_mid then reads 2.55 LSB at ss_cold, unmet: docs/attempts/ripple_mid.md.
 - **The comparator's noise bench did not end.** Run: cmpnoise at tt, first cut, which found the
   trip point by a DC sweep of INP in 10 nV steps: every point needed gmin stepping, and after
   20 minutes it was stopped. Fix: a DC-only feedback (an inductor from a follower source)
