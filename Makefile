@@ -1,15 +1,23 @@
 # Lakra: build, tests and the main job.
 #   make cosim     the controller as a d_cosim library (Verilator through ngspice's vlnggen)
-#   make test      pytest of the measurement code
+#   make test      pytest of the measurement code; the generated netlist is up to date
 #   make conv-tt   the main job: a whole-channel conversion at typical (signoff sim)
 #   make signoff   every configuration in signoff/, whole
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 COSIM := build/cosim/lakra_cosim.so
 RTL := rtl/lakra_cosim.sv rtl/lakra_ctrl.sv
 
-.PHONY: all cosim test conv-tt signoff clean
-all: cosim
+.PHONY: all cosim venv test conv-tt signoff clean
+all: cosim venv
+
+# the Python packages the project imports, in a venv of its own
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 cosim: $(COSIM)
 
@@ -21,14 +29,17 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen lakra_cosim.v lakra_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat build/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 
-test: cosim
+test: cosim venv
 	$(PYTHON) -m pytest -q tests
+	@# the committed output stage is what its generator types out now
+	mkdir -p build && $(PYTHON) spice/gen_lakra_out.py build/lakra_out.spice
+	cmp build/lakra_out.spice spice/lakra_out.spice
 
-conv-tt: cosim
-	signoff sim signoff/lakra.toml conv --corner tt
+conv-tt: cosim venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lakra.toml conv --corner tt
 
-signoff: cosim
-	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
+signoff: cosim venv
+	export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 
 clean:
 	rm -rf build

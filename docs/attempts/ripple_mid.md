@@ -1,9 +1,9 @@
 # ripple_mid: attempts
 
 Row: ripple.dcode_lsb at most 1 LSB (20 mV of 1 MHz on VDD through 1 ohm, VIN = 0.4 V, the
-corner's trimmed code), every corner. Status: **unmet**. Best figure on the present bench:
-2.55 LSB at ss_cold (schematic; `signoff sim signoff/lakra.toml ripple --corner ss_cold`,
-2026-12-24, netlists of commit 1bf9322).
+corner's trimmed code), every corner. Status: **unmet**. Figures on the present bench
+(schematic; `signoff sim signoff/lakra.toml ripple --corner C`, 2026-12-24, netlists of
+commit 1bf9322): 1.66 LSB at tt, 2.55 LSB at ss_cold, 1.51 LSB at ff_hot.
 
 ## What the error is
 
