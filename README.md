@@ -34,8 +34,9 @@ Every figure below is from the **schematic** (no layout is drawn yet), from runs
 `signoff sim signoff/lakra.toml BENCH --corner C` on 2026-12-24 with the netlists of commit
 2d82c0e (spice/ unchanged since); conv and ripple with the benches of commit 1bf9322. Corners
 (locked): tt 1.8 V 27 C; ss_cold ss, 1.62 V, 0 C, res and cap high; ff_hot ff, 1.98 V, 85 C,
-res and cap low. `signoff run signoff/lakra.toml` makes them all again and judges them; its
-verdict, not this table, is the sign-off.
+res and cap low. `signoff run signoff/lakra.toml` makes every judged figure again and judges
+it (the coretemp and headroom benches, which no row judges, come from `signoff sim` only);
+its verdict, not this table, is the sign-off.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
