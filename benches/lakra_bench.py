@@ -410,7 +410,7 @@ class Channel:
     trel: float = T_REL
     log: list = field(default_factory=list)
 
-    def set(self, temp=None, vdd=None, code=None, vin=None, **params):
+    def set(self, temp=None, vdd=None, code=None, vin=None, trel=None, **params):
         cmds = []
         if temp is not None:
             # kept and set again after every reset: reset restores the deck's .temp
@@ -424,8 +424,10 @@ class Channel:
                 cmds.append(f"alterparam b{i}={b}")
         if vin is not None:
             cmds.append(f"alterparam vin={vin}")
-        if "trel" in params:
-            self.trel = params["trel"]
+        if trel is not None:
+            # RST's PWL release; transient() runs to trel + (T_STOP - T_REL)
+            self.trel = trel
+            cmds.append(f"alterparam trel={trel}")
         for k, v in params.items():
             cmds.append(f"alterparam {k}={v}")
         self.session.run(cmds)

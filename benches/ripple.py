@@ -5,8 +5,9 @@ time T, so the bench runs at the corner's TRIMMED code (found at 27 C, 1.8 V as 
 does), where 0.4 V is crossed at 2.56 us; at the untrimmed code a corner's slope moves T and
 can hide the error. Then, at the corner's temperature and supply, VIN = 0.4 V: the
 comparator's crossing time clean and with the ripple at phases 0, 90, 180, 270 deg (phase at
-RST's release). RST is released 40 us after the ripple starts (see SETTLE). With d(phi) = c + A cos(phi - phi0), prints dcode_lsb = |c| + A in LSB from
-dt x the measured slope / 3.125 mV; also the trim code and that slope.
+RST's release). RST is released 40 us after the ripple starts (see SETTLE). With
+d(phi) = c + A cos(phi - phi0), prints dcode_lsb = |c| + A in LSB from dt x the measured
+slope / 3.125 mV; also the trim code and that slope.
 """
 import sys
 
