@@ -28,6 +28,8 @@ Vm vdd vddc 0
 * ramp transistor M4 (drain IZ) is held at VHOLD by an ideal stand-in for the amplifier, EIZ:
 * the comparator bench needs only VBP, which does not depend on IZ's load.
 Xcore vdd 0 vref iz vhold vbp lakra_core
+* the core joins its three leaves (spice/lakra_core.spice)
+.include spice/lakra_core.spice
 EIZ iz 0 vhold 0 1
 
 * VIN through 1 kohm

@@ -26,6 +26,8 @@ Vdd vdd 0 DC {vdd}
 
 * VBP from the real core; M4's drain held at VHOLD by an ideal stand-in for the amplifier
 Xcore vdd 0 vref iz vhold vbp lakra_core
+* the core joins its three leaves (spice/lakra_core.spice)
+.include spice/lakra_core.spice
 EIZ iz 0 vhold 0 1
 
 Vin vin_src 0 DC 0.4

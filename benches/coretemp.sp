@@ -7,6 +7,8 @@ coretemp: lakra_core alone, I(M4) over temperature (the ZTC sweep of the core's 
 * trimmed drift of the whole channel is the trim bench's.
 Vdd vdd 0 DC {vdd}
 Xcore vdd 0 vref izs vhold vbp lakra_core
+* the core joins its three leaves (spice/lakra_core.spice)
+.include spice/lakra_core.spice
 EIZ iz 0 vhold 0 1
 VM iz izs 0
 .control

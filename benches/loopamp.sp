@@ -10,6 +10,8 @@ loopamp: loop gain of the amplifier loop that holds M4's drain (Tian's injection
 Vdd vdd_src 0 DC {vdd}
 Rs vdd_src vdd 1
 Xcore vdd 0 vref iz vhold vbp lakra_core
+* the core joins its three leaves (spice/lakra_core.spice)
+.include spice/lakra_core.spice
 Xamp  vdd 0 iz vhold a vbp lakra_amp
 Vi g a DC 0 AC {va}
 Ii 0 a DC 0 AC {ia}

@@ -1,26 +1,30 @@
 loopcore: loop gain of the reference core's TIA loop (Tian's injection)
-* The four leaves as in spice/lakra.spice. The core's loop is broken inside lakra_core between
-* the gain stage's diode node VGD and the PMOS sources' gate line VG, by the core's own probe:
-* a 0 V source VLB (VG to VGD) and a 0 A current source ILB into VGD, whose ac values are the
-* core's parameters lbv and lbi (0 in the channel). Both stay in the circuit in both runs, so
-* the loop keeps its own loads. Run 1: lbv = 1, Tv = -v(VGD)/v(VG). Run 2: lbi = 1,
-* Ti = -i(VGD side)/i(VG side).
+* The channel's leaves as in spice/lakra.spice and spice/lakra_core.spice, with the core's TIA
+* loop broken at its gate line VG, between the gain stage's output in lakra_core_tia (node a)
+* and the PMOS sources' gates in lakra_core_bias (node g): a 0 V source Vi in series and a 0 A
+* current source Ii at a. Both stay in the circuit in both runs, so the loop keeps its own
+* loads. Run 1: Vi = 1 (ac), Tv = -v(a)/v(g). Run 2: Ii = 1 (ac), Ti = -i(a side)/i(g side).
 * T = (Tv Ti - 1) / (Tv + Ti + 2). Phase margin = 180 + phase(T) at |T| = 1.
 * The operating point is checked first: core on, |IZ - VHOLD| <= 5 mV, VG 0.2 V inside the
 * rails; otherwise nothing is printed. RST high (C_R shorted), trim code 32, VIN 0.4 V.
 .param va=1 ia=0
 Vdd vdd_src 0 DC {vdd}
 Rs vdd_src vdd 1
-Xcore vdd 0 vref iz vhold vbp lakra_core lbv={va} lbi={ia}
-Xamp  vdd 0 iz vhold g vbp lakra_amp
-Xout  vdd 0 iz g rst t0 t1 t2 t3 t4 t5 ramp lakra_out
+* the core's leaves as in spice/lakra_core.spice, the TIA loop broken at VG
+Xarr  0 vbb vref ct2 iz vhold d8 vbp lakra_core_array
+Xtia  vdd 0 vhold d8 vc vpc nb z a vbb lakra_core_tia
+Xbias vdd 0 g vref ct2 vc vpc nb z vbp lakra_core_bias
+Vi g a DC 0 AC {va}
+Ii 0 a DC 0 AC {ia}
+Xamp  vdd 0 iz vhold vg vbp lakra_amp
+Xout  vdd 0 iz vg rst t0 t1 t2 t3 t4 t5 ramp lakra_out
 Xcmp  vdd 0 ramp vin cmp vbp lakra_cmp
 * wire load estimates as in spice/lakra.spice
 CWIZ iz 0 10f
 CWVH vhold 0 10f
 CWVB vbp 0 30f
 CWRA ramp 0 15f
-CWVG g 0 20f
+CWVG vg 0 20f
 Vrst rst_src 0 DC {vdd}
 Rrst rst_src rst 2k
 Vt5 t5_src 0 DC {vdd}
@@ -41,10 +45,10 @@ if dh > 5e-3
   let ok = 0
   echo "amplifier railed: IZ - VHOLD beyond 5 mV"
 end
-if v(g) < 0.2
+if v(vg) < 0.2
   let ok = 0
 end
-if v(g) > vdd - 0.2
+if v(vg) > vdd - 0.2
   let ok = 0
 end
 if v(vref) < 0.45
@@ -56,12 +60,12 @@ if v(vref) > 1.25
 end
 if ok > 0
   ac dec 20 100 1e9
-  let tv = -v(xcore.vgd)/v(xcore.vg)
+  let tv = -v(a)/v(g)
   alterparam va=0
   alterparam ia=1
   reset
   ac dec 20 100 1e9
-  let ix = -i(v.xcore.vlb)
+  let ix = -i(vi)
   let iy = 1 - ix
   let ti = -iy/ix
   let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)

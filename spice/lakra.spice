@@ -1,12 +1,15 @@
 * lakra: the Lakra channel, the four analog leaves and their wire loads. Hand-written.
 * Not listed in signoff; benches .include it.
 *
-*   lakra_core  bandgap-TIA ZTC reference: VREF, M4's drain IZ, VHOLD, bias VBP
+*   lakra_core  bandgap-TIA ZTC reference: VREF, M4's drain IZ, VHOLD, bias VBP (three leaves)
 *   lakra_amp   two-stage Miller amplifier: holds IZ at VHOLD by driving the mirror gates VG
 *   lakra_out   PMOS cascode mirror, 94 + 6-bit steered trim DAC, C_R, reset switch -> RAMP
 *   lakra_cmp   continuous-time comparator: CMP rises when RAMP passes VIN
 *
 * Ports: VDD VSS VIN RST T0..T5 (trim code, static) CMP VREF RAMP
+
+* The core's three leaves are joined in spice/lakra_core.spice, included here.
+.include lakra_core.spice
 
 .subckt lakra VDD VSS VIN RST T0 T1 T2 T3 T4 T5 CMP VREF RAMP
 Xcore VDD VSS VREF IZ VHOLD VBP lakra_core

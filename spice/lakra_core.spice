@@ -1,5 +1,14 @@
-* lakra_core: bandgap-TIA reference core of the Lakra channel (hand-written; the resistor
-* chains are regular, one line a segment).
+* lakra_core: bandgap-TIA reference core of the Lakra channel. Hand-written. Not listed in
+* signoff: it joins the core's three leaves, each in its own file, and the channel
+* (spice/lakra.spice) and the benches include it.
+*   lakra_core_array  the matched devices, drawn in layout/: the 3x3 PNP array (Q1, Q2 x 8),
+*                     R1, R3A/R3B, RCA/RCB, and the row M4, M7 x 4, M8 x 4, MVBP
+*   lakra_core_tia    the TIA's cascodes, PMOS load and gain stage (output VG), and the second
+*                     loop's comparison at Z with the follower that drives VBB
+*   lakra_core_bias   the PMOS sources on VG, the cascode biases, VC, VBP and the start-up
+* The TIA loop is broken in its bench at VG (between lakra_core_tia and lakra_core_bias), the
+* second loop at VBB (between lakra_core_tia and lakra_core_array): no source sits inside a
+* block.
 *
 * Job: hold M4 (nfet_01v8, one W 3.2 / L 20 unit, gate VREF, source VSS, drain IZ) at its
 * zero-temperature-coefficient gate voltage, so that I_ZTC = I(M4) ~ 2.0 uA stays flat over
@@ -76,183 +85,14 @@
 *   core: both the sources' gates and their cascodes' gates must be pulled.
 * - VBP: MVBP (an M4 unit, gate VREF, 1.97 uA) into two diode-connected pfet_01v8 W 2 / L 2:
 *   1.0 uA per unit for the amplifier's and comparator's tails (a temperature-flat bias).
-* - VLB / ILB: the loop-break probe of benches/loopcore.sp (ac values lbv, lbi; 0 V and 0 A
-*   and no effect in the channel).
 *
 * Current from VDD (tt, DC operating point of the core alone): 22.7 uA: five PMOS units 5.4,
 * MPD 1.1, M9 1.1, ML7/ML8 7.1, MLC 1.1, MSF (VBB follower), MBP1/2 2.0, MSU1 0.5, MPCD 1.1 uA
 * (budget <= 45 uA).
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um. No wire loads inside the
 * core yet (its nodes are local; estimates come with the layout).
-.subckt lakra_core VDD VSS VREF IZ VHOLD VBP lbv=0 lbi=0
-* ---- output transistor: the ZTC device, one unit of the M4/M7/M8 cell
-XM4 IZ VREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-* ---- TIA pair, 4 units a side (common-centroid with M4 in the layout plan)
-XM7_0 VHOLD A VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM7_1 VHOLD A VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM7_2 VHOLD A VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM7_3 VHOLD A VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM8_0 D8 B VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM8_1 D8 B VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM8_2 D8 B VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM8_3 D8 B VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-* cascodes at VC: M7/M8 drains at VHOLD = VC - V_GS(MC), independent of VDD
-XMC7 X7 VC VHOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC8 X8 VC D8 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS mirror load, lvt for headroom at 1.62 V; X8 diode, X7 the TIA's high-gain node
-XML8_0 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_1 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_2 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_3 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_4 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_5 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_6 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_0 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_1 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_2 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_3 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_4 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_5 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_6 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dominant pole of the TIA loop, X7 to VDD (so VDD steps do not kick X7)
-XCX7_0 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX7_1 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX7_2 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX7_3 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX7_4 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* gain stage X7 -> VG: M9 (lvt, small: X7's load is CX7) into the NMOS mirror MN9/MN10 and
-* the diode MPD that is the PMOS sources' gate line (VGD, joined to VG by the probe VLB)
-XM9 N9 X7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN9 N9 N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN10 VGD N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD VGD VGD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- PMOS sources: one unit each (W 2 / L 8), lvt cascodes W 2 / L 1 at VPC
-XMP1 MP1c VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1K VREF VPC MP1c VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 MP2c VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2K T2 VPC MP2c VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPZ MPZc VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPZK Z VPC MPZc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPH MPHc VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPHK VC VPC MPHc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB MPBc VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPBK NB VPC MPBc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- cascode and mirror biases: NB (diode MNB from MPB), VPC (MPCD diode, narrow and long
-* for V_SG ~ 1.03 V, fed by MNPC from NB)
-XMPCD VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNPC VPC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- second loop: MLC (8 narrow fingers) copies ML8's current into N1; MLCK (lvt, body on
-* its source, wide and short for a low V_SG) cascodes MLC from VPC so its V_SD no longer
-* follows VDD (this was the supply sensitivity of VREF); MNC1/MNC2 (long, for matching)
-* mirror to Z against the unit MPZ
-XMLC_0 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_1 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_2 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_3 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_4 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_5 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_6 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_7 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLCK N1 VPC MLCc MLCc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNC1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC2 Z N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Z's compensation (cap_mim_m3_1 20 x 20 um, ~0.8 pF) and the follower that drives VBB
-XCZ Z VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XMSF VDD Z VBB VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNBB VBB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- bipolar pair, collectors on VSS: Q1 one unit, Q2 eight
-XQ1 VSS VBB A sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_0 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_1 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_2 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_3 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_4 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_5 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_6 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_7 VSS VBB E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-* ---- R3A / R3B: 4 x 52 um res_high_po_0p69 each (~100 kohm), the PTAT weight on VREF
-XR3A0 VREF R3A_1 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
-XR3A1 R3A_1 R3A_2 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
-XR3A2 R3A_2 R3A_3 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
-XR3A3 R3A_3 A VSS sky130_fd_pr__res_high_po_0p69 l=54.0
-XR3B0 T2 R3B_1 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
-XR3B1 R3B_1 R3B_2 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
-XR3B2 R3B_2 R3B_3 VSS sky130_fd_pr__res_high_po_0p69 l=54.0
-XR3B3 R3B_3 B VSS sky130_fd_pr__res_high_po_0p69 l=54.0
-* ---- R1: 3 x 50 um res_high_po_0p69 (~72 kohm): V_T ln 8 / R1 = 0.75 uA
-XR10 B R1_1 VSS sky130_fd_pr__res_high_po_0p69 l=50.0
-XR11 R1_1 R1_2 VSS sky130_fd_pr__res_high_po_0p69 l=50.0
-XR12 R1_2 E2 VSS sky130_fd_pr__res_high_po_0p69 l=50.0
-* ---- RCA / RCB: 24 x 88 um res_high_po_0p35 each (~2.1 Mohm), the CTAT share V_EB1 / R_C
-XRCA0 A RCA_1 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA1 RCA_1 RCA_2 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA2 RCA_2 RCA_3 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA3 RCA_3 RCA_4 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA4 RCA_4 RCA_5 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA5 RCA_5 RCA_6 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA6 RCA_6 RCA_7 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA7 RCA_7 RCA_8 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA8 RCA_8 RCA_9 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA9 RCA_9 RCA_10 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA10 RCA_10 RCA_11 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA11 RCA_11 RCA_12 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA12 RCA_12 RCA_13 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA13 RCA_13 RCA_14 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA14 RCA_14 RCA_15 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA15 RCA_15 RCA_16 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA16 RCA_16 RCA_17 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA17 RCA_17 RCA_18 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA18 RCA_18 RCA_19 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA19 RCA_19 RCA_20 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA20 RCA_20 RCA_21 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA21 RCA_21 RCA_22 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA22 RCA_22 RCA_23 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCA23 RCA_23 VBB VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB0 B RCB_1 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB1 RCB_1 RCB_2 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB2 RCB_2 RCB_3 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB3 RCB_3 RCB_4 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB4 RCB_4 RCB_5 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB5 RCB_5 RCB_6 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB6 RCB_6 RCB_7 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB7 RCB_7 RCB_8 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB8 RCB_8 RCB_9 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB9 RCB_9 RCB_10 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB10 RCB_10 RCB_11 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB11 RCB_11 RCB_12 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB12 RCB_12 RCB_13 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB13 RCB_13 RCB_14 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB14 RCB_14 RCB_15 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB15 RCB_15 RCB_16 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB16 RCB_16 RCB_17 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB17 RCB_17 RCB_18 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB18 RCB_18 RCB_19 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB19 RCB_19 RCB_20 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB20 RCB_20 RCB_21 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB21 RCB_21 RCB_22 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB22 RCB_22 RCB_23 VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-XRCB23 RCB_23 VBB VSS sky130_fd_pr__res_high_po_0p35 l=88.0
-* ---- VC for the TIA cascodes: MPH unit into MVC diode over RH (4 x 100 um 0p35, ~400 kohm)
-XMVC VC VC SVC VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRH0 SVC RH_1 VSS sky130_fd_pr__res_high_po_0p35 l=100.0
-XRH1 RH_1 RH_2 VSS sky130_fd_pr__res_high_po_0p35 l=100.0
-XRH2 RH_2 RH_3 VSS sky130_fd_pr__res_high_po_0p35 l=100.0
-XRH3 RH_3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100.0
-* ---- VBP: an M4 unit at VREF (2.0 uA) into two pfet diodes, 1.0 uA per W 2 / L 2 unit
-XMVBP VBP VREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=20 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMBP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- start-up (see header): weak pull-up MSU1, release by MSU2 (NB mirror), kicks MSU3 (VG)
-* and MSU4 (VPC)
-XMSU1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSU3 VG SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MSU4 pulls VPC low with SU: in the zero state NB is 0, so VPC floats up to VDD - |V_T| and
-* the lvt cascodes block the very currents that would start the core (start-up took 185 us
-* at ss_cold through their leakage alone). W 1 / L 1 overpowers the MPCD diode (W 0.5 / L 4).
-XMSU4 VPC SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- loop-break probe (benches/loopcore.sp); 0 V, 0 A in use
-VLB VG VGD DC 0 AC {lbv}
-ILB VSS VGD DC 0 AC {lbi}
+.subckt lakra_core VDD VSS VREF IZ VHOLD VBP
+Xarr  VSS VBB VREF T2 IZ VHOLD D8 VBP lakra_core_array
+Xtia  VDD VSS VHOLD D8 VC VPC NB Z VG VBB lakra_core_tia
+Xbias VDD VSS VG VREF T2 VC VPC NB Z VBP lakra_core_bias
 .ends lakra_core
