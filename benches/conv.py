@@ -1,16 +1,29 @@
 """conv bench: trim at 27 C, 1.8 V as the trim bench does, then whole-channel conversions.
 
-The channel with its controller (lakra_ctrl in Verilator through d_cosim, 50 MHz) converts
-0.2, 0.4 and 0.6 V at the corner's temperature and supply, and 0 V and 0.78 V for the
-project's own rows. One ngspice session. Prints code_mid (0.4 V), span_codes (code at 0.6 V
-minus code at 0.2 V), code_zero (0 V), code_top (0.78 V) and the trim code.
+The trim code is found on the channel with RST from a PWL source (as the trim bench does;
+the controller plays no part in a slope). Then the channel with its controller (lakra_ctrl in
+Verilator through d_cosim, 50 MHz) converts 0.2, 0.4 and 0.6 V at the corner's temperature
+and supply, and 0 V and 0.78 V for the project's own rows; each conversion's transient ends
+0.3 us after the crossing that the trimmed slope predicts, with 10% to spare on the slope (a
+conversion that has not ended by then fails the bench, never passes it). Two ngspice
+sessions. Prints code_mid (0.4 V), span_codes (code at 0.6 V minus code at 0.2 V), code_zero
+(0 V), code_top (0.78 V) and the trim code.
 """
 import sys
 
-from lakra_bench import BenchError, code_from_bits, open_channel, print_figures, span_and_mid
+from lakra_bench import (SLOPE_SPARE, T_START_CTRL, BenchError, code_from_bits, open_channel,
+                         print_figures, span_and_mid)
 
 VINS = (0.2, 0.4, 0.6, 0.0, 0.78)
 BITS = ["c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0"]
+T_RESET = 10 * 20e-9    # s: start's synchronisation and the controller's 8 reset cycles, rounded up
+T_TAIL = 0.3e-6         # s: the crossing's synchronisation, the code and valid, and margin
+
+
+def conversion_stop(vin, slope_vus):
+    """End of a conversion's transient (s): RST's release, the predicted crossing of VIN at
+    SLOPE_SPARE times the trimmed slope, and a tail."""
+    return T_START_CTRL + T_RESET + vin / (SLOPE_SPARE * slope_vus * 1e6) + T_TAIL
 
 
 def convert(ch, vin, tstop):
@@ -21,19 +34,24 @@ def convert(ch, vin, tstop):
     levels = ch.measure([f"meas tran l{b} find v({b}) at={tstop - 5e-9}" for b in BITS],
                         ["l" + b for b in BITS])
     code = code_from_bits([levels["l" + b] for b in BITS], ch.vdd)
-    ch.log.append(f"convert vin={vin} code={code} valid at {v['tval']:.4e} s")
+    ch.log.append(f"convert vin={vin} code={code} valid at {v['tval']:.4e} s (stop {tstop:.3e})")
     return code
 
 
 def main():
-    corner, ch = open_channel("conv", counter=True)
+    corner, ch = open_channel("conv_trim")
     try:
-        trim, _ = ch.trim()
-        ch.set(temp=corner["temp"], vdd=corner["vdd"], code=trim)
-        codes = {vin: convert(ch, vin, 7.5e-6) for vin in VINS}
+        trim, slopes = ch.trim()
     finally:
         ch.session.close()
-    print("\n".join(ch.log), file=sys.stderr)
+    log = ch.log
+    corner, ch = open_channel("conv", counter=True)
+    try:
+        ch.set(temp=corner["temp"], vdd=corner["vdd"], code=trim)
+        codes = {vin: convert(ch, vin, conversion_stop(vin, slopes[trim])) for vin in VINS}
+    finally:
+        ch.session.close()
+    print("\n".join(log + ch.log), file=sys.stderr)
     mid, span = span_and_mid(codes)
     print_figures({"code_mid": mid, "span_codes": span, "code_zero": codes[0.0],
                    "code_top": codes[0.78], "code_low": codes[0.2], "code_high": codes[0.6],

@@ -21,13 +21,13 @@ T_CLK = 20e-9                # s, 50 MHz count clock
 TRIM_BITS = 6
 TRIM_CODES = 1 << TRIM_BITS
 UNTRIMMED_CODE = 32
+DAC_BASE = 94                # base units of the trim DAC: I_RAMP = I_unit (94 + code)
 DRIFT_TEMPS = (0.0, 27.0, 55.0, 85.0)
 DRIFT_VDDS = (1.62, 1.8, 1.98)
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 VREF_WINDOW = (0.45, 1.25)   # V: outside it the core is taken as off
 HOLD_ERROR_MAX = 5e-3        # V: |IZ - VHOLD| beyond it, the amplifier has railed
 RAIL_MARGIN = 0.2            # V: VG closer than this to a rail, the amplifier has railed
-SLOPE_VIN = 0.7              # V: VIN while a slope is measured with the controller running
 RAMP_RESET_MAX = 5e-3        # V: RAMP during RST
 SENTINEL = -1.2345e30        # a measure that fails leaves this
 
@@ -90,13 +90,16 @@ def slope_vus(t_low, t_high, v_low=0.2, v_high=0.6):
     return (v_high - v_low) / (t_high - t_low) / 1e6
 
 
-def trim_search(measure, target=NOMINAL_SLOPE):
+def trim_search(measure, target=NOMINAL_SLOPE, start=UNTRIMMED_CODE, base=DAC_BASE):
     """Code whose slope is nearest `target`; slope rises with code (row trim_step_positive).
 
-    Binary search from the top bit: a bit is kept when the slope with it is at most the
-    target. The kept code c then has s(c) <= target < s(c + 1) if the slope is monotonic, so
-    c and c + 1 are measured and the nearer one is taken. Returns (code, {code: slope}).
-    `measure(code)` returns the slope of one code, or raises.
+    The DAC is linear in units, s(c) = u (base + c) (architecture, "Trim"), so the slope at
+    `start` predicts the code, c = (base + start) target / s(start) - base, rounded and held
+    to 0..63. From there the search walks one code at a time until two adjacent codes
+    bracket the target, s(lo) <= target < s(lo + 1), or an end of the range is reached, and
+    takes the nearer of the two (the lower on a tie). A linear DAC costs three measurements;
+    a non-linear one costs more, never a wrong answer, as long as the slope is monotonic.
+    Returns (code, {code: slope}). `measure(code)` returns the slope of one code, or raises.
     """
     slopes = {}
 
@@ -108,13 +111,18 @@ def trim_search(measure, target=NOMINAL_SLOPE):
             slopes[code] = value
         return slopes[code]
 
-    code = 0
-    for bit in reversed(range(TRIM_BITS)):
-        trial = code | (1 << bit)
-        if s(trial) <= target:
-            code = trial
-    candidates = [code] + ([code + 1] if code + 1 < TRIM_CODES else [])
-    best = min(candidates, key=lambda c: (abs(s(c) - target), c))
+    last = TRIM_CODES - 1
+    guess = round((base + start) * target / s(start) - base)
+    c = min(max(guess, 0), last)
+    if s(c) <= target:
+        while c < last and s(c + 1) <= target:
+            c += 1
+        candidates = [c] + ([c + 1] if c < last else [])
+    else:
+        while c > 0 and s(c - 1) > target:
+            c -= 1
+        candidates = ([c - 1] if c > 0 else []) + [c]
+    best = min(candidates, key=lambda k: (abs(s(k) - target), k))
     return best, dict(slopes)
 
 
@@ -327,8 +335,21 @@ def env_corner():
 
 T_REL = 1.5e-6      # s: RST released (PWL drive); the core and the loop settle before it
 T_SEARCH = 1.0e-6   # s: RST's release is looked for after this (it is high before, from the
-                    #    operating point in PWL mode and from the controller's reset otherwise)
+                    #    operating point in PWL mode)
 T_STOP = 7.5e-6     # s: the slowest corner's ramp (0.125 V/us) passes 0.6 V by 6.3 us
+RAMP_TOP = 0.6      # V: the slope's upper measuring point
+SLOPE_SPARE = 0.9   # a ramp whose slope is expected runs to RAMP_TOP at this share of it...
+RAMP_TAIL = 0.2e-6  # s: ...and this long after
+WINDOW = 1.02e-6    # s: the on-state checks average over this before RST's release: one
+                    #    whole period of the ripple bench's 1 MHz, so a rippled run's mean is
+                    #    not read as an offset
+# With the controller (conv): start requested at T_START_CTRL; RST, held high by the
+# controller's reset from the operating point, is looked for after T_SEARCH_CTRL (past the
+# first clock edge, before which the controller's outputs are still 0), and the on-state
+# checks average over WINDOW_CTRL (no ripple there).
+T_START_CTRL = 0.5e-6
+T_SEARCH_CTRL = 0.2e-6
+WINDOW_CTRL = 0.2e-6
 
 
 def channel_deck(corner, root, counter=False, ripple=False):
@@ -345,7 +366,7 @@ def channel_deck(corner, root, counter=False, ripple=False):
         f".include {corner['netlist']}",
         f".include {root}/spice/lakra.spice",
         f".param vdd={vdd} vin=0.4 " + " ".join(f"b{i}=0" for i in range(TRIM_BITS))
-        + f" rip_a=0 rip_ph=0 trel={T_REL}",
+        + f" rip_a=0 rip_ph=0 trel={T_REL} tlow=1 tper=2",
     ]
     if ripple:
         lines.append("Vdd vdd_src 0 DC {vdd} SIN({vdd} {rip_a} 1Meg 0 0 {rip_ph})")
@@ -369,10 +390,12 @@ def channel_deck(corner, root, counter=False, ripple=False):
     ]
     if counter:
         lines += [
-            "* 50 MHz clock with 0.2 ns edges; reset released at 100 ns; start at 1.2 us",
+            f"* 50 MHz clock with 0.2 ns edges; reset released at 100 ns; start at {T_START_CTRL:g} s"
+            " for two cycles",
             "Vclk clk 0 PULSE(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)",
             "Vrstn rstn 0 PWL(0 0 100n 0 100.2n {vdd})",
-            "Vstart start 0 PWL(0 0 1.2u 0 1.2002u {vdd} 1.24u {vdd} 1.2402u 0)",
+            f"Vstart start 0 PWL(0 0 {T_START_CTRL:g} 0 {T_START_CTRL + 0.2e-9:g} {{vdd}} "
+            f"{T_START_CTRL + 40e-9:g} {{vdd}} {T_START_CTRL + 40.2e-9:g} 0)",
             "Ain [clk rstn start] [dclk drstn dstart] inbridge",
             f".model inbridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
             "Actl [dclk drstn dstart dcmp] [drst dval dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctl",
@@ -392,8 +415,9 @@ def channel_deck(corner, root, counter=False, ripple=False):
             lines.append(f"Cl{n} {n} 0 5f")
     else:
         lines += [
-            "* RST: high, released at T_REL with a 0.2 ns edge, through 2 kohm",
-            "Vrst rst_src 0 PWL(0 {vdd} {trel} {vdd} {trel+0.2e-9} 0)",
+            "* RST: high, released at trel with a 0.2 ns edge, through 2 kohm; high again after",
+            "* tlow, every tper (one release unless the ripple bench sets them)",
+            "Vrst rst_src 0 PULSE({vdd} 0 {trel} 0.2n 0.2n {tlow} {tper})",
             "Rrst rst_src rst 2k",
         ]
     lines += [".end", ""]
@@ -425,7 +449,7 @@ class Channel:
         if vin is not None:
             cmds.append(f"alterparam vin={vin}")
         if trel is not None:
-            # RST's PWL release; transient() runs to trel + (T_STOP - T_REL)
+            # RST's first release; transient() runs to trel + (T_STOP - T_REL) by default
             self.trel = trel
             cmds.append(f"alterparam trel={trel}")
         for k, v in params.items():
@@ -460,13 +484,13 @@ class Channel:
         out = self.session.run(cmds + [f"tran 2n {tstop} 0 10n"])
         if self.temp is not None:
             check_analysis_temp(out, self.temp)
-        trel = self.measure([f"meas tran trel when v(rst)={self.vdd / 2} fall=1 td={T_SEARCH}"],
+        search, window = (T_SEARCH_CTRL, WINDOW_CTRL) if self.counter else (T_SEARCH, WINDOW)
+        trel = self.measure([f"meas tran trel when v(rst)={self.vdd / 2} fall=1 td={search}"],
                             ["trel"])["trel"]
-        if not trel > T_SEARCH:
-            raise BenchError("RST never released")
-        # the on-state window is one whole period of the ripple bench's 1 MHz, so a rippled
-        # run's mean is not read as an offset
-        w = f"from={trel - 1.02e-6} to={trel - 20e-9}"
+        if not (trel > search and trel > window):
+            raise BenchError(f"RST never released after {search:g} s, or released before "
+                             f"{window:g} s of on-state")
+        w = f"from={trel - window} to={trel - 20e-9}"
         v = self.measure([
             f"meas tran vref avg v(vref) {w}",
             f"meas tran iz avg v(xdut.iz) {w}",
@@ -494,18 +518,38 @@ class Channel:
             raise BenchError(f"amplifier lost IZ during the ramp: {1e3 * h:.2f} mV")
         return s
 
-    def slope(self, code, temp=None, vdd=None):
-        # With the controller in the loop, a conversion ends (and RST returns) once RAMP
-        # passes VIN; VIN is set above the 0.6 V measuring point so the ramp runs past it.
-        self.set(temp=temp, vdd=vdd, code=code, vin=SLOPE_VIN if self.counter else None)
-        op = self.transient()
+    def slope(self, code, temp=None, vdd=None, expect=None):
+        """Slope (V/us) at a trim code. With `expect` (V/us), the transient ends once a ramp
+        of SLOPE_SPARE times that slope would have passed 0.6 V (a slower ramp fails the
+        measure: it is never read short); without it, at T_STOP."""
+        # a slope needs RST from the PWL source: with the controller, a conversion ends (and
+        # RST returns) once RAMP passes VIN
+        if self.counter:
+            raise BenchError("slopes are measured on the deck without the controller")
+        self.set(temp=temp, vdd=vdd, code=code)
+        tstop = None
+        if expect is not None:
+            tstop = self.trel + RAMP_TOP / (SLOPE_SPARE * expect * 1e6) + RAMP_TAIL
+        op = self.transient(tstop)
         s = self.ramp_slope(op["trel"])
         self.log.append(f"slope code={code} temp={temp} vdd={self.vdd} s={s:.6f} V/us")
         return s
 
     def trim(self, target=NOMINAL_SLOPE):
-        """The corner's trim code at 27 C, 1.8 V (its process, res and cap)."""
-        return trim_search(lambda c: self.slope(c, temp=TRIM_TEMP, vdd=TRIM_VDD), target)
+        """The corner's trim code at 27 C, 1.8 V (its process, res and cap). The first slope
+        measured (code 32) sets the expected slope of the others, s32 (94 + c) / (94 + 32),
+        which ends their transients early."""
+        first = {}
+
+        def measure(code):
+            if not first:
+                first[code] = self.slope(code, temp=TRIM_TEMP, vdd=TRIM_VDD)
+                return first[code]
+            (c0, s0), = first.items()
+            return self.slope(code, temp=TRIM_TEMP, vdd=TRIM_VDD,
+                              expect=s0 * (DAC_BASE + code) / (DAC_BASE + c0))
+
+        return trim_search(measure, target)
 
 
 def root_dir():

@@ -14,8 +14,11 @@ from lakra_bench import (DRIFT_TEMPS, DRIFT_VDDS, TRIM_TEMP, TRIM_VDD, BenchErro
 def main():
     corner, ch = open_channel("trim")
     try:
-        code, _ = ch.trim()
-        slopes = {(t, v): ch.slope(code, temp=t, vdd=v) for t in DRIFT_TEMPS for v in DRIFT_VDDS}
+        code, found = ch.trim()
+        # the drift stays within a few % of the trimmed slope: it sets each run's length
+        expect = found[code]
+        slopes = {(t, v): ch.slope(code, temp=t, vdd=v, expect=expect)
+                  for t in DRIFT_TEMPS for v in DRIFT_VDDS}
     finally:
         ch.session.close()
     print("\n".join(ch.log), file=sys.stderr)

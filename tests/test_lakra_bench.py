@@ -70,7 +70,8 @@ def test_trim_search_finds_nearest():
     code, slopes = lb.trim_search(measure)
     # 0.15625 / unit = 126.4 units -> code 32.4 -> nearest 32
     assert code == 32
-    assert len(calls) == len(set(calls)) <= 8
+    # a linear DAC: code 32, the predicted code and its neighbour
+    assert len(calls) == len(set(calls)) <= 3
     # a slower part needs a higher code: 0.9 x unit -> 140.44 units -> code 46.4 -> 46
     code, _ = lb.trim_search(lambda c: 0.9 * dac_slope(c))
     assert code == 46
@@ -79,6 +80,23 @@ def test_trim_search_finds_nearest():
     assert code == 33
     code, _ = lb.trim_search(lambda c: dac_slope(c, unit=0.15625 / 126.45))
     assert code == 32
+
+
+def brute_nearest(f, target=lb.NOMINAL_SLOPE):
+    return min(range(64), key=lambda c: (abs(f(c) - target), c))
+
+
+@pytest.mark.parametrize("bow", [-0.08, -0.02, 0.0, 0.02, 0.08])
+@pytest.mark.parametrize("scale", [0.8, 0.95, 1.0, 1.07, 1.2])
+def test_trim_search_nonlinear_dac_matches_brute_force(bow, scale):
+    # a monotonic DAC bent by up to 8% of its span: the prediction misses by several codes,
+    # and the walk must still land on the nearest code, as a search of all 64 would
+    def f(c):
+        x = c / 63.0
+        return scale * dac_slope(c) * (1 + bow * x * (1 - x))
+    code, slopes = lb.trim_search(f)
+    assert code == brute_nearest(f)
+    assert all(slopes[k] == f(k) for k in slopes)
 
 
 def test_trim_search_ends_of_range():
