@@ -2,6 +2,7 @@
 #   make cosim     the controller as a d_cosim library (Verilator through ngspice's vlnggen)
 #   make test      pytest of the measurement code; the generated netlist is up to date
 #   make conv-tt   the main job: a whole-channel conversion at typical (signoff sim)
+#   make layout    the core's drawn leaf: build/layout/lakra_core_array.gds (Magic, batch)
 #   make signoff   every configuration in signoff/, whole
 SHELL := /bin/bash
 VENV := build/venv
@@ -9,8 +10,8 @@ PYTHON := $(VENV)/bin/python
 COSIM := build/cosim/lakra_cosim.so
 RTL := rtl/lakra_cosim.sv rtl/lakra_ctrl.sv
 
-.PHONY: all cosim venv test conv-tt signoff clean
-all: cosim venv
+.PHONY: all cosim venv test conv-tt layout signoff clean
+all: cosim venv layout
 
 # the Python packages the project imports, in a venv of its own
 venv: $(VENV)/.done
@@ -35,10 +36,19 @@ test: cosim venv
 	mkdir -p build && $(PYTHON) spice/gen_lakra_out.py build/lakra_out.spice
 	cmp build/lakra_out.spice spice/lakra_out.spice
 
+# The drawn leaf, always made afresh from its script (a second); a script error leaves no GDS.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lakra_core_array.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep -h "Error\|^lakra_core_array:" build/layout/magic.log || true
+	@test -f build/layout/lakra_core_array.gds || { echo "magic wrote no GDS"; exit 1; }
+
 conv-tt: cosim venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lakra.toml conv --corner tt
 
-signoff: cosim venv
+signoff: cosim venv layout
 	export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
 
 clean:
