@@ -133,3 +133,22 @@ Each entry: what was run, what failed, why, and what changed.
   (R_F ~640 kohm, C_F ~9.2 pF to VDD, corner ~23 kHz). At DC VGF = VG; the input units and
   the amplifier's loop are unchanged (loopamp 70 deg, was 67). The ripple bench then read
   0.73 LSB at tt (shifts 5.7, 3.1, 10.0, 14.5 ns).
+
+## Core array layout (layout/lakra_core_array.tcl)
+
+- **A MOS unit vanished from the extraction.** Run: `signoff extract signoff/core.toml` on the
+  first cut: 11 nfets where the schematic has 12, and two floating li straps. Cause: each unit
+  was generated at (0,0) and then moved; the move east put the second unit exactly on the
+  first, Magic refused it ("would end up on top of an identical copy"), and the next move
+  shifted the first unit instead. Fix: the box is set at each device's final lower-left corner
+  before the generator is called, with no move, and the script stops if an instance is
+  missing.
+- **The script misread its own bounding box.** Run: `make layout`: the script's geometry check
+  stopped it. Cause: with `units microns`, `cellname property ... FIXED_BBOX` returns microns,
+  not internal units. Fix: the check compares in microns.
+- **A one-segment chain's two ends clashed.** Run: the script on a copy with R1 as a single
+  segment: its own check stopped it ("drops B and E2 ... clash"), both ends' metal3 lines on one
+  x. Fix: a chain with an odd number of segments takes its top end over the upper ring on
+  metal2 to a metal3 line right of the array.
+- **The layout plot did not render.** Run: docs/plots/plot_layout.py: KLayout's
+  `save_image_with_options` refuses `None` as the box. Fix: `db.DBox()`.
