@@ -9,6 +9,8 @@ ramp: untrimmed ramp slope (code 32) of the whole channel, from RAMP's 0.2 V and
 *   rst_mv      = largest |RAMP| over 1.0..1.5 us, RST high
 *   pedestal_mv = RAMP at t_rel, extrapolated back along the 0.2 -> 0.6 V line
 *   vref_v      = VREF at 1.4 us
+*   hold_mv     = largest |IZ - VHOLD| over the run (the amplifier's offset; at most 5 mV, or
+*                 nothing is printed)
 * Prints nothing unless the core is on (VREF 0.45..1.25 V), the amplifier holds IZ within
 * 5 mV of VHOLD with VG at least 0.2 V inside the rails over the whole run, RAMP was reset, and
 * the ramp crossed 0.6 V.
@@ -67,6 +69,8 @@ if core_ok & rst_ok & loop_ok & ramp_ok
   echo "rst_mv = $&rst_mv"
   echo "pedestal_mv = $&pedestal_mv"
   echo "vref_v = $&vref_v"
+  let hold_mv = 1e3 * dhmax
+  echo "hold_mv = $&hold_mv"
 else
   echo "ramp: core $&core_ok, reset $&rst_ok, loop $&loop_ok (max |IZ-VHOLD| $&dhmax, VG from $&vgmin to $&vgmax), crossings $&ramp_ok; no figures"
 end

@@ -31,10 +31,10 @@ import sys
 # Source device (the matched one). pfet_01v8, not _lvt: the LVT matching constant is
 # 10.9 mV*um against 5.86 mV*um for pfet_01v8 (kit models_global, "Matching constants"),
 # and at 20 nA a pfet_01v8 of L = 5 um needs V_SG = 0.86 (ff, 85 C) .. 1.00 V (ss, 0 C),
-# so VG sits 0.55..1.1 V, inside the amplifier's 0.2 .. VDD-0.2 V swing at every corner.
+# so VG sits 0.55..1.1 V at every corner (the amplifier's diode MD takes the same V_SG).
 # W at the kit minimum and L = 5 um: VG carries about 262 such gates, and the gate
 # capacitance (about 9 fF each in saturation) must stay near 2.5 pF for the amplifier;
-# (since the ripple filter R_F, only the 102 input and bias gates load the amplifier directly);
+# (behind the filter R_F only the 102 input and bias gates load VG: the VG pole, lakra_amp);
 # a longer L (deeper strong inversion) would cost 2.2 fF/um of L per unit on VG. At 20 nA
 # this device runs at gm/Id about 15 /V (vdsat about 0.09 V): moderate-to-strong
 # inversion; sigma(Vth) = 5.86 mV / sqrt(2.1 um2) = 4.0 mV, so 6% per unit, and with 100
@@ -80,17 +80,24 @@ CAP = dict(model="sky130_fd_pr__cap_mim_m3_1", w=30.0, l=29.9)
 # charge (about 10 fC) is small against C_R (16 pF). Driven from RST through two
 # inverters so RST high shorts C_R (design review R11).
 RSTSW = dict(model="sky130_fd_pr__nfet_01v8", w=6.0, l=0.35)
-# Supply-ripple filter on the output units' gates. The amplifier holds VG against VSS above
-# its loop's crossover (about 1 MHz), so 20 mV of 1 MHz VDD ripple moved every source
-# device's V_SG by nearly 20 mV; at gm/Id ~ 15 that is a 30% current ripple on RAMP, and the
-# ripple bench read 3.6 LSB (row ripple_mid: at most 1). The output units (base and trim)
-# take their gates from VGF, a low-pass of VG referred to VDD: R_F from VG to VGF and C_F
-# from VGF to VDD. At DC no current flows in R_F, so VGF = VG and the mirror ratio is
-# untouched; above the corner VGF follows VDD, so the output units' V_SG holds still. The
-# input units (the amplifier's loop) and the cascode bias stay on VG: the loop is unchanged.
+# Gate-line filter on the output units' gates. First cut: the amplifier held VG against VSS
+# above its loop's crossover, so 20 mV of 1 MHz VDD ripple moved every source device's V_SG by
+# nearly 20 mV (a 30% current ripple on RAMP; ripple bench 3.6 LSB, row ripple_mid at most 1).
+# The output units (base and trim) take their gates from VGF, a low-pass of VG referred to
+# VDD: R_F from VG to VGF and C_F from VGF to VDD. At DC no current flows in R_F, so VGF = VG
+# and the mirror ratio is untouched; above the corner VGF follows VDD. The input units (the
+# amplifier's loop) and the cascode bias stay on VG.
+# Since the amplifier's output is a diode on VDD, VG itself follows VDD (loopamp: the input
+# units' V_SG carries -25..-37 dB of the supply at 1 MHz), and VGF -36..-38 dB. The filter is
+# kept for what VG still carries and the output units must not: the amplifier's own noise and
+# the core's residual ripple within the loop's band (0.36..0.72 MHz), which VGF cuts to 23 kHz
+# (the ramp integrates the output units' current, so their gate noise is the slope's); and the
+# kicks of RST and the trim switches through the output cascodes, which C_F holds, so that VG, a
+# 11..20 kohm node now, and the loop's input units get them only through R_F. Seen from VG: R_F in
+# series with C_F to VDD: at the crossover 1.6 uS against gm(MD) 50..87 uS, no loop phase.
 # R_F = 8 x 80 um res_high_po_0p35 (~640 kohm); C_F = 5 cap_mim_m3_1 30 x 30 um tiles
 # (~9.2 pF) plus the output units' own gate capacitance (~1.4 pF, mostly to VDD): corner
-# ~23 kHz, so about 1/40 of the ripple at 1 MHz; kT/C on VGF ~20 uV rms (0.03% of I_RAMP).
+# ~23 kHz, so about 1/40 of VG's ripple at 1 MHz; kT/C on VGF ~20 uV rms (0.03% of I_RAMP).
 RF = dict(model="sky130_fd_pr__res_high_po_0p35", l=80.0, n=8)
 CF = dict(model="sky130_fd_pr__cap_mim_m3_1", w=30.0, l=30.0, n=5)
 # Logic inverters for T0..T5 and RST: static, small.

@@ -1,57 +1,110 @@
-* lakra_amp: two-stage Miller amplifier that holds the output transistor's drain.
-* Hand-written.
+* lakra_amp: the amplifier that holds the output transistor's drain (IZ) at VHOLD, with its
+* output referred to VDD. Hand-written.
 *
 * Job: INP = IZ (M4's drain), INN = VHOLD (the TIA pair's drain voltage, 0.40..0.50 V),
-* OUT = VG, the gate line of the output mirror's PMOS sources. IZ up -> VG up -> mirror current
-* down, so the loop is negative and holds IZ at VHOLD: M4 then runs at the V_DS of M7/M8.
+* OUT = VG, the gate line of the mirror's input and bias units (and, through the output stage's
+* low-pass, of its output units). IZ up -> VG up -> mirror current down: negative feedback that
+* holds IZ at VHOLD, so M4 runs at the V_DS of M7/M8.
 *
-* Topology: pfet_01v8_lvt input pair, wells on the pair's common source (a standard pfet_01v8
-* pair has no room at a 0.45 V common mode: design review R3); nfet_01v8 mirror load; nfet_01v8
-* common-source second stage with a pfet_01v8 current-source load from VBP; Miller capacitor
-* with a series resistor.
-* Polarity: INP (IZ) is on XM2, the pair device at the mirror's output side; INN (VHOLD) on
-* XM1, the diode side. INP up -> less current in XM2 -> N1 falls -> the second stage XM6 sinks
-* less -> OUT (VG) rises. So OUT follows INP: non-inverting, as the loop needs.
+* Topology: pfet_01v8_lvt input pair (wells on the pair's common source NT), nfet_01v8 mirror
+* load, and a second stage XM6 (nfet_01v8, source VSS) whose drain current flows out of MD, a
+* diode-connected pfet_01v8 (source VDD, gate = drain = OUT). MD turns the second stage's current
+* into a V_SG referred to VDD: VG is a low-impedance node (11..20 kohm, mostly 1/gm(MD)) that follows
+* VDD at 1 MHz, so every mirror unit, input and output alike, sees the same ripple-free V_SG
+* (architecture, "Budgets", ripple). Nothing from OUT goes to a VSS-referred node but XM6's
+* drain and the wires: omega x C(OUT to VSS) at 1 MHz is about 1 uS (about 150 fF: the wire
+* estimates here, in lakra_out and in lakra, and XM6's drains) against gm(MD) 50..87 uS.
+* Polarity: INP (IZ) on XM2, the pair's side at the mirror's output N1; INN on XM1, the diode
+* side. INP up -> less current in XM2 -> N1 falls -> XM6 sinks less -> less current in MD ->
+* V_SG falls -> OUT (VG) rises. So OUT follows INP: non-inverting, as the loop needs.
 *
-* Bias: VBP from the core; a pfet_01v8 W=2 L=2 at VBP carries 1.0 uA (core contract).
-* Tail: two such units, 2 uA (1 uA per side). Second stage: eight units, 8 uA, for an output
-* pole gm6 / C(VG) well above the loop's crossover with the mirror's ~2.5 pF of gates on VG.
-* Total 10 uA (budget: amp <= 15 uA).
+* Loop (read with benches/loopamp.sp; numbers at tt unless named): the mirror's 100 input units
+* (gm_in = 29 uS in all) drive IZ, whose capacitance C_IZ (CI 10.8 pF plus the pair's gates,
+* about 1 pF) integrates their current: the loop's first integrator. The pair (gm1 = 6.5 uS)
+* drives N1, which carries RC + CC to VSS: a second integrator below the zero
+* 1/(2 pi RC CC) = 80 kHz, a flat gain gm1 x RC above it. The output pole is MD's:
+* gm(MD) / C(OUT) with C(OUT) about 1.2 pF (102 unit gates, MD, wires): 9.3 MHz at tt, 6.8 MHz
+* at ss_cold, 12.4 MHz at ff_hot (loopamp prints it as p_vg_hz). Above the zero the loop
+* crosses over on the IZ integrator at
+*   f_c = gm1 x RC x (gm6 / gm(MD)) x gm_in / (2 pi C_IZ) = 0.55 MHz (0.36..0.72 MHz over the
+* corners and crossings), so p_VG >= 10 f_c everywhere (at 4 f_c it would cost 14 deg).
+* Further poles: the input units' cascodes (about 5 MHz at 20 nA), the pair's mirror N0
+* (about 6 MHz, a doublet), N1's own capacitance against RC (above 10 MHz).
+* Area: f_c / f_z must be about 7 for 60 deg with these poles, and f_z x f_c fixes the
+* product C_IZ x CC (f_c / f_z = 2 pi f_c^2 C_IZ CC / (gm1 gm6/gm(MD) gm_in)); so a lower
+* crossover costs area as its square, a higher one phase at the cascode and VG poles.
+* CI 6 + CC 8 + CIN 1 tiles of cap_mim_m3_1 30 x 30 um: 15 tiles, 13,500 um2 (the previous
+* Miller amplifier had 9). Sweeps (CI 3..6, CC 4..8, RC 3..5 segments, 7 corners): RC 4 / CC 6
+* / CI 4 gave 0.9..1.3 MHz and 47..53 deg; RC 3 / CC 8 / CI 6 gives 60.4..65.9 deg, gain
+* margin 16.4..19.1 dB, one 0 dB crossing (loopamp, 3 corners and 4 crossings).
+* INN filter: VHOLD carries the core's supply ripple (-17 dB at 1 MHz at ss, 0 C and at the
+* 1.62 V crossings) and the pair's gate capacitance couples IZ into VHOLD, where the core
+* responds near 0.6 MHz: without the filter the loop made IZ follow VHOLD's ripple through CI
+* (0.2 uA at 1 MHz, so 7 mV of ripple on every input unit's V_SG, -9 dB) and the core's
+* response cost 8..13 deg of margin. RI (about 0.93 Mohm) and CIN (1.8 pF) to VSS low-pass INN
+* at about 90 kHz: V_SG ripple -25..-37 dB at 1 MHz at every corner and crossing. No DC current
+* flows in RI (a gate), so the hold point is VHOLD itself.
 *
-* Loop: the IZ node is a high-impedance node (M4's drain against a PMOS cascode), so it is an
-* integrator inside the loop; the Miller capacitor alone would add a second integrator. RZ in
-* series with CC puts a left-half-plane zero below the loop's crossover, so the amplifier
-* looks like a flat gain gm(pair) x RZ there and the loop crosses over (about 1.2 MHz) on one
-* integrator: the IZ node, made slower and predictable by CI, with the output pole gm6 / C(VG)
-* and the mirror pole at N0 above it. First cut (small pair): CC 3.6 pF, RZ 140 kohm, CI
-* 5.4 pF from a Tian loop-gain sweep, 63..70 deg. The large input pair and mirror (for
-* offset) brought the N0 pole down and raised the pair's gm: 46 deg at ff_hot. Sweeps of CI
-* (2..10 tiles) x RZ (2..10 segments) x CC (2..4 tiles) at tt and ff_hot (benches/loopamp.sp):
-* the crossover follows RZ / CI, and CI = RZ segments gave the best margin; CC 3 tiles, CI 6,
-* RZ 6 gave 49.4 / 50.9 / 50.4 deg at tt / ss_cold / ff_hot, crossover 1.3..1.5 MHz.
+* Bias and current: tail one pfet_01v8 W 2 / L 2 at VBP, 1.0 uA (the core's contract unit),
+* 0.5 uA a side; MD carries what the loop sets VG to: 16 x 0.31 uA = 5.0 uA at tt, 3.3 uA at
+* ss_cold, 7.6 uA at ff_hot (loopamp prints it). Amplifier 6.0 uA at tt, at most 8.6 uA at
+* ff_hot (budget: at most 15 uA). The amplifier no longer loads VBP with its second stage's
+* eight source units (one tail unit where there were ten).
+* Offset: |IZ - VHOLD| systematic -0.5 mV at tt, at most 1.5 mV (ff, 85 C, 1.62 V, passives
+* high): N1 sits 0.05..0.08 V above N0, and the first stage's gain refers that to the input.
+* With mismatch (ramp bench, 30 samples at tt): at most 2.9 mV. A 3 mV offset moves I(RAMP)
+* by 0.013 % (M4's output conductance), so the offset is no slope term.
+* Railed amplifier: VG cannot reach a rail (MD holds it at least a V_SG below VDD, XM6 at most
+* pulls it to the V_SG that its current sets), so a railed loop shows at N1: N1 near VSS
+* (XM6 off, no current in MD) or near NT (XM6 and MD at many times their current). The
+* channel's check is |IZ - VHOLD| with N1 in a window (loopamp's op check: 0.3 V <= N1 <=
+* NT - 0.05 V; N1 is 0.59..0.66 V at every corner and crossing).
 *
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um, one finger each.
 
 .subckt lakra_amp VDD VSS INP INN OUT VBP
 
-* Tail current source: 2 x (W=2, L=2) at VBP, 1 uA each, same unit as the core's contract device
-XMT1 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2 NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tail: one pfet_01v8 W 2 / L 2 at VBP, 1.0 uA (the core's unit). Half the previous tail:
+* gm1 enters the crossover and the CI x CC product (header), not the offset.
+XMT NT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pair: lvt, 8 fingers W=4 L=8 a side (256 um2 a side), wells on NT. Weak-to-moderate
-* inversion at 1 uA. Sized for offset: the channel benches hold |IZ - VHOLD| to 5 mV (design
-* review R2) in every mismatch sample; with the kit's LVT matching constant (10.9 mV um) the
-* pair's offset sigma is 10.9 / sqrt(256) x sqrt(2) = 0.96 mV. First cut W=4 L=1 (4 um2):
-* 16 of 30 samples over 5 mV; 4 fingers W=4 L=8: 2 of 30 (5.4, 5.6 mV); 8 fingers: 0 of 30.
-* The gates add about 1 pF to INP (beside CI) and to VHOLD (the core's cascode source).
-XM1_0 N0 INN NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_1 N0 INN NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_2 N0 INN NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_3 N0 INN NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_4 N0 INN NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_5 N0 INN NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_6 N0 INN NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1_7 N0 INN NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* INN filter: RI = 20 res_high_po_0p35 segments of 50 um (about 0.93 Mohm) and CIN, one
+* cap_mim_m3_1 30 x 30 um tile (1.8 pF) to VSS: about 90 kHz (header, "INN filter").
+XRI1 INN NI1 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI2 NI1 NI2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI3 NI2 NI3 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI4 NI3 NI4 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI5 NI4 NI5 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI6 NI5 NI6 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI7 NI6 NI7 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI8 NI7 NI8 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI9 NI8 NI9 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI10 NI9 NI10 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI11 NI10 NI11 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI12 NI11 NI12 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI13 NI12 NI13 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI14 NI13 NI14 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI15 NI14 NI15 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI16 NI15 NI16 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI17 NI16 NI17 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI18 NI17 NI18 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI19 NI18 NI19 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRI20 NI19 INF VSS sky130_fd_pr__res_high_po_0p35 l=50
+XCIN INF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Input pair: lvt, 8 fingers W 4 / L 8 a side (256 um2 a side), wells on NT. Sized for offset:
+* the channel benches hold |IZ - VHOLD| to 5 mV in every mismatch sample; with the kit's LVT
+* matching constant (10.9 mV um) the pair's offset sigma is 10.9 / sqrt(256) x sqrt(2) = 0.96 mV.
+* Weak inversion at 0.06 uA a finger (gm/I about 13 /V). The gates add about 1 pF to INP
+* (part of C_IZ) and to INF.
+XM1_0 N0 INF NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_1 N0 INF NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_2 N0 INF NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_3 N0 INF NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_4 N0 INF NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_5 N0 INF NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_6 N0 INF NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1_7 N0 INF NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2_0 N1 INP NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2_1 N1 INP NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2_2 N1 INP NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,46 +114,60 @@ XM2_5 N1 INP NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 XM2_6 N1 INP NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2_7 N1 INP NT NT sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Mirror load: nfet W=8 L=8 (64 um2 for matching: its offset, referred to the input by
-* gm(mirror) / gm(pair), of order 1 here, adds ~1 mV sigma; W/L = 1 keeps V_GS near 0.6 V so the pair
-* keeps V_SD above 0.2 V at a 0.45 V common mode). The second stage's units (W/L = 0.5) need
-* a little more V_GS than XM4 at the same current: N1 sits ~25 mV above N0, which the first
-* stage's gain (~1000) refers to the input as ~25 uV.
-XM3_0 N0 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4_0 N1 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Mirror load: nfet W 8 / L 8 (64 um2: its offset, referred to the input by gm(mirror) /
+* gm(pair), of order 1, adds about 1 mV sigma; W/L = 1 keeps N0 near 0.5..0.6 V so the pair
+* keeps its V_SD at a 0.45 V common mode).
+XM3 N0 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 N1 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Second stage: 8 units of nfet W=1 L=2 against the 8 bias units of the PMOS load (8 uA, 1 uA
-* a unit); small gates keep N1's capacitance low. (The first cut used XM4's own unit here for
-* a zero systematic offset; with the larger mirror the small residue is ~25 uV, see above.)
-XM6A OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6B OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6C OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6D OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6E OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6F OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6G OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6H OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM7A OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7B OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7C OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7D OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7E OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7F OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7G OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7H OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Second stage: 4 x nfet W 2 / L 0.5 (W/L 16), sinking MD's 3.3..7.6 uA with N1 0.05..0.08 V
+* above N0 (at W/L 4, N1 sat 0.14 V above N0 and the offset reached 4.3 mV at ff, 85 C,
+* 1.62 V); short L keeps N1's capacitance small (N1's own pole stays above 10 MHz).
+XM6_0 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6_1 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6_2 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6_3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Miller compensation: CC = three cap_mim_m3_1 30 x 30 um tiles (5.4 pF; the kit draws at most
-* 30 x 30 um a tile) in series with RZ = six res_high_po_0p35 segments of 50 um (~280 kohm).
-* CI: six 30 x 30 um tiles (10.8 pF) from INP (IZ) to VSS, the loop's integrating node.
-XCC1 NC N1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC2 NC N1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC3 NC N1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRZ1 OUT NZ1 VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRZ2 NZ1 NZ2 VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRZ3 NZ2 NZ3 VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRZ4 NZ3 NZ4 VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRZ5 NZ4 NZ5 VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRZ6 NZ5 NC VSS sky130_fd_pr__res_high_po_0p35 l=50
+* MD: the output diode, 16 x pfet_01v8 W 0.42 / L 0.5. Its V_SG is the units' (the loop sets
+* it), so its current is a count of fingers times a current density that the loop does not
+* care about: no accuracy term, only the current budget and the VG pole. Narrow fingers
+* carry 1.6x the current per square of W 4 (the kit's narrow-width threshold shift), so a
+* short narrow finger gives the most gm for its gate: 0.31 uA and gm/I 13.6 at tt, 1 fF of
+* gate. Unit-sized diodes (W 0.42 / L 5, 9 fF for 20 nA) would put the VG pole at 2..5 MHz;
+* W 4 / L 1 fingers carry 0.17 uA each at 15 fF. 16 fingers: gm(MD) 68 uS,
+* VG pole 9.3 MHz at tt (6.8 at ss_cold).
+XMD_0 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_1 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_2 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_3 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_4 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_5 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_6 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_7 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_8 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_9 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_10 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_11 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_12 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_13 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_14 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD_15 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Compensation at N1, to VSS only (never from OUT to a VSS-referred node, which would hold VG
+* against VSS at 1 MHz again): RC = three res_high_po_0p35 segments of 50 um (about 140 kohm)
+* in series with CC = eight cap_mim_m3_1 30 x 30 um tiles (14.4 pF). CI: six tiles (10.8 pF)
+* from INP (IZ) to VSS, the loop's integrating node.
+XRC1 N1 NR1 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRC2 NR1 NR2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRC3 NR2 NC VSS sky130_fd_pr__res_high_po_0p35 l=50
+XCC1 NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC2 NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC3 NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC4 NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC5 NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC6 NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC7 NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC8 NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCI1 INP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCI2 INP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCI3 INP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

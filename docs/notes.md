@@ -121,6 +121,47 @@ Each entry: what was run, what failed, why, and what changed.
   alone lowered the margin further (37 deg at ff_hot with 9 pF): it moved the crossover
   towards the RZ-CC zero. Fix: sweeps of CI x RZ x CC at tt and ff_hot; CC 3 tiles (5.4 pF),
   CI 6 tiles (10.8 pF), RZ 6 segments (~280 kohm): 49.4 / 50.9 / 50.4 deg.
+- **The loop bench's Tian formula had the current run's sign wrong.** Run: benches/loopamp.sp
+  on the Miller amplifier, a copy of it broken at IZ (between the mirror's input branch and the
+  amplifier) instead of VG, and a test circuit of known loop gain (1000 with poles at 100 kHz
+  and 15.9 MHz, driven through 10 kohm into 1 pF). With Ti = -iy/ix (iy the current into the
+  driver's side) the test circuit's T was wrong above its second pole (1.25 at 25 MHz, phase
+  -63 deg, against 2.15 at -147 deg), and the two break points gave 49.4 and 41.9 deg at tt.
+  Cause: the returned current is the current out of the driver, -iy, so Ti = iy/ix. Fix:
+  Ti = iy/ix; the test circuit's T is then exact and the two break points agree to 0.01 dB and
+  0.01 deg. The Miller amplifier's margin was 41.9 deg at tt, not 49.4 (pm_amp: at least 45).
+- **The amplifier held VG against VSS, so the mirror's input units rectified the supply ripple
+  (ripple_mid 1.66 / 2.55 / 1.51 LSB).** Cause and attempts: docs/attempts/ripple_mid.md. Fix:
+  the second stage sinks its current out of a PMOS diode MD on VDD, so VG is a V_SG referred to
+  VDD and follows VDD at 1 MHz; compensation only at VSS-referred nodes inside the amplifier
+  (RC + CC from N1 to VSS, CI at IZ), nothing from VG to VSS but XM6's drain and the wires.
+  Ripple bench: 0.076 / 0.153 / 0.064 LSB at tt / ss_cold / ff_hot.
+- **A diode of wide fingers carried a fifth of the expected current.** Run: loopamp on the
+  first cut, MD 4 x pfet_01v8 W 4 / L 1: 0.17 uA a finger at tt (W/L 48 times a unit's, 8.8
+  times its current), VG pole 1.5 MHz, 23 deg. Cause: the units (W 0.42) sit at a lower
+  threshold than wide devices (the kit's narrow-width shift): at the units' V_SG a W 4 finger
+  carries 43 nA per square against 235 for W 0.42. Fix: MD of narrow short fingers, 16 x
+  W 0.42 / L 0.5: 0.31 uA and 1 fF each, gm(MD) 68 uS, VG pole 9.3 MHz at tt.
+- **VHOLD's ripple and the core's response came into the loop through the input pair.** Run:
+  loopamp with VDD driven (ac), RC 4 / CC 6 / CI 6: the input units' V_SG ripple -9..-11 dB at
+  1 MHz at ss_cold and at the 1.62 V crossings (aim at most -12), margin 46..51 deg. VHOLD
+  carried -17 dB of the supply at 1 MHz, and the loop made IZ follow it through CI (0.2 uA at
+  1 MHz); the pair's gate capacitance also coupled IZ into VHOLD, where the core responds near
+  0.6 MHz (a dip of 4 dB in the loop gain there). Fix: INN through RI (about 0.93 Mohm) with
+  CIN (1.8 pF) to VSS, a 90 kHz low-pass at the pair's gate, no DC current: V_SG ripple
+  -25..-37 dB at 1 MHz, margin up 8..13 deg at every corner and crossing.
+- **A small second stage left a 4.3 mV offset at ff, 85 C, 1.62 V, res and cap high.** Run:
+  loopamp's op, XM6 2 x W 2 / L 1 with a 1 uA tail: N1 0.64 V against N0 0.51 V, IZ - VHOLD
+  -4.3 mV (the channel benches' limit is 5 mV, before mismatch). Cause: N1 must carry XM6's
+  V_GS at MD's 6.4 uA, and the pair, at 0.5 uA a side and 85 C, had too little V_SD left to
+  keep its gain. Fix: XM6 4 x W 2 / L 0.5 (W/L 16): N1 0.05..0.08 V above N0, offset at most
+  1.5 mV there.
+- **The crossover could not move up to save capacitor area.** Run: loopamp at ff_hot,
+  ss_cold_hv and ss_cold_lv_rclow with RC 4..5 segments and CC / CI 3..6 tiles: crossovers
+  0.9..2 MHz, 29..53 deg. Cause: above about 0.7 MHz the input units' cascodes (a pole near
+  5 MHz at 20 nA), the pair's mirror and the VG pole take the phase that the RC zero gives
+  back. Fix: crossover 0.36..0.72 MHz with RC 3 segments, CC 8 and CI 6 tiles (60.4..65.9 deg);
+  the price is 15 capacitor tiles, 13,500 um2, against 9 before.
 
 ## Output stage (spice/gen_lakra_out.py)
 

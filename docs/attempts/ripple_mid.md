@@ -1,7 +1,8 @@
 # ripple_mid: attempts
 
 Row: ripple.dcode_lsb at most 1 LSB (20 mV of 1 MHz on VDD through 1 ohm, VIN = 0.4 V, the
-corner's trimmed code), every corner. Status: **unmet**. Figures on the present bench
+corner's trimmed code), every corner. Status: **met** by the fifth change (last section):
+0.076 / 0.153 / 0.064 LSB at tt / ss_cold / ff_hot. Before it, on the present bench
 (schematic; `signoff sim signoff/lakra.toml ripple --corner C`, 2026-12-24, netlists of
 commit 1bf9322): 1.66 LSB at tt, 2.55 LSB at ss_cold, 1.51 LSB at ff_hot.
 
@@ -42,3 +43,15 @@ VDD above its crossover (a VDD-referenced output stage and compensation), or a l
 enough to follow 1 MHz, or the input and output units given one common ripple-free gate
 drive with the loop compensated around the filter's pole. Each is a redesign of the
 amplifier and its loop.
+
+## Fifth change: the amplifier's output referred to VDD (met)
+
+The amplifier's second stage now sinks its current out of a PMOS diode on VDD, so VG is a V_SG
+referred to VDD and follows VDD at 1 MHz; its compensation sits at VSS-referred nodes inside
+the amplifier only (RC and CC from N1 to VSS, CI at IZ), and its reference input VHOLD is
+low-passed (about 90 kHz), so the loop no longer copies the core's ripple on VHOLD onto IZ
+(spice/lakra_amp.spice, header). The output units keep their gate filter VGF. With VDD driven
+(loopamp, ac, loop closed) the input units' V_SG carries -25..-37 dB of the supply at 1 MHz at
+the three corners and the four crossings, the output units' -36..-38 dB. Ripple bench
+(`signoff sim signoff/lakra.toml ripple --corner tt,ss_cold,ff_hot`, schematic): 0.076 /
+0.153 / 0.064 LSB at tt / ss_cold / ff_hot (trim codes 37 / 56 / 17), against at most 1.
