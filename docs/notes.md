@@ -130,6 +130,7 @@ Each entry: what was run, what failed, why, and what changed.
   Cause: the returned current is the current out of the driver, -iy, so Ti = iy/ix. Fix:
   Ti = iy/ix; the test circuit's T is then exact and the two break points agree to 0.01 dB and
   0.01 deg. The Miller amplifier's margin was 41.9 deg at tt, not 49.4 (pm_amp: at least 45).
+  benches/loopcore.sp reads the core's loop with the same formula.
 - **The amplifier held VG against VSS, so the mirror's input units rectified the supply ripple
   (ripple_mid 1.66 / 2.55 / 1.51 LSB).** Cause and attempts: docs/attempts/ripple_mid.md. Fix:
   the second stage sinks its current out of a PMOS diode MD on VDD, so VG is a V_SG referred to
