@@ -41,7 +41,10 @@ let vref0 = v(vref)
 let herr0 = abs(v(xdut.iz) - v(xdut.vhold))
 let vg0 = v(xdut.vg)
 let vdd0 = v(vdd)
-let ok0 = (vref0 gt 0.45) & (vref0 lt 1.25) & (herr0 lt 5e-3) & (vg0 gt 0.2) & (vg0 lt vdd0 - 0.2)
+* the amplifier not railed: its second-stage input N1 within 0.3 V .. NT - 0.05 V
+let n10 = v(xdut.xamp.n1)
+let nt0 = v(xdut.xamp.nt)
+let ok0 = (vref0 gt 0.45) & (vref0 lt 1.25) & (herr0 lt 5e-3) & (vg0 gt 0.2) & (vg0 lt vdd0 - 0.2) & (n10 gt 0.3) & (n10 lt nt0 - 0.05)
 * kept as control variables: the next analysis makes a new plot, where these vectors are gone
 set ok0 = "$&ok0"
 set vref0 = "$&vref0"
@@ -65,8 +68,12 @@ if np eq 2
   let hh = abs(v(xdut.iz)[1] - v(xdut.vhold)[1])
   let gl = v(xdut.vg)[0]
   let gh = v(xdut.vg)[1]
-  let okl = (vl gt 0.45) & (vl lt 1.25) & (hl lt 5e-3) & (gl gt 0.2) & (gl lt v(vdd)[0] - 0.2)
-  let okh = (vh gt 0.45) & (vh lt 1.25) & (hh lt 5e-3) & (gh gt 0.2) & (gh lt v(vdd)[1] - 0.2)
+  let nl = v(xdut.xamp.n1)[0]
+  let nh = v(xdut.xamp.n1)[1]
+  let ntl = v(xdut.xamp.nt)[0]
+  let nth = v(xdut.xamp.nt)[1]
+  let okl = (vl gt 0.45) & (vl lt 1.25) & (hl lt 5e-3) & (gl gt 0.2) & (gl lt v(vdd)[0] - 0.2) & (nl gt 0.3) & (nl lt ntl - 0.05)
+  let okh = (vh gt 0.45) & (vh lt 1.25) & (hh lt 5e-3) & (gh gt 0.2) & (gh lt v(vdd)[1] - 0.2) & (nh gt 0.3) & (nh lt nth - 0.05)
   let okdc = okl & okh
 end
 if $ok0 & okdc & ($p10k gt 0) & ($p1m gt 0)

@@ -28,6 +28,11 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 VREF_WINDOW = (0.45, 1.25)   # V: outside it the core is taken as off
 HOLD_ERROR_MAX = 5e-3        # V: |IZ - VHOLD| beyond it, the amplifier has railed
 RAIL_MARGIN = 0.2            # V: VG closer than this to a rail, the amplifier has railed
+# The amplifier's second-stage input N1 shows a railed amplifier, which VG (a diode's V_SG
+# below VDD) no longer can: N1 under N1_MIN leaves the second stage and the diode off; N1
+# within N1_TAIL_GAP of the tail node NT leaves the input pair's XM2 out of saturation
+N1_MIN = 0.3                 # V
+N1_TAIL_GAP = 0.05           # V
 RAMP_RESET_MAX = 5e-3        # V: RAMP during RST
 SENTINEL = -1.2345e30        # a measure that fails leaves this
 
@@ -246,6 +251,10 @@ def check_on_state(v):
         raise BenchError(f"amplifier railed: IZ - VHOLD = {1e3 * (iz - vhold):.2f} mV")
     if not (RAIL_MARGIN <= vg <= vdd - RAIL_MARGIN):
         raise BenchError(f"amplifier railed: VG {vg:.3f} V within {RAIL_MARGIN} V of a rail")
+    n1, nt = v["n1"], v["nt"]
+    if not (N1_MIN <= n1 <= nt - N1_TAIL_GAP):
+        raise BenchError(f"amplifier railed: N1 {n1:.3f} V outside {N1_MIN} .. NT - "
+                         f"{N1_TAIL_GAP} = {nt - N1_TAIL_GAP:.3f} V")
     if "ramp_reset" in v and abs(v["ramp_reset"]) > RAMP_RESET_MAX:
         raise BenchError(f"RAMP at {1e3 * v['ramp_reset']:.2f} mV during RST")
 
@@ -496,9 +505,11 @@ class Channel:
             f"meas tran iz avg v(xdut.iz) {w}",
             f"meas tran vhold avg v(xdut.vhold) {w}",
             f"meas tran vg avg v(xdut.vg) {w}",
+            f"meas tran n1 avg v(xdut.xamp.n1) {w}",
+            f"meas tran nt avg v(xdut.xamp.nt) {w}",
             f"meas tran ramp_reset max v(ramp) {w}",
             f"meas tran vdd avg v(vdd) {w}",
-        ], ["vref", "iz", "vhold", "vg", "ramp_reset", "vdd"])
+        ], ["vref", "iz", "vhold", "vg", "n1", "nt", "ramp_reset", "vdd"])
         check_on_state(v)
         v["trel"] = trel
         return v

@@ -11,9 +11,11 @@ ramp: untrimmed ramp slope (code 32) of the whole channel, from RAMP's 0.2 V and
 *   vref_v      = VREF at 1.4 us
 *   hold_mv     = largest |IZ - VHOLD| over the run (the amplifier's offset; at most 5 mV, or
 *                 nothing is printed)
+*   hold_mv     = largest |IZ - VHOLD| over the run; hold_pp_mv its peak to peak over the ramp
 * Prints nothing unless the core is on (VREF 0.45..1.25 V), the amplifier holds IZ within
-* 5 mV of VHOLD with VG at least 0.2 V inside the rails over the whole run, RAMP was reset, and
-* the ramp crossed 0.6 V.
+* 5 mV of VHOLD with VG at least 0.2 V inside the rails and its N1 within 0.3 V .. NT - 0.05 V
+* over the whole run, IZ - VHOLD stays within 1 mV peak to peak over the ramp (a ringing
+* loop), RAMP was reset, and the ramp crossed 0.6 V.
 
 Vdd vdd_src 0 {vdd}
 Rs vdd_src vdd 1
@@ -36,7 +38,7 @@ Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
 Ccmp cmp 0 5f
 
 .control
-save v(ramp) v(vref) v(xdut.iz) v(xdut.vhold) v(xdut.vg) v(vdd)
+save v(ramp) v(vref) v(xdut.iz) v(xdut.vhold) v(xdut.vg) v(vdd) v(xdut.xamp.n1) v(xdut.xamp.nt)
 tran 2n 7.5u 0 10n
 * sentinels: a failed measure leaves its preset, which the checks below refuse
 let t02 = -1
@@ -54,9 +56,21 @@ let dhmax = vecmax(abs(dh))
 let vgmax = vecmax(v(xdut.vg))
 let vgmin = vecmin(v(xdut.vg))
 let vddmin = vecmin(v(vdd))
+* the amplifier's second-stage input N1 within 0.3 V .. NT - 0.05 V all through (a railed
+* amplifier shows there; VG, a diode's V_SG below VDD, no longer can)
+let n1min = vecmin(v(xdut.xamp.n1))
+let n1gap = vecmin(v(xdut.xamp.nt) - v(xdut.xamp.n1))
+* a ringing loop: IZ - VHOLD must stay within 1 mV peak to peak over the ramp, from 0.5 us
+* after RST's release (its kick) to the 0.6 V crossing
+let dhpp = 1
+if t06 gt 2.0u
+  meas tran dhhi max dh from=2.0u to=$&t06
+  meas tran dhlo min dh from=2.0u to=$&t06
+  let dhpp = dhhi - dhlo
+end
 let core_ok = (vref_v gt 0.45) & (vref_v lt 1.25)
 let rst_ok = (vrmax lt 5e-3) & (vrmin gt -5e-3)
-let loop_ok = (dhmax lt 5e-3) & (vgmin gt 0.2) & (vgmax lt vddmin - 0.2)
+let loop_ok = (dhmax lt 5e-3) & (vgmin gt 0.2) & (vgmax lt vddmin - 0.2) & (n1min gt 0.3) & (n1gap gt 0.05) & (dhpp lt 1e-3)
 let ramp_ok = (t02 gt 1.5u) & (t06 gt t02)
 if core_ok & rst_ok & loop_ok & ramp_ok
   let slope_vus = 0.4 / (t06 - t02) / 1e6
@@ -71,8 +85,10 @@ if core_ok & rst_ok & loop_ok & ramp_ok
   echo "vref_v = $&vref_v"
   let hold_mv = 1e3 * dhmax
   echo "hold_mv = $&hold_mv"
+  let hold_pp_mv = 1e3 * dhpp
+  echo "hold_pp_mv = $&hold_pp_mv"
 else
-  echo "ramp: core $&core_ok, reset $&rst_ok, loop $&loop_ok (max |IZ-VHOLD| $&dhmax, VG from $&vgmin to $&vgmax), crossings $&ramp_ok; no figures"
+  echo "ramp: core $&core_ok, reset $&rst_ok, loop $&loop_ok (max |IZ-VHOLD| $&dhmax, peak to peak $&dhpp, VG from $&vgmin to $&vgmax, N1 min $&n1min, NT - N1 min $&n1gap), crossings $&ramp_ok; no figures"
 end
 .endc
 .end

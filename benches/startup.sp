@@ -35,7 +35,7 @@ Ccmp cmp 0 5f
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.iz) v(xdut.vhold) v(xdut.vg)
+save v(vref) v(vdd) v(xdut.iz) v(xdut.vhold) v(xdut.vg) v(xdut.xamp.n1) v(xdut.xamp.nt)
 set ok = 1
 * ---- fast start: 1 us ramp, held 200 us
 alterparam tr=1u
@@ -50,7 +50,11 @@ meas tran dhf max herr from=$&t1 to=$&tend
 meas tran vgfmin min v(xdut.vg) from=$&t1 to=$&tend
 meas tran vgfmax max v(xdut.vg) from=$&t1 to=$&tend
 meas tran vddf min v(vdd) from=$&t1 to=$&tend
-let on_f = (vf gt 0.45) & (vf lt 1.25) & (dhf lt 5e-3) & (vgfmin gt 0.2) & (vgfmax lt vddf - 0.2)
+* the amplifier not railed: its second-stage input N1 within 0.3 V .. NT - 0.05 V
+meas tran n1fmin min v(xdut.xamp.n1) from=$&t1 to=$&tend
+let n1gap = v(xdut.xamp.nt) - v(xdut.xamp.n1)
+meas tran n1fgap min n1gap from=$&t1 to=$&tend
+let on_f = (vf gt 0.45) & (vf lt 1.25) & (dhf lt 5e-3) & (vgfmin gt 0.2) & (vgfmax lt vddf - 0.2) & (n1fmin gt 0.3) & (n1fgap gt 0.05)
 if on_f
   let badf = abs(v(vref)/vf - 1) gt 0.01
   let tlf = vecmax(time*badf) - 1e-6
@@ -76,7 +80,11 @@ meas tran dhs max herr from=$&t1 to=$&tend
 meas tran vgsmin min v(xdut.vg) from=$&t1 to=$&tend
 meas tran vgsmax max v(xdut.vg) from=$&t1 to=$&tend
 meas tran vdds min v(vdd) from=$&t1 to=$&tend
-let on_s = (vs gt 0.45) & (vs lt 1.25) & (dhs lt 5e-3) & (vgsmin gt 0.2) & (vgsmax lt vdds - 0.2)
+* the amplifier not railed: its second-stage input N1 within 0.3 V .. NT - 0.05 V
+meas tran n1smin min v(xdut.xamp.n1) from=$&t1 to=$&tend
+let n1gap = v(xdut.xamp.nt) - v(xdut.xamp.n1)
+meas tran n1sgap min n1gap from=$&t1 to=$&tend
+let on_s = (vs gt 0.45) & (vs lt 1.25) & (dhs lt 5e-3) & (vgsmin gt 0.2) & (vgsmax lt vdds - 0.2) & (n1smin gt 0.3) & (n1sgap gt 0.05)
 if on_s = 0
   set ok = 0
   echo "startup: the slow (1 ms) start left the core off: VREF $&vs V, max |IZ-VHOLD| $&dhs V, VG from $&vgsmin to $&vgsmax V"

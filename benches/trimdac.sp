@@ -59,13 +59,16 @@ let izerr = abs(v(xdut.iz) - v(xdut.vhold))
 let vgmin = v(xdut.vg)
 let vgmax = v(vdd) - v(xdut.vg)
 let vrefp = v(vref)
+* the amplifier not railed: its second-stage input N1 within 0.3 V .. NT - 0.05 V
+let n1p = v(xdut.xamp.n1)
+let n1gap = v(xdut.xamp.nt) - v(xdut.xamp.n1)
 * sentinel: every code preset to an impossible current (-1 A)
 let s = vector(64)*0 - 1
 let n = 0
 repeat 64
   if n lt npts
     let kc = floor(v(code)[n] + 0.5)
-    if (izerr[n] lt 5e-3) & (vrefp[n] gt 0.45) & (vrefp[n] lt 1.25) & (vgmin[n] gt 0.2) & (vgmax[n] gt 0.2) & (kc ge 0) & (kc le 63)
+    if (izerr[n] lt 5e-3) & (vrefp[n] gt 0.45) & (vrefp[n] lt 1.25) & (vgmin[n] gt 0.2) & (vgmax[n] gt 0.2) & (n1p[n] gt 0.3) & (n1gap[n] gt 0.05) & (kc ge 0) & (kc le 63)
       let s[kc] = iramp[n]
     end
   end
