@@ -3,13 +3,15 @@
 #   make test      pytest of the measurement code; the generated netlist is up to date
 #   make conv-tt   the main job: a whole-channel conversion at typical (signoff sim)
 #   make signoff   every configuration in signoff/, whole
+#   make sigma200  the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI, about
+#                  15 CPU s a sample on 3 cores); prints the slope_sigma row
 SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 COSIM := build/cosim/lakra_cosim.so
 RTL := rtl/lakra_cosim.sv rtl/lakra_ctrl.sv
 
-.PHONY: all cosim venv test conv-tt signoff clean
+.PHONY: all cosim venv test conv-tt signoff sigma200 clean
 all: cosim venv
 
 # the Python packages the project imports, in a venv of its own
@@ -40,6 +42,11 @@ conv-tt: cosim venv
 
 signoff: cosim venv
 	export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
+
+# the 30-sample row in CI scatters by about +-25 %; this estimate is the one the budget (2 %) is held to
+SIGMA_OUT ?= build/sigma200
+sigma200:
+	signoff sim signoff/lakra.toml ramp --corner tt --samples 200 -j 3 --out $(SIGMA_OUT)
 
 clean:
 	rm -rf build

@@ -11,9 +11,9 @@ loopcore: loop gain of the reference core's TIA loop (Tian's injection)
 Vdd vdd_src 0 DC {vdd}
 Rs vdd_src vdd 1
 * the core's leaves as in spice/lakra_core.spice, the TIA loop broken at VG
-Xarr  0 vbb vref ct2 iz vhold d8 vbp lakra_core_array
-Xtia  vdd 0 vhold d8 vc vpc nb z a vbb lakra_core_tia
-Xbias vdd 0 g vref ct2 vc vpc nb z vbp lakra_core_bias
+Xarr  0 vbb vx vref ct2 iz vhold d8 vbp d4r d8c lakra_core_array
+Xtia  vdd 0 vhold d8 vc vpc nb a vbb d4r d8c lakra_core_tia
+Xbias vdd 0 g vx ct2 vc vpc nb vbp lakra_core_bias
 Vi g a DC 0 AC {va}
 Ii 0 a DC 0 AC {ia}
 Xamp  vdd 0 iz vhold vg vbp lakra_amp
@@ -76,6 +76,13 @@ if ok > 0
   if ugf_hz > 0
     meas ac phu find ph at=ugf_hz
     let pm_deg = 180 + phu
+    * the phase as unwrapped can sit a turn away: the margin is taken in -180..180 deg
+    while pm_deg > 180
+      let pm_deg = pm_deg - 360
+    end
+    while pm_deg <= -180
+      let pm_deg = pm_deg + 360
+    end
     meas ac dc_gain_db find mag at=100
     echo "pm_deg = $&pm_deg"
     echo "ugf_hz = $&ugf_hz"

@@ -2,97 +2,134 @@
 * signoff: it joins the core's three leaves, each in its own file, and the channel
 * (spice/lakra.spice) and the benches include it.
 *   lakra_core_array  the matched devices, drawn in layout/: the 3x3 PNP array (Q1, Q2 x 8),
-*                     R1, R3A/R3B, RCA/RCB, and the row M4, M7 x 4, M8 x 4, MVBP
-*   lakra_core_tia    the TIA's cascodes, PMOS load and gain stage (output VG), and the second
-*                     loop's comparison at Z with the follower that drives VBB
+*                     R_XA/R_XB, R3A/R3B, R1, RCA/RCB, RG, the caps CA and CXF, and the row of one
+*                     nfet unit cell: M4, M7 x 8, M8 x 8, M8C x 2, M4R, MVBP
+*   lakra_core_tia    the TIA's cascodes, PMOS load and gain stage (output VG); the second loop's
+*                     comparison at Z (MCR, MDZ/MPZ, MCZ, CZ) and the follower that drives VBB
 *   lakra_core_bias   the PMOS sources on VG, the cascode biases, VC, VBP and the start-up
 * The TIA loop is broken in its bench at VG (between lakra_core_tia and lakra_core_bias), the
 * second loop at VBB (between lakra_core_tia and lakra_core_array): no source sits inside a
-* block.
+* block (benches/loopcore.sp, benches/loopcore2.sp).
 *
 * Job: hold M4 (nfet_01v8, one W 3.2 / L 20 unit, gate VREF, source VSS, drain IZ) at its
-* zero-temperature-coefficient gate voltage, so that I_ZTC = I(M4) ~ 2.0 uA stays flat over
-* 0..85 C and the supply. The amplifier holds IZ at VHOLD, so M4 copies the V_DS of the TIA
-* pair M7/M8 (one unit cell with M4: same W, L and model bin, every finger its own instance).
-* Technique: the bandgap-TIA reference (its Section III, equations (13), (14)): a TIA holds the
-* two bipolar branches' nodes A and B equal; R1 carries a PTAT current; VREF = V_GS(M7/M8) plus
-* a PTAT-weighted drop, so a global threshold shift moves VREF with M4's own threshold.
+* zero-temperature-coefficient gate voltage, so that I_ZTC = I(M4) ~ 2.02 uA stays flat over
+* 0..85 C and the supply, and moves by at most 3 % with the MOS corner and with the resistor
+* corner, each on its own. The amplifier holds IZ at VHOLD, so M4 copies the V_DS of the TIA pair
+* M7/M8 (one unit cell with M4: same W, L and model bin, every finger its own instance).
+* Technique: the bandgap-TIA reference (its Section III, equations (13), (14)): a TIA holds the two
+* bipolar branches' nodes A and B equal; R1 carries a PTAT current; VREF = V_GS(M7/M8) plus a
+* resistor-ratio drop, so a global threshold shift moves VREF with M4's own threshold.
 *
-* Branches (tt, 27 C, 1.8 V, from a DC operating point of this netlist alone, IZ held at VHOLD):
-*   PMOS sources MP1, MP2, MPZ, MPH, MPB: one unit each (pfet_01v8 W 2 / L 8, cascoded by
-*     pfet_01v8_lvt W 2 / L 1 at VPC), gate VG, I_P = 1.07 uA each.
-*   MP1 -> VREF -> R3A -> A = emitter of Q1 (1 unit) and RCA to VBB
-*   MP2 -> T2   -> R3B -> B -> R1 -> E2 = emitters of Q2 (8 units) and RCB to VBB
-*   With V_A = V_B (the TIA) and RCA = RCB, Q1 and the R1 branch carry equal currents, so
-*     I_R1 = V_T ln 8 / R1 = 0.75 uA (PTAT), I_RC = V_EB1 / R_C = 0.32 uA (CTAT),
-*     I_P = I_R1 + I_RC = 1.07 uA,      V_A = V_B = 0.748 V,  V_EB1 = 0.672 V.
-*   TIA: M7 (gate A) and M8 (gate B), 4 units each, drains cascoded by MC7/MC8 at VC (drains at
-*     VHOLD = 0.444 V and D8), PMOS mirror ML8 (diode) -> ML7 at X7, 7 lvt fingers W 2 / L 8
-*     each (112 um2 a side: the mirror's offset is the TIA's offset, amplified onto VREF by
-*     the PTAT weight). X7 -> M9 -> MN9/MN10 ->
-*     MPD (diode, VG): IZ-like negative feedback that sets I_P until I(M7) = I(M8), i.e.
-*     V_A = V_B within the pair's offset.
-*   Second loop (sets the bipolar bases): MLC copies ML8's current, MNC1/MNC2 (W 2 / L 16)
-*     mirror it into Z against one PMOS unit MPZ; Z drives VBB (the PNP bases) through the
-*     follower MSF. It settles where I(M8) = k I_P with k = 3.31 as run: ML8 is 7 x W 2 / L 8
-*     and MLC 8 x W 0.5 / L 8 (14 : 4 in W; the narrow fingers carry less, and that
-*     difference moves with the process corner the way that keeps I(M4)'s corner spread
-*     small: -1.9% / +5.1% at ss / ff, against -7% / +10% with MLC as 2 x W 2 / L 8).
-*     I(M8) = 3.54 uA, 0.89 uA a unit.
-*   So   VREF = V_GS8(0.89 uA) + I_P R3 = 0.748 + 0.111 = 0.859 V, and M4 (same unit) at
-*        VREF carries 1.97 uA: it runs at 2.2x the current density of M7/M8.
-*   Mismatch: VREF's sigma is the channel's slope sigma divided by M4's gm/I (5.8 /V). The
-*     ratio devices of both loops are sized for it (first cut: ML W 4 / L 2, MLC W 1 / L 2,
-*     MNC W 2 / L 4: VREF sigma 7.9 mV, slope sigma ~4.6%; as now 3.1 mV and 1.8%, ramp bench
-*     with 30 mismatch samples at tt).
+* Branches (tt, 27 C, 1.8 V, DC operating point of this netlist alone, IZ held at VHOLD):
+*   MP1, MP2 (8 strings of 2 x pfet_01v8 W 2 / L 16, cascoded by lvt W 2 / L 1 at VPC): I_P = 0.66 uA
+*   MP1 -> VX -> R_XA -> VREF -> R3A -> A = emitter of Q1 (1 unit) and RCA to VBB
+*   MP2 -> T2 -> R_XB -> T2M -> R3B -> B -> R1 -> E2 = emitters of Q2 (8 units) and RCB to VBB
+*   With V_A = V_B (the TIA) and RCA = RCB: I_R1 = V_T ln 8 / R1 (PTAT), I_RC = V_EB1 / R_C (CTAT),
+*     I_P = I_R1 + I_RC; VREF - V_A = I_P R3 (0.088 V) and VX - VREF = I_P R_X (0.176 V) are
+*     resistor ratios times V_T ln 8 and V_EB1: they do not move with the resistor corner.
+*   TIA: M7 (gate A) and M8 (gate B), 8 units each, drains cascoded by MC7/MC8 at VC (VHOLD =
+*     0.45 V, D8), lvt mirror ML8 (diode) -> ML7 at X7 (CX7), gain stage M9 -> MN9/MN10 -> MPD
+*     (VG): sets I_P until I(M7) = I(M8), i.e. V_A = V_B within the TIA's offset.
+*   Second loop (sets the PNP bases VBB, so it sets M8's current density):
+*     negative path  VBB -> B -> M8C (2 units at M8's gate) -> Z
+*     positive path  VBB -> A -> VREF -> VX -> M4R (1 unit, gate VX through RG/CXF) -> MCR -> MDZ
+*                    (12 lvt fingers, diode) -> MPZ (6 fingers) -> Z
+*     Z -> follower MSF -> VBB. It settles where I(M8C) = I(M4R) / 2: M8 runs at 1.12 uA a unit.
+*   So VREF = V_GS8(k' I(M4R)) + I_P R3 = 0.776 + 0.088 = 0.864 V, and M4 carries 2.02 uA.
+*
+* Why the loop is referred to a copy of M4 and not to I_P (Lakra design review, "Review of the first
+* channel", L1):
+*   With M8's current set as k I_P (I_P ~ 1/R), V_GS8 and VREF followed the resistor corner:
+*   I(M4) +11.7 / -8.4 % at res low / high (G x dR/R with G = 0.65), which the MOS corner had been
+*   tuned to cancel where the locked corners pair them. Referred to a copy of M4, the loop holds
+*   VREF - V_GS8 to a resistor-ratio voltage: res low / high now move I(M4) +0.29 / -0.31 %.
+*   The price is a positive path inside the loop of gain G = (gm/I)_M4R / (gm/I)_M8C: every error
+*   of VREF is multiplied by 1 / (1 - G), every ratio-device error by G / (1 - G).
+*   G cannot be made small by running M8 sparse: V_A = VBB + V_EB1 >= V_EB1 (the bases cannot go
+*   below VSS), so M8's V_GS is at least V_EB1 (0.72 V at 0 C) plus a margin for VBB; that keeps
+*   M8 near 1 uA a unit (gm/I 8.6 /V at 27 C) at ff, 0 C, and VBB's floor there (52 mV) binds.
+*   The change instead lowers the reference copy's gm/I: M4R's gate sits at VX = VREF + I_P R_X,
+*   0.18 V above VREF, where its gm/I is 4.0 /V (M4's is 5.8). G (core alone, 1.8 V):
+*     corner   0 C    27 C   85 C
+*     tt       0.48   0.47   0.45
+*     ss       0.48   0.47   0.45
+*     ff       0.48   0.47   0.46
+*   1 / (1 - G) = 1.9 against 2.9 in the trial that took M4R at VREF (G = 0.65).
+*   M4R is not M4: M4's own threshold error reaches I(M4) once, not amplified; M4R's reaches it
+*   G / (1 - G) = 0.9 times. M4R's drain is cascoded (MCR at VC) so neither it nor MPZ (MPZK at
+*   VPC) follows VDD; MVBP (VBP for the amplifier and comparator) is outside both loops.
 *
 * Derivation of the ZTC (architecture, "The technique, and what SKY130 changes"): the kit's
-* nfet_01v8 mobility exponent is not the paper's -2, so the design aims at a flat I(M4), not a
-* flat VREF. The PTAT weight (R3 against R1), the CTAT share (R_C) and M8's density (the MLC
-* ratio) were chosen from sweeps of this core alone at 0, 27, 55, 85 C at tt, ss (1.62 V, res
-* and cap high) and ff (1.98 V, low), IZ held at VHOLD. Grid over R3 segment L 40..56 um and
-* R_C segment L 80..96 um, and five ML/MLC geometries (sweeps of this core alone, decks not
-* committed); chosen R3 = 4 x 54 um, R_C = 24 x 88 um. The coretemp bench (benches/
-* coretemp.sp, 0..85 C in 5 C steps; plot docs/plots/core_temp.png) then gave:
-*   corner   I(M4) nA at 0 / 25 / 55 / 85 C        spread
-*   tt       1972.0 / 1968.5 / 1968.7 / 1970.0      0.19 %
-*   ss_cold  1931.4 / 1930.8 / 1933.0 / 1935.3      0.24 %
-*   ff_hot   2073.4 / 2069.1 / 2069.6 / 2071.7      0.22 %
-* Supply: VREF 0.859245 / 0.859215 / 0.859204 V at VDD 1.62 / 1.80 / 1.98 V (tt, 27 C, core
-* alone), a 0.04 mV move. Before MLC had its cascode MLCK the move was 2.2 mV (44 dB): see
-* docs/notes.md.
+* nfet_01v8 mobility exponent is not the paper's -2, so the design aims at a flat I(M4). The unit
+* cell's ZTC point (a sweep of one unit at V_DS 0.44 V): 1.97 uA at 0.86 V (tt), 1.99 uA at 0.88 V
+* (ss), 1.96 uA at 0.84 V (ff), flat over 0..85 C. The resistor segment length (one 17.5 um
+* segment for R1, R3 and R_X: 5 : 7 : 14 segments), R_C's length and VC's resistor RH were chosen by
+* a Nelder-Mead search over sweeps of this core alone at 0, 27 and 85 C at tt, with ff at 0 C for
+* VBB's floor (decks not committed), then checked at ss and ff and at res low and high:
+*   I(M4) nA (core alone, 1.8 V, res and cap nominal)
+*   corner   0 C      27 C     85 C     spread   against tt at 27 C
+*   tt       2032.8   2024.6   2037.8   0.65 %
+*   ss       1992.8   1985.0   1998.3   0.67 %   -1.95 %
+*   ff       2074.3   2065.6   2078.9   0.65 %   +2.02 %
+*   tt, 27 C, res low / high: +0.29 / -0.31 %
+*   VBB 67 / 110 / 211 mV at tt, 0 / 27 / 85 C; 53 mV at ff, 0 C (the floor).
+* Supply: VREF moves 0.6 mV over 1.62..1.98 V (tt, core alone); the channel's psrr bench gives
+* psrr_dc 58.4 / 57.0 / 56.6 dB at tt / ss_cold / ff_hot (row at least 51), 55.3..59.9 dB at the
+* crossings. The coretemp bench (5 C steps, the corner's supply and passives): I(M4) spread
+* 0.58 / 0.54 / 0.60 % (a bow: minimum near 35 C); the trim bench's drift 0.64 / 0.68 / 0.67 %.
+*
+* Mismatch (kit Vt mismatch; sensitivities from +1 mV on each group's gates, tt, 27 C, core alone;
+* sigma of I(M4) in %, taken with M8C at 4 units and MPZ at 12 fingers; the two at today's 2 and 6
+* scaled by sqrt 2): MP1 0.61, MP2 0.63, ML7 0.46, ML8 0.46, MDZ 0.34, MPZ 0.49, M7 0.30, M8 0.30,
+* M8C 0.33, M4 0.25, M4R 0.21; resistors (R3A 0.28, R1 0.29, R_XA 0.18): 0.44; in all about
+* 1.5 % (the core alone, 150 mismatch samples with the 4 / 12 sizing: 1.34 %). The PMOS sources
+* MP1/MP2 lead: their ratio sets the bipolar currents' ratio, and 1 % of it moves the PTAT
+* voltage by V_T x 1 % (2.4 % of I(M4) per mV). The channel's ramp
+* bench, 200 mismatch samples at tt (make sigma200): slope sigma / mean 1.68 % (budget 2 %, row 3 %).
+*
+* Loops (the channel around the core; benches/loopcore.sp, loopcore2.sp; schematic):
+*   TIA loop     71.6 / 75.6 / 68.2 deg at tt / ss_cold / ff_hot, 67.2..77.1 at the four
+*                crossings; crossover 60..78 kHz (CX7, 10 tiles)
+*   second loop  53.2 / 52.8 / 53.9 deg, 51.3..52.4 at ff_hot_lv and ff_hot_lv_rchigh;
+*                crossover 210..270 kHz (CZ, 4 tiles)
+*   The two loops meet at A and B: the TIA moves B in common mode, the second loop moves A and B
+*   differentially where their time constants differ. CX7 keeps the TIA loop well under the
+*   second loop, CA brings A's time constant towards B's, and RG/CXF keep the positive path
+*   slower than the negative one (without them: second loop 20..40 deg, TIA loop unstable).
+*   Open: with the bases held (second loop open) the TIA loop alone has only 14 deg at 112 kHz
+*   (the VG node, loaded by the 32 gates of MP1/MP2, is a pole near 70 kHz). Its lightly damped
+*   pair shows in the second loop's gain as a peak near 130 kHz, which at ss, 0 C (1.98 V, and
+*   1.62 V with res and cap low) lifts |T| across 0 dB three times; the margin at the last
+*   crossing is 54 / 57 deg there, and the start-up transients settle at every corner.
 *
 * Changes from the paper, and why:
 * - pnp_05v5 (the kit's vertical PNP, collector = substrate), Q1 : Q2 = 1 : 8 for a 3x3 array
-*   with Q1 in the centre (the layout plan); the bases sit at VBB (about 76 mV), set by the
-*   second loop above, not tied to VSS.
-* - res_high_po throughout (low tempco, high sheet); R1, R3A/R3B and RCA/RCB are repeated
-*   segments of one width each, so matched pairs are the same geometry.
-* - 1.8 V supply: PMOS sources are pfet_01v8 at L 8 (low current, high output resistance)
-*   with an lvt cascode from VPC; VPC = VDD - 1.03 V keeps the source at V_SD ~ 0.39 V.
-* - M7, M8 and M4 are the same W 3.2 / L 20 unit (4 + 4 + 1): L 20 for low mismatch and the
-*   model bin that M4's ZTC was found in; the architecture asks >= 200 um2 for M7/M8 in total
-*   (4 x 64 um2 = 256 um2 each).
-* - MC7/MC8 cascode the TIA pair at VC = 1.19 V (MVC diode + RH), so VHOLD = 0.44 V is set by
-*   VC and a V_GS, not by VDD; the amplifier copies it onto M4's drain.
-* - CX7 (5 x cap_mim_m3_1 30 x 30 um, about 9.2 pF, X7 to VDD) is the TIA loop's dominant
-*   pole: without it the loop rang (phase margin -29 deg at 14.9 MHz); with it 68 deg at
-*   224 kHz at tt as now (benches/loopcore.sp; see docs/notes.md).
-* - Start-up: MSU1 (pfet W 0.42 / L 20, gate VSS) pulls SU up with ~0.5 uA; once the core runs,
-*   MSU2 (a mirror of NB) sinks more than that and SU sits near VSS, so MSU3 (which pulls VG
-*   low, turning the PMOS sources on) and MSU4 (which pulls the cascode bias VPC low) are off
-*   (~0.1 pA each). In the zero-current state NB = 0, SU rises, and MSU3 and MSU4 start the
-*   core: both the sources' gates and their cascodes' gates must be pulled.
-* - VBP: MVBP (an M4 unit, gate VREF, 1.97 uA) into two diode-connected pfet_01v8 W 2 / L 2:
-*   1.0 uA per unit for the amplifier's and comparator's tails (a temperature-flat bias).
+*   with Q1 in the centre; the bases sit at VBB (53..220 mV over the corners and 0..85 C), set by
+*   the second loop above, not tied to VSS.
+* - res_high_po_0p35 for every resistor (one width, so the kit's width terms cancel in the
+*   ratios); R1, R3 and R_X of one 17.5 um segment, so their ratios are counts at every corner and
+*   temperature (the kit's head resistance has no temperature coefficient and its own corner).
+* - 1.8 V supply: PMOS sources with lvt cascodes from VPC; the stacks of MP1/MP2 are as long as the
+*   source-to-cascode headroom at ss, 0 C, 1.62 V allows (VG 0.39 V there).
+* - M7, M8, M8C, M4R, MVBP and M4 are one W 3.2 / L 20 unit (8 + 8 + 2 + 1 + 1 + 1): L 20 for low
+*   mismatch and the model bin that M4's ZTC was found in; M7/M8 at 512 um2 each (>= 200).
+* - MC7/MC8 cascode the TIA pair at VC (MVC diode + RH), so VHOLD = 0.41..0.52 V over the corners
+*   is set by VC and a V_GS, not by VDD; the amplifier copies it onto M4's drain.
+* - Start-up: MSU1/MSU1B (two pfet W 0.42 / L 20 in series, gate VSS) pull SU up; once the core
+*   runs, MSU2 (a mirror of NB) sinks more than that and SU sits near VSS (15..45 mV), so MSU3
+*   (pulls VG low) and MSU4 (pulls VPC low) are off (pA). In the zero-current state NB = 0, SU
+*   rises and MSU3/MSU4 start the core. The positive path cannot hold the second loop at zero:
+*   with VBB at 0, V_A = V_EB1 and VREF ~ 0.78 V, so M4R conducts and Z rises. The start-up
+*   releases at about a quarter of I_P (MSU2 against MSU1 at ss, 0 C, 1.62 V) and the core
+*   finishes on its own: 40..72 us from the fast supply step over the corners and crossings,
+*   the slowest at ss, 0 C, 1.62 V with res and cap low (row at most 100 us).
 *
-* Current from VDD (tt, DC operating point of the core alone): 22.7 uA: five PMOS units 5.4,
-* MPD 1.1, M9 1.1, ML7/ML8 7.1, MLC 1.1, MSF (VBB follower), MBP1/2 2.0, MSU1 0.5, MPCD 1.1 uA
-* (budget <= 45 uA).
+* Current from VDD (tt, DC operating point of the core alone): 36.8 uA (budget <= 45 uA); the
+* channel's idd bench: 70.6 uA at tt.
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um. No wire loads inside the
 * core yet (its nodes are local; estimates come with the layout).
 .subckt lakra_core VDD VSS VREF IZ VHOLD VBP
-Xarr  VSS VBB VREF T2 IZ VHOLD D8 VBP lakra_core_array
-Xtia  VDD VSS VHOLD D8 VC VPC NB Z VG VBB lakra_core_tia
-Xbias VDD VSS VG VREF T2 VC VPC NB Z VBP lakra_core_bias
+Xarr  VSS VBB VX VREF T2 IZ VHOLD D8 VBP D4R D8C lakra_core_array
+Xtia  VDD VSS VHOLD D8 VC VPC NB VG VBB D4R D8C lakra_core_tia
+Xbias VDD VSS VG VX T2 VC VPC NB VBP lakra_core_bias
 .ends lakra_core

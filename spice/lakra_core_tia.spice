@@ -1,56 +1,118 @@
 * lakra_core_tia: the reference core's TIA (cascodes, PMOS load, gain stage) and the second
-* loop's comparison. Hand-written. Sizes and reasons: spice/lakra_core.spice (the core's header).
+* loop's comparison and follower. Hand-written. Sizes and reasons: spice/lakra_core.spice.
 * Ports: VDD VSS; VHOLD, D8 (the TIA pair's drains, in lakra_core_array); VC, VPC, NB (biases
-* from lakra_core_bias); Z (MPZ's drain, the second loop's reference current); VG (out: the PMOS
-* sources' gate line); VBB (out: the PNP bases).
-.subckt lakra_core_tia VDD VSS VHOLD D8 VC VPC NB Z VG VBB
+* from lakra_core_bias); VG (out: the PMOS sources' gate line); VBB (out: the PNP bases); D4R (the
+* reference copy M4R's drain); D8C (the M8 copy M8C's drains).
+.subckt lakra_core_tia VDD VSS VHOLD D8 VC VPC NB VG VBB D4R D8C
 * cascodes at VC: M7/M8 drains at VHOLD = VC - V_GS(MC), independent of VDD
 XMC7 X7 VC VHOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC8 X8 VC D8 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS mirror load, lvt for headroom at 1.62 V; X8 diode, X7 the TIA's high-gain node
-XML8_0 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_1 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_2 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_3 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_4 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_5 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML8_6 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_0 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_1 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_2 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_3 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_4 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_5 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML7_6 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dominant pole of the TIA loop, X7 to VDD (so VDD steps do not kick X7)
+* PMOS mirror load, lvt for headroom at 1.62 V (X8 = VDD - V_SG must stay above D8 + MC8's
+* V_DS); 24 fingers W 2 / L 20 a side (960 um2): lvt's matching constant is 10.9 mV um, and this
+* mirror's offset, referred to the pair, is the largest TIA offset term
+XML8_0 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_1 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_2 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_3 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_4 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_5 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_6 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_7 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_8 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_9 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_10 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_11 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_12 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_13 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_14 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_15 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_16 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_17 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_18 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_19 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_20 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_21 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_22 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8_23 X8 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_0 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_1 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_2 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_3 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_4 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_5 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_6 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_7 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_8 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_9 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_10 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_11 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_12 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_13 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_14 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_15 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_16 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_17 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_18 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_19 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_20 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_21 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_22 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7_23 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dominant pole of the TIA loop, X7 to VDD (so VDD steps do not kick X7): 10 x cap_mim_m3_1
+* 30 x 30 um (~18 pF). The TIA loop crosses near 80 kHz, well under the second loop (~250 kHz):
+* with 5 tiles the two crossed together and the second loop had 30..40 deg
 XCX7_0 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_1 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_2 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_3 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_4 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* gain stage X7 -> VG: M9 (lvt, small: X7's load is CX7) into the NMOS mirror MN9/MN10 and
-* the diode MPD: VG, the PMOS sources' gate line (lakra_core_bias)
-XM9 N9 X7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCX7_5 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_6 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_7 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_8 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_9 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* gain stage X7 -> VG: M9 into the NMOS mirror MN9/MN10 and the diode MPD (VG, the PMOS sources'
+* gate line in lakra_core_bias). M9 (lvt W 1.5 / L 16) runs at the density of an ML finger, so
+* X7 sits at X8's level at every corner and supply (|X7 - X8| < 25 mV): ML7 and ML8 then see one
+* V_SD and the mirror adds no systematic offset (W 3: 0.1 V apart and 0.5 mV of offset at ff, 85 C)
+XM9 N9 X7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=16 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN9 N9 N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN10 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- second loop: MLC (8 narrow fingers) copies ML8's current into N1; MLCK (lvt, body on
-* its source, wide and short for a low V_SG) cascodes MLC from VPC so its V_SD no longer
-* follows VDD (this was the supply sensitivity of VREF); MNC1/MNC2 (long, for matching)
-* mirror to Z against the unit MPZ
-XMLC_0 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_1 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_2 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_3 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_4 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_5 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_6 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLC_7 MLCc X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLCK N1 VPC MLCc MLCc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNC1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC2 Z N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Z's compensation (cap_mim_m3_1 20 x 20 um, ~0.8 pF) and the follower that drives VBB
-XCZ Z VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* ---- second loop. Reference side: MCR cascodes M4R at VC (wide and short, so D4R sits 0.1 V
+* above VHOLD and keeps the overdriven M4R saturated), into the diode MDZ; MPZ copies it to Z
+* through the cascode MPZK (VPC), so neither side's V_SD follows VDD.
+XMCR DR VC D4R VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* MDZ : MPZ = 12 : 6 lvt fingers W 2 / L 20 (480 / 240 um2: the ratio's sigma is 0.35 / 0.49 % of
+* I(M4)); lvt for headroom: DR = VDD - V_SG(MDZ) must stay above D4R. The 24 long gates
+* (about 5 pF on DR) make this, the positive path, the slow one (see the header)
+XMDZ_0 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_1 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_2 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_3 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_4 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_5 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_6 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_7 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_8 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_9 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_10 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ_11 DR DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPZ_0 MPZc DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPZ_1 MPZc DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPZ_2 MPZc DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPZ_3 MPZc DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPZ_4 MPZc DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPZ_5 MPZc DR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPZK Z VPC MPZc MPZc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Negative side: M8C's drains cascoded at VC (MCZ) into Z
+XMCZ Z VC D8C VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Z's compensation, the second loop's dominant pole (4 x cap_mim_m3_1 30 x 30 um, ~7 pF), and the
+* follower that drives VBB
+XCZ_0 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ_1 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ_2 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCZ_3 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMSF VDD Z VBB VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNBB VBB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends lakra_core_tia

@@ -1,0 +1,134 @@
+loopcore2: loop gain of the reference core's second loop (Tian's injection at the bipolar bases)
+* The second loop sets the PNP bases VBB so that the M8 copy M8C carries the current of the
+* reference copy M4R: VBB -> bases -> B (M8C's gate) -> Z -> follower MSF -> VBB (negative), and
+* VBB -> bases -> A -> VREF -> VX -> M4R -> MDZ/MPZ -> Z -> VBB (positive, gain G < 1 of the
+* negative path at DC). Both paths run through VBB, so the loop is broken there: between the
+* follower's output in lakra_core_tia (node a) and the bases in lakra_core_array (node g), a 0 V
+* source Vi in series and a 0 A current source Ii at a. Both stay in the circuit in both runs,
+* so the loop keeps its own loads. Run 1: Vi = 1 (ac), Tv = -v(a)/v(g). Run 2: Ii = 1 (ac),
+* Ti = -i(a side)/i(g side). T = (Tv Ti - 1) / (Tv + Ti + 2). The TIA loop (VG) and the
+* amplifier's loop stay closed.
+* Prints pm_deg = 180 + phase(T) at the first 0 dB fall of |T|, the lowest margin over every
+* 0 dB crossing if |T| crosses more than once (pm_worst_deg, crossings), ugf_hz, dc_gain_db
+* (|T| at 100 Hz; the positive path makes it (1 - G) of the negative path's) and vbb_v.
+* The operating point is checked first: core on (VREF 0.45..1.25 V), |IZ - VHOLD| <= 5 mV, VG
+* 0.2 V inside the rails, and the follower in control (VBB 20..350 mV: at VBB = 0 the loop is
+* railed and VREF is still inside its window); otherwise nothing is printed. RST high (C_R
+* shorted), trim code 32, VIN 0.4 V.
+.param va=1 ia=0
+Vdd vdd_src 0 DC {vdd}
+Rs vdd_src vdd 1
+* the core's leaves as in spice/lakra_core.spice, the second loop broken at VBB
+Xarr  0 g vx vref ct2 iz vhold d8 vbp d4r d8c lakra_core_array
+Xtia  vdd 0 vhold d8 vc vpc nb vg a d4r d8c lakra_core_tia
+Xbias vdd 0 vg vx ct2 vc vpc nb vbp lakra_core_bias
+Vi g a DC 0 AC {va}
+Ii 0 a DC 0 AC {ia}
+Xamp  vdd 0 iz vhold vga vbp lakra_amp
+Xout  vdd 0 iz vga rst t0 t1 t2 t3 t4 t5 ramp lakra_out
+Xcmp  vdd 0 ramp vin cmp vbp lakra_cmp
+* wire load estimates as in spice/lakra.spice
+CWIZ iz 0 10f
+CWVH vhold 0 10f
+CWVB vbp 0 30f
+CWRA ramp 0 15f
+CWVG vga 0 20f
+Vrst rst_src 0 DC {vdd}
+Rrst rst_src rst 2k
+Vt5 t5_src 0 DC {vdd}
+Rt5 t5_src t5 10k
+Rt0 t0 0 10k
+Rt1 t1 0 10k
+Rt2 t2 0 10k
+Rt3 t3 0 10k
+Rt4 t4 0 10k
+Vvin vin_src 0 DC 0.4
+Rvin vin_src vin 1k
+Ccmp cmp 0 5f
+.control
+op
+let ok = 1
+let dh = abs(v(iz) - v(vhold))
+if dh > 5e-3
+  let ok = 0
+  echo "amplifier railed: IZ - VHOLD beyond 5 mV"
+end
+if v(vga) < 0.2
+  let ok = 0
+end
+if v(vga) > vdd - 0.2
+  let ok = 0
+end
+if v(vref) < 0.45
+  let ok = 0
+  echo "core off"
+end
+if v(vref) > 1.25
+  let ok = 0
+end
+let vbb_v = v(g)
+if vbb_v < 0.02
+  let ok = 0
+  echo "second loop railed: VBB $&vbb_v V"
+end
+if vbb_v > 0.35
+  let ok = 0
+  echo "second loop railed: VBB $&vbb_v V"
+end
+set vbbs = "$&vbb_v"
+if ok > 0
+  ac dec 40 10 1e9
+  let tv = -v(a)/v(g)
+  alterparam va=0
+  alterparam ia=1
+  reset
+  ac dec 40 10 1e9
+  let ix = -i(vi)
+  let iy = 1 - ix
+  let ti = -iy/ix
+  let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let mag = db(t)
+  let ph = 180/pi*cph(t)
+  let ugf_hz = -1
+  meas ac ugf_hz when mag=0 fall=1
+  if ugf_hz > 0
+    meas ac phu find ph at=ugf_hz
+    let pm_deg = 180 + phu
+    * the phase as unwrapped can sit a turn away: the margin is taken in -180..180 deg
+    while pm_deg > 180
+      let pm_deg = pm_deg - 360
+    end
+    while pm_deg <= -180
+      let pm_deg = pm_deg + 360
+    end
+    meas ac dc_gain_db find mag at=100
+    * every 0 dB crossing: the margin there (phase wrapped to -180..180 about the first)
+    let n = length(mag)
+    let k = 1
+    let nc = 0
+    let pmw = pm_deg
+    while k < n
+      let m0 = mag[k-1]
+      let m1 = mag[k]
+      if (m0 ge 0) & (m1 lt 0) | (m0 lt 0) & (m1 ge 0)
+        let nc = nc + 1
+        let pk = 180 + ph[k]
+        if pk > 180
+          let pk = pk - 360
+        end
+        if pk < pmw
+          let pmw = pk
+        end
+      end
+      let k = k + 1
+    end
+    echo "pm_deg = $&pm_deg"
+    echo "pm_worst_deg = $&pmw"
+    echo "crossings = $&nc"
+    echo "ugf_hz = $&ugf_hz"
+    echo "dc_gain_db = $&dc_gain_db"
+    echo "vbb_v = $vbbs"
+  end
+end
+.endc
+.end

@@ -59,6 +59,74 @@ Each entry: what was run, what failed, why, and what changed.
   MSU4 pulls VPC low with the same start-up signal SU. Start-up then 14.9 / 12.2 / 9.9 us at
   ss_cold / tt / ff_hot. The planted fault core_no_startup removes MSU4 with MSU1 to MSU3.
 
+### The second loop referred to a copy of M4 (resistor corner; mismatch; loops; start-up)
+
+- **I(M4) followed the resistor corner.** Run: the core alone at tt, 27 C, res low / high:
+  +11.7 / -8.4 % (the crossings' slope reached 0.1146 V/us at ff, 85 C, 1.62 V, res and cap
+  high, out of the trim's reach). Cause: the second loop set M8's current to k I_P, with I_P ~ 1/R,
+  so V_GS8 and VREF moved by G x dR/R (G = 0.65), and the MOS corner had been tuned to cancel it
+  where the locked corners pair them. Fix: the loop compares M8's copy M8C with a copy of M4
+  (M4R), so VREF - V_GS8 is a resistor ratio times V_T ln 8 and V_EB1: res low / high +0.29 /
+  -0.31 %, MOS corner -1.95 / +2.02 % (ss / ff), each on its own.
+- **The second loop sat at its rail at ff, 0 C.** Run: the committed core alone at ff, 0 C,
+  1.8 V: VBB 9.7 mV, Z 0.22 V (the follower off); no bench looks at VBB, and VREF was still in
+  its window. Cause: V_A = VBB + V_EB1, so M8's V_GS must exceed V_EB1 (0.72 V at 0 C) by VBB's
+  margin; ff lowers V_GS8 at M8's density. Fix: M8's density is kept near 1.1 uA a unit and the
+  search that chose the resistors holds VBB at ff, 0 C above 45 mV (53 mV now); loopcore2
+  refuses a run with VBB outside 20..350 mV.
+- **A sparse M8 could not lower the positive path's gain.** Run: sweeps with M8 at 0.2..0.5 uA a
+  unit (gm/I 12..17 /V): VBB went to its floor at every corner at 0 C. Cause: as above, V_GS8 >=
+  V_EB1. Fix: the reference copy M4R is overdriven instead (gate at VREF + I_P R_X, 0.18 V
+  higher, gm/I 4.0 /V): G = 0.47 against 0.65 with M4R at VREF.
+- **The overdriven copy ran in triode.** Run: the core alone at tt: D4R 0.35 V with M4R's
+  overdrive 0.45 V. Cause: MCR (W 4 / L 1) at 4.5 uA dropped VC by 0.75 V, and I_P had fallen with
+  R1's change, lowering VC. Fix: MCR W 16 / L 0.5 and RH 4 x 170 um: D4R 0.55 V, VHOLD 0.45 V.
+- **Slope sigma 4.6 % in the first cut of the change.** Run: 60 mismatch samples of the core
+  alone at tt; then +1 mV on each device group's gates. Cause: the PMOS sources MP1/MP2 (one W 2 /
+  L 8 each: 2.4 % each), the lvt mirror ML7/ML8 (1.5 % each) and R1 (three 0p35 segments, 0.6 %),
+  all amplified by 1 / (1 - G). Fix: MP1/MP2 as 8 strings of 2 x W 2 / L 16, ML7/ML8 24 x W 2 /
+  L 20, M7/M8 8 units each, R1 two strings of ten segments: core alone 1.34 % (150 samples); the
+  channel's ramp bench over 200 samples at tt (make sigma200): 1.68 % with the netlists as
+  committed, 1.54 % with CA at three tiles (the removed tiles shift every later mismatch draw, so
+  the two are separate estimates).
+- **The TIA mirror added an offset that moved with temperature.** Run: the core alone at ff,
+  85 C: A - B = -1.7 mV (-4.4 mV with a stacked mirror), X7 0.17..0.36 V above X8. Cause: M9 (lvt
+  W 1 / L 2) set X7 = VDD - V_SG(M9) at a density unlike the mirror's, so ML7 and ML8 saw
+  different V_SD. Fix: M9 lvt W 1.5 / L 16, at an ML finger's density: |A - B| < 0.05 mV at every
+  corner.
+- **VREF moved 4 mV over the supply range.** Run: the core alone at tt, 1.62 and 1.98 V (18 mV at
+  ss, 0 C). Cause: with I_P at 0.66 uA, MSU1 outran MSU2 at 1.98 V, SU rose and MSU3/MSU4 pulled
+  on VG and VPC while the core ran. A wider MSU2 (W 8) instead let the DC operating point at ss,
+  0 C, 1.62 V, res low rest with the core off (I(M4) 0.15 nA). Fix: MSU1 as two in series:
+  0.6 mV over the supply (psrr_dc 56.6..58.4 dB in the channel).
+- **Start-up released on the bipolar emitter: stuck.** Trial: MSU2 gated by A instead of NB, so
+  the start-up would hold until the bandgap nodes were up. Run: startup at ss_cold: the fast start
+  ended with VREF 0.61 V, core half on (tt settled in 144 us). Cause: A rises with the start-up's
+  own current before the TIA conducts, so the start-up let go early and the core stayed in a
+  low-current state. Kept the NB release.
+- **lvt at L = 32 um has no model.** Run: a core with MDZ/MPZ fingers at L 32: "could not find a
+  valid modelname". Cause: the kit's pfet_01v8_lvt bins end at L 20 um. Fix: L 20 and more
+  fingers.
+- **The TIA loop went unstable and the second loop had 22 deg.** Run: loopcore at tt after the
+  change: -34 deg at 338 kHz; loopcore2 (new) 21.7 deg at 1.2 MHz. Cause: the MP1/MP2 stacks put
+  6.6 pF on VG (a pole near 70 kHz against MPD's 3.2 uS); the TIA drove the second loop through VX
+  (I_P R_X moves M4R's gate) faster than the negative path; Z had 0.8 pF; and the loops meet at A
+  and B, whose time constants differ. Fix (sweeps of CX7, CZ, M8C's count, an RC on M4R's gate,
+  a cap at A): CX7 10 tiles, CZ 4 tiles, M8C two units (MPZ 6 fingers), RG 570 kohm with CXF
+  0.8 pF on M4R's gate, CA one tile at A. TIA loop 67..77 deg, second loop 51..54 deg over the
+  corners and crossings. Widening MPD and MN10 (the VG pole up) raised the crossover as much and
+  did not help. Still open: with the bases held, the TIA loop alone has 14 deg at 112 kHz, which
+  shows as a peak near 130 kHz in the second loop's gain and three 0 dB crossings at ss, 0 C
+  (1.98 V; 1.62 V with res and cap low).
+- **loopcore2 printed a 386 deg margin.** Run: loopcore2 at tt with RG and CA: |T| fell through
+  0 dB with the unwrapped phase a turn away. Cause: the phase was taken as unwrapped. Fix: both
+  loop benches take the margin in -180..180 deg, and loopcore2 also prints the lowest margin over
+  every 0 dB crossing and their count.
+- **Start-up slowed to 98 us.** Run: startup at ss, 0 C, 1.62 V, res and cap low, with CA at three
+  tiles (5.4 pF): 98.2 us (row at most 100 us); 95.5 us at ss_cold. Cause: the start-up releases
+  at about a quarter of I_P, and the core then charges A's capacitance with that current. Fix: CA
+  one tile: 71.9 us there, 69.0 us at ss_cold (second loop 53 deg instead of 57).
+
 ## Benches
 
 - **A measured vector shadowed a node.** Run: trim, conv and ripple at tt printed "core off:
