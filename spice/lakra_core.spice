@@ -12,7 +12,7 @@
 * block (benches/loopcore.sp, benches/loopcore2.sp).
 *
 * Job: hold M4 (nfet_01v8, one W 3.2 / L 20 unit, gate VREF, source VSS, drain IZ) at its
-* zero-temperature-coefficient gate voltage, so that I_ZTC = I(M4) ~ 2.02 uA stays flat over
+* zero-temperature-coefficient gate voltage, so that I_ZTC = I(M4) ~ 2.03 uA stays flat over
 * 0..85 C and the supply, and moves by at most 3 % with the MOS corner and with the resistor
 * corner, each on its own. The amplifier holds IZ at VHOLD, so M4 copies the V_DS of the TIA pair
 * M7/M8 (one unit cell with M4: same W, L and model bin, every finger its own instance).
@@ -35,14 +35,14 @@
 *     positive path  VBB -> A -> VREF -> VX -> M4R (1 unit, gate VX through RG/CXF) -> MCR -> MDZ
 *                    (12 lvt fingers, diode) -> MPZ (6 fingers) -> Z
 *     Z -> follower MSF -> VBB. It settles where I(M8C) = I(M4R) / 2: M8 runs at 1.12 uA a unit.
-*   So VREF = V_GS8(k' I(M4R)) + I_P R3 = 0.776 + 0.088 = 0.864 V, and M4 carries 2.02 uA.
+*   So VREF = V_GS8(k' I(M4R)) + I_P R3 = 0.776 + 0.088 = 0.864 V, and M4 carries 2.03 uA.
 *
 * Why the loop is referred to a copy of M4 and not to I_P (Lakra design review, "Review of the first
 * channel", L1):
 *   With M8's current set as k I_P (I_P ~ 1/R), V_GS8 and VREF followed the resistor corner:
 *   I(M4) +11.7 / -8.4 % at res low / high (G x dR/R with G = 0.65), which the MOS corner had been
 *   tuned to cancel where the locked corners pair them. Referred to a copy of M4, the loop holds
-*   VREF - V_GS8 to a resistor-ratio voltage: res low / high now move I(M4) +0.29 / -0.31 %.
+*   VREF - V_GS8 to a resistor-ratio voltage: res low / high now move I(M4) +0.14 / -0.15 %.
 *   The price is a positive path inside the loop of gain G = (gm/I)_M4R / (gm/I)_M8C: every error
 *   of VREF is multiplied by 1 / (1 - G), every ratio-device error by G / (1 - G).
 *   G cannot be made small by running M8 sparse: V_A = VBB + V_EB1 >= V_EB1 (the bases cannot go
@@ -68,11 +68,11 @@
 * VBB's floor (decks not committed), then checked at ss and ff and at res low and high:
 *   I(M4) nA (core alone, 1.8 V, res and cap nominal)
 *   corner   0 C      27 C     85 C     spread   against tt at 27 C
-*   tt       2032.8   2024.6   2037.8   0.65 %
-*   ss       1992.8   1985.0   1998.3   0.67 %   -1.95 %
-*   ff       2074.3   2065.6   2078.9   0.65 %   +2.02 %
-*   tt, 27 C, res low / high: +0.29 / -0.31 %
-*   VBB 67 / 110 / 211 mV at tt, 0 / 27 / 85 C; 53 mV at ff, 0 C (the floor).
+*   tt       2042.6   2032.7   2043.9   0.56 %
+*   ss       2000.9   1991.5   2003.0   0.58 %   -2.03 %
+*   ff       2085.6   2075.0   2086.2   0.54 %   +2.08 %
+*   tt, 27 C, res low / high: +0.14 / -0.15 % (0..85 C: within +0.17 / -0.15 %)
+*   VBB 67 / 111 / 211 mV at tt, 0 / 27 / 85 C; 53 mV at ff, 0 C (the floor).
 * Supply: VREF moves 0.6 mV over 1.62..1.98 V (tt, core alone); the channel's psrr bench gives
 * psrr_dc 58.4 / 57.0 / 56.6 dB at tt / ss_cold / ff_hot (row at least 51), 55.3..59.9 dB at the
 * crossings. The coretemp bench (5 C steps, the corner's supply and passives): I(M4) spread

@@ -66,8 +66,8 @@ Each entry: what was run, what failed, why, and what changed.
   high, out of the trim's reach). Cause: the second loop set M8's current to k I_P, with I_P ~ 1/R,
   so V_GS8 and VREF moved by G x dR/R (G = 0.65), and the MOS corner had been tuned to cancel it
   where the locked corners pair them. Fix: the loop compares M8's copy M8C with a copy of M4
-  (M4R), so VREF - V_GS8 is a resistor ratio times V_T ln 8 and V_EB1: res low / high +0.29 /
-  -0.31 %, MOS corner -1.95 / +2.02 % (ss / ff), each on its own.
+  (M4R), so VREF - V_GS8 is a resistor ratio times V_T ln 8 and V_EB1: res low / high +0.14 /
+  -0.15 %, MOS corner -2.03 / +2.08 % (ss / ff), each on its own (core alone, 27 C).
 - **The second loop sat at its rail at ff, 0 C.** Run: the committed core alone at ff, 0 C,
   1.8 V: VBB 9.7 mV, Z 0.22 V (the follower off); no bench looks at VBB, and VREF was still in
   its window. Cause: V_A = VBB + V_EB1, so M8's V_GS must exceed V_EB1 (0.72 V at 0 C) by VBB's
