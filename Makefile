@@ -4,13 +4,15 @@
 #   make conv-tt   the main job: a whole-channel conversion at typical (signoff sim)
 #   make layout    the core's drawn leaf: build/layout/lakra_core_array.gds (Magic, batch)
 #   make signoff   every configuration in signoff/, whole
+#   make sigma200  the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI, about
+#                  15 CPU s a sample on 3 cores); prints the slope_sigma row
 SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 COSIM := build/cosim/lakra_cosim.so
 RTL := rtl/lakra_cosim.sv rtl/lakra_ctrl.sv
 
-.PHONY: all cosim venv test conv-tt layout signoff clean
+.PHONY: all cosim venv test conv-tt layout signoff sigma200 clean
 all: cosim venv layout
 
 # the Python packages the project imports, in a venv of its own
@@ -50,6 +52,11 @@ conv-tt: cosim venv
 
 signoff: cosim venv layout
 	export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
+
+# the 30-sample row in CI scatters by about +-25 %; this estimate is the one the budget (2 %) is held to
+SIGMA_OUT ?= build/sigma200
+sigma200:
+	signoff sim signoff/lakra.toml ramp --corner tt --samples 200 -j 3 --out $(SIGMA_OUT)
 
 clean:
 	rm -rf build
