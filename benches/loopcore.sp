@@ -3,7 +3,8 @@ loopcore: loop gain of the reference core's TIA loop (Tian's injection)
 * loop broken at its gate line VG, between the gain stage's output in lakra_core_tia (node a)
 * and the PMOS sources' gates in lakra_core_bias (node g): a 0 V source Vi in series and a 0 A
 * current source Ii at a. Both stay in the circuit in both runs, so the loop keeps its own
-* loads. Run 1: Vi = 1 (ac), Tv = -v(a)/v(g). Run 2: Ii = 1 (ac), Ti = -i(a side)/i(g side).
+* loads. Run 1: Vi = 1 (ac), Tv = -v(a)/v(g). Run 2: Ii = 1 (ac), Ti = iy/ix, with ix the current from a into g
+* and iy = 1 - ix the current into the driving side (a).
 * T = (Tv Ti - 1) / (Tv + Ti + 2). Phase margin = 180 + phase(T) at |T| = 1.
 * The operating point is checked first: core on, |IZ - VHOLD| <= 5 mV, VG 0.2 V inside the
 * rails; otherwise nothing is printed. RST high (C_R shorted), trim code 32, VIN 0.4 V.
@@ -12,8 +13,8 @@ Vdd vdd_src 0 DC {vdd}
 Rs vdd_src vdd 1
 * the core's leaves as in spice/lakra_core.spice, the TIA loop broken at VG
 Xarr  0 vbb vx vref ct2 iz vhold d8 vbp d4r d8c lakra_core_array
-Xtia  vdd 0 vhold d8 vc vpc nb a vbb d4r d8c lakra_core_tia
-Xbias vdd 0 g vx ct2 vc vpc nb vbp lakra_core_bias
+Xtia  vdd 0 vhold d8 vc vpc nb a vbb d4r d8c su lakra_core_tia
+Xbias vdd 0 g vx ct2 vc vpc nb vbp su lakra_core_bias
 Vi g a DC 0 AC {va}
 Ii 0 a DC 0 AC {ia}
 Xamp  vdd 0 iz vhold vg vbp lakra_amp
@@ -67,7 +68,7 @@ if ok > 0
   ac dec 20 100 1e9
   let ix = -i(vi)
   let iy = 1 - ix
-  let ti = -iy/ix
+  let ti = iy/ix
   let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let mag = db(t)
   let ph = 180/pi*cph(t)

@@ -6,7 +6,8 @@ loopcore2: loop gain of the reference core's second loop (Tian's injection at th
 * follower's output in lakra_core_tia (node a) and the bases in lakra_core_array (node g), a 0 V
 * source Vi in series and a 0 A current source Ii at a. Both stay in the circuit in both runs,
 * so the loop keeps its own loads. Run 1: Vi = 1 (ac), Tv = -v(a)/v(g). Run 2: Ii = 1 (ac),
-* Ti = -i(a side)/i(g side). T = (Tv Ti - 1) / (Tv + Ti + 2). The TIA loop (VG) and the
+* Ti = iy/ix, with ix the current from a into g
+* and iy = 1 - ix the current into the driving side (a). T = (Tv Ti - 1) / (Tv + Ti + 2). The TIA loop (VG) and the
 * amplifier's loop stay closed.
 * Prints pm_deg = 180 + phase(T) at the first 0 dB fall of |T|, the lowest margin over every
 * 0 dB crossing if |T| crosses more than once (pm_worst_deg, crossings), ugf_hz, dc_gain_db
@@ -20,8 +21,8 @@ Vdd vdd_src 0 DC {vdd}
 Rs vdd_src vdd 1
 * the core's leaves as in spice/lakra_core.spice, the second loop broken at VBB
 Xarr  0 g vx vref ct2 iz vhold d8 vbp d4r d8c lakra_core_array
-Xtia  vdd 0 vhold d8 vc vpc nb vg a d4r d8c lakra_core_tia
-Xbias vdd 0 vg vx ct2 vc vpc nb vbp lakra_core_bias
+Xtia  vdd 0 vhold d8 vc vpc nb vg a d4r d8c su lakra_core_tia
+Xbias vdd 0 vg vx ct2 vc vpc nb vbp su lakra_core_bias
 Vi g a DC 0 AC {va}
 Ii 0 a DC 0 AC {ia}
 Xamp  vdd 0 iz vhold vga vbp lakra_amp
@@ -85,7 +86,7 @@ if ok > 0
   ac dec 40 10 1e9
   let ix = -i(vi)
   let iy = 1 - ix
-  let ti = -iy/ix
+  let ti = iy/ix
   let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let mag = db(t)
   let ph = 180/pi*cph(t)

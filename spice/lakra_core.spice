@@ -130,6 +130,6 @@
 * core yet (its nodes are local; estimates come with the layout).
 .subckt lakra_core VDD VSS VREF IZ VHOLD VBP
 Xarr  VSS VBB VX VREF T2 IZ VHOLD D8 VBP D4R D8C lakra_core_array
-Xtia  VDD VSS VHOLD D8 VC VPC NB VG VBB D4R D8C lakra_core_tia
-Xbias VDD VSS VG VX T2 VC VPC NB VBP lakra_core_bias
+Xtia  VDD VSS VHOLD D8 VC VPC NB VG VBB D4R D8C SU lakra_core_tia
+Xbias VDD VSS VG VX T2 VC VPC NB VBP SU lakra_core_bias
 .ends lakra_core

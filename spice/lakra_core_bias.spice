@@ -2,8 +2,9 @@
 * start-up. Hand-written. Sizes and reasons: spice/lakra_core.spice (the core's header).
 * Ports: VDD VSS; VG (in: the sources' gate line, driven by lakra_core_tia; the start-up pulls it
 * low); VX, T2 (MP1's and MP2's drains, in lakra_core_array); VC, VPC, NB (biases out); VBP (the
-* amplifier's and comparator's bias, MVBP's drain in lakra_core_array).
-.subckt lakra_core_bias VDD VSS VG VX T2 VC VPC NB VBP
+* amplifier's and comparator's bias, MVBP's drain in lakra_core_array); SU (out: the start-up signal,
+* high while the core is off, to MSU5 in lakra_core_tia).
+.subckt lakra_core_bias VDD VSS VG VX T2 VC VPC NB VBP SU
 * ---- the bipolar branches' sources MP1, MP2: each 8 strings of 2 x pfet_01v8 W 2 / L 16 (W/L
 * 0.5, 512 um2 a side). Their ratio sets the bipolar currents' ratio, and 1 % of it moves the
 * PTAT voltage by V_T x 1 % (2.4 % of I(M4) per mV of offset): large and long for matching;

@@ -2,8 +2,9 @@
 * loop's comparison and follower. Hand-written. Sizes and reasons: spice/lakra_core.spice.
 * Ports: VDD VSS; VHOLD, D8 (the TIA pair's drains, in lakra_core_array); VC, VPC, NB (biases
 * from lakra_core_bias); VG (out: the PMOS sources' gate line); VBB (out: the PNP bases); D4R (the
-* reference copy M4R's drain); D8C (the M8 copy M8C's drains).
-.subckt lakra_core_tia VDD VSS VHOLD D8 VC VPC NB VG VBB D4R D8C
+* reference copy M4R's drain); D8C (the M8 copy M8C's drains); SU (the start-up signal, from
+* lakra_core_bias: high while the core is off).
+.subckt lakra_core_tia VDD VSS VHOLD D8 VC VPC NB VG VBB D4R D8C SU
 * cascodes at VC: M7/M8 drains at VHOLD = VC - V_GS(MC), independent of VDD
 XMC7 X7 VC VHOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC8 X8 VC D8 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,9 +59,11 @@ XML7_20 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 
 XML7_21 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML7_22 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML7_23 X7 X8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dominant pole of the TIA loop, X7 to VDD (so VDD steps do not kick X7): 10 x cap_mim_m3_1
-* 30 x 30 um (~18 pF). The TIA loop crosses near 80 kHz, well under the second loop (~250 kHz):
-* with 5 tiles the two crossed together and the second loop had 30..40 deg
+* dominant pole of the TIA loop, X7 to VDD (so VDD steps do not kick X7): 24 x cap_mim_m3_1
+* 30 x 30 um (~43 pF). The TIA loop crosses near 60 kHz, a quarter of the second loop's
+* crossover (~250 kHz): 10 tiles (with the 8-unit MPD) gave 57 deg on the TIA loop but 39 deg
+* on the second loop, 16 tiles 58 / 50 deg, 24 tiles 60..65 / 53..61 deg over the corners and
+* crossings (loopcore, loopcore2; docs/notes.md)
 XCX7_0 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_1 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_2 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -71,14 +74,53 @@ XCX7_6 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_7 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_8 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX7_9 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_10 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_11 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_12 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_13 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_14 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_15 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_16 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_17 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_18 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_19 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_20 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_21 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_22 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7_23 X7 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * gain stage X7 -> VG: M9 into the NMOS mirror MN9/MN10 and the diode MPD (VG, the PMOS sources'
 * gate line in lakra_core_bias). M9 (lvt W 1.5 / L 16) runs at the density of an ML finger, so
 * X7 sits at X8's level at every corner and supply (|X7 - X8| < 25 mV): ML7 and ML8 then see one
 * V_SD and the mirror adds no systematic offset (W 3: 0.1 V apart and 0.5 mV of offset at ff, 85 C)
 XM9 N9 X7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=16 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN9 N9 N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN10 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MN10 and MPD as 8 units each: VG's pole is gm(MPD) over the sources' gates (32 MP1/MP2 gates
+* of L 16 and more); with one unit it sat near 70 kHz, under the TIA loop's crossover, and the
+* loop had 22..29 deg. Eight units carry 8 x I(M9) and put the pole 8 times higher; the loop's
+* gain is unchanged (MN10 and MPD scale together), and the sources' current is set by the loop,
+* not by MPD's ratio to them
+XMN10_0 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_1 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_2 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_3 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_4 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_5 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_6 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_7 VG N9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_0 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_1 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_2 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_3 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_4 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_5 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_6 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_7 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* start-up: MSU5 pulls X7 low while the core is off (SU high, from lakra_core_bias). CX7 (to
+* VDD) holds X7 at VDD through the supply's rise, and with only the TIA's current difference to
+* move it, X7 slewed down at ~6 mV/us: the core sat half started, VBB at its floor, for 90 us
+* (startup bench, ss 0 C 1.62 V res/cap low, 1 us supply ramp: 107 us). X7 low turns M9 on and
+* pulls VG low, the same way as MSU3; once NB conducts, SU falls and MSU5 is off (pA).
+XMSU5 X7 SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- second loop. Reference side: MCR cascodes M4R at VC (wide and short, so D4R sits 0.1 V
 * above VHOLD and keeps the overdriven M4R saturated), into the diode MDZ; MPZ copies it to Z
 * through the cascode MPZK (VPC), so neither side's V_SD follows VDD.
