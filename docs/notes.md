@@ -114,7 +114,8 @@ Each entry: what was run, what failed, why, and what changed.
   and B, whose time constants differ. Fix (sweeps of CX7, CZ, M8C's count, an RC on M4R's gate,
   a cap at A): CX7 10 tiles, CZ 4 tiles, M8C two units (MPZ 6 fingers), RG 570 kohm with CXF
   0.8 pF on M4R's gate, CA one tile at A. TIA loop 67..77 deg, second loop 51..54 deg over the
-  corners and crossings. Widening MPD and MN10 (the VG pole up) raised the crossover as much and
+  corners and crossings. (These margins were read with Tian's current term of the wrong sign; read
+  right they were 22..29 deg: see "Read with the right sign" below.) Widening MPD and MN10 (the VG pole up) raised the crossover as much and
   did not help. Still open: with the bases held, the TIA loop alone has 14 deg at 112 kHz, which
   shows as a peak near 130 kHz in the second loop's gain and three 0 dB crossings at ss, 0 C
   (1.98 V; 1.62 V with res and cap low).
@@ -126,6 +127,26 @@ Each entry: what was run, what failed, why, and what changed.
   tiles (5.4 pF): 98.2 us (row at most 100 us); 95.5 us at ss_cold. Cause: the start-up releases
   at about a quarter of I_P, and the core then charges A's capacitance with that current. Fix: CA
   one tile: 71.9 us there, 69.0 us at ss_cold (second loop 53 deg instead of 57).
+
+- **Read with the right sign, the core's loops had 22..29 deg.** Run: loopcore and loopcore2 at
+  the three corners and four crossings after the loop benches took Tian's current term as
+  Ti = iy/ix (see "Benches"): the TIA loop 22.2..28.7 deg at 80..100 kHz, the second loop three
+  0 dB crossings at five of seven corners (the margins above were read with the wrong sign).
+  Cause: VG's pole, gm(MPD) (one unit, ~0.5 uA) against the MP1/MP2 stacks' gates, sat near
+  70 kHz, under the TIA loop's crossover. Fix: MPD and MN10 as 8 units each (the loop's gain is
+  unchanged, VG's pole 8 times higher) and CX7 24 tiles: TIA loop 59.6..65.0 deg, second loop
+  53.3..61.2 deg, one 0 dB crossing everywhere (sweeps of the MPD/MN10 count 4/8/16, CZ 2..8 and
+  CX7 5..24 tiles at tt, then the chosen one at all seven). CX7 at 10 / 16 tiles gave the second
+  loop 39 / 50 deg.
+- **Start-up took 107 us with the larger CX7.** Run: startup at ss, 0 C, 1.62 V, res and cap low
+  (1 us supply ramp): 107.5 us (row at most 100); 101 us at ss_cold. Cause: CX7, tied to VDD,
+  holds X7 at VDD through the supply's rise, and only the TIA mirror's current difference
+  (~0.26 uA into 43 pF, ~6 mV/us) brought it down; meanwhile the core sat half started with VBB
+  at its floor. Fix: MSU5 pulls X7 low while SU is high (X7 low turns M9 on and pulls VG low,
+  the start-up's own direction): 72 us there, 77 us at ss_cold, 36..63 us elsewhere.
+- **The start-up fault left a floating node.** Cause: removing MSU1 to MSU4 left SU driven by
+  nothing once MSU5 joined it. Fix: the planted fault now drops only the pull-up (MSU1, MSU1B):
+  MSU2 holds SU low and the core stays off (startup prints nothing at all three corners).
 
 ## Benches
 
@@ -174,6 +195,24 @@ Each entry: what was run, what failed, why, and what changed.
   INP through 1 F; .noise then sees the loop open. With 1 MH the loop was still closed below
   about 1 kHz (the comparator's gain is ~2e6) and the figure read 2.4 mV; 1e12 H opens it
   (gain flat at 128.6 dB from 10 Hz, figure 52.5 uV at tt).
+
+- **The trimdac bench takes 6.5 minutes a corner.** Run: trimdac at tt (388 s). Cause: under
+  the kit's HSPICE-compatible mode (ngbehavior=hsa, which signoff's .spiceinit sets) ngspice's
+  DC sweep solves every point from scratch, with gmin stepping each time (the same 8 points took
+  11 s without it). A Gray-code sweep (one bit a step) did not help, and a transient staircase
+  read 0.1..0.2 % low after 2 us a step, too coarse for a 0.8 % step row. Not fixed: the bench
+  keeps its 64 DC points.
+- **CI's time went to long transients.** Runs: conv at tt took 13.9 min, ripple 9 min a corner.
+  Causes: the trim search made 7 slope runs, each with the controller's 50 MHz clock in the
+  loop (five times slower than the PWL deck); every conversion ran 7.5 us whatever VIN; the
+  ripple bench ran five 47 us transients. Fixes (the measured quantities unchanged): the trim
+  search predicts the code from the code-32 slope and walks to the bracketing pair (3 runs);
+  conv trims on the PWL deck and ends each conversion 0.3 us after its predicted crossing;
+  runs with an expected slope end once it has passed 0.6 V; ripple takes its four phases from
+  four releases in one transient. conv at tt 4.1 min (codes unchanged: 64/128/192/0/250, trim
+  37), trim 2.4 min (drift 0.206 %, was 0.21 %), ripple 1.5 min (2.536 LSB at ss_cold on the old
+  amplifier, was 2.55); the cmp bench's internal step at most 1 ns (8.6 s, was 59 s; delay
+  within 0.03 ns).
 
 ## Amplifier (spice/lakra_amp.spice)
 
