@@ -34,6 +34,9 @@ RAIL_MARGIN = 0.2            # V: VG closer than this to a rail, the amplifier h
 N1_MIN = 0.3                 # V
 N1_TAIL_GAP = 0.05           # V
 RAMP_RESET_MAX = 5e-3        # V: RAMP during RST
+# The core's second loop holds the PNP bases VBB at 53..211 mV over the corners; at VBB = 0 it
+# has railed (the core then still gives a VREF, about V_EB1 + I_P R3, that the trim would hide)
+VBB_WINDOW = (0.02, 0.35)    # V
 SENTINEL = -1.2345e30        # a measure that fails leaves this
 
 
@@ -243,7 +246,8 @@ def check_analysis_temp(lines, temp):
 
 
 def check_on_state(v):
-    """The channel did its job: core on, amplifier holding IZ, ramp reset (dict of volts)."""
+    """The channel did its job: core on with its second loop in control, amplifier holding IZ,
+    ramp reset (dict of volts)."""
     vref, iz, vhold, vg, vdd = v["vref"], v["iz"], v["vhold"], v["vg"], v["vdd"]
     if not (VREF_WINDOW[0] <= vref <= VREF_WINDOW[1]):
         raise BenchError(f"core off: VREF {vref:.4f} V outside {VREF_WINDOW}")
@@ -255,6 +259,8 @@ def check_on_state(v):
     if not (N1_MIN <= n1 <= nt - N1_TAIL_GAP):
         raise BenchError(f"amplifier railed: N1 {n1:.3f} V outside {N1_MIN} .. NT - "
                          f"{N1_TAIL_GAP} = {nt - N1_TAIL_GAP:.3f} V")
+    if not (VBB_WINDOW[0] <= v["vbb"] <= VBB_WINDOW[1]):
+        raise BenchError(f"core's second loop railed: VBB {v['vbb']:.4f} V outside {VBB_WINDOW}")
     if "ramp_reset" in v and abs(v["ramp_reset"]) > RAMP_RESET_MAX:
         raise BenchError(f"RAMP at {1e3 * v['ramp_reset']:.2f} mV during RST")
 
@@ -507,9 +513,10 @@ class Channel:
             f"meas tran vg avg v(xdut.vg) {w}",
             f"meas tran n1 avg v(xdut.xamp.n1) {w}",
             f"meas tran nt avg v(xdut.xamp.nt) {w}",
+            f"meas tran vbb avg v(xdut.xcore.vbb) {w}",
             f"meas tran ramp_reset max v(ramp) {w}",
             f"meas tran vdd avg v(vdd) {w}",
-        ], ["vref", "iz", "vhold", "vg", "n1", "nt", "ramp_reset", "vdd"])
+        ], ["vref", "iz", "vhold", "vg", "n1", "nt", "vbb", "ramp_reset", "vdd"])
         check_on_state(v)
         v["trel"] = trel
         return v

@@ -3,8 +3,8 @@ loopcore: loop gain of the reference core's TIA loop (Tian's injection)
 * loop broken at its gate line VG, between the gain stage's output in lakra_core_tia (node a)
 * and the PMOS sources' gates in lakra_core_bias (node g): a 0 V source Vi in series and a 0 A
 * current source Ii at a. Both stay in the circuit in both runs, so the loop keeps its own
-* loads. Run 1: Vi = 1 (ac), Tv = -v(a)/v(g). Run 2: Ii = 1 (ac), Ti = iy/ix, with ix the current from a into g
-* and iy = 1 - ix the current into the driving side (a).
+* loads. Run 1: Vi = 1 (ac), Tv = -v(a)/v(g). Run 2: Ii = 1 (ac), Ti = iy/ix, with ix the
+* current from a into g and iy = 1 - ix the current into the driving side (a).
 * T = (Tv Ti - 1) / (Tv + Ti + 2). Phase margin = 180 + phase(T) at |T| = 1.
 * The operating point is checked first: core on, |IZ - VHOLD| <= 5 mV, VG 0.2 V inside the
 * rails; otherwise nothing is printed. RST high (C_R shorted), trim code 32, VIN 0.4 V.

@@ -6,9 +6,9 @@ loopcore2: loop gain of the reference core's second loop (Tian's injection at th
 * follower's output in lakra_core_tia (node a) and the bases in lakra_core_array (node g), a 0 V
 * source Vi in series and a 0 A current source Ii at a. Both stay in the circuit in both runs,
 * so the loop keeps its own loads. Run 1: Vi = 1 (ac), Tv = -v(a)/v(g). Run 2: Ii = 1 (ac),
-* Ti = iy/ix, with ix the current from a into g
-* and iy = 1 - ix the current into the driving side (a). T = (Tv Ti - 1) / (Tv + Ti + 2). The TIA loop (VG) and the
-* amplifier's loop stay closed.
+* Ti = iy/ix, with ix the current from a into g and iy = 1 - ix the current into the driving
+* side (a). T = (Tv Ti - 1) / (Tv + Ti + 2). The TIA loop (VG) and the amplifier's loop stay
+* closed.
 * Prints pm_deg = 180 + phase(T) at the first 0 dB fall of |T|, the lowest margin over every
 * 0 dB crossing if |T| crosses more than once (pm_worst_deg, crossings), ugf_hz, dc_gain_db
 * (|T| at 100 Hz; the positive path makes it (1 - G) of the negative path's) and vbb_v.

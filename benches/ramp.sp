@@ -12,9 +12,9 @@ ramp: untrimmed ramp slope (code 32) of the whole channel, from RAMP's 0.2 V and
 *   hold_mv     = largest |IZ - VHOLD| over the run (the amplifier's offset; at most 5 mV, or
 *                 nothing is printed)
 *   hold_mv     = largest |IZ - VHOLD| over the run; hold_pp_mv its peak to peak over the ramp
-* Prints nothing unless the core is on (VREF 0.45..1.25 V), the amplifier holds IZ within
-* 5 mV of VHOLD with VG at least 0.2 V inside the rails and its N1 within 0.3 V .. NT - 0.05 V
-* over the whole run, IZ - VHOLD stays within 1 mV peak to peak over the ramp (a ringing
+* Prints nothing unless the core is on (VREF 0.45..1.25 V, its second loop holding VBB within
+* 20..350 mV), the amplifier holds IZ within 5 mV of VHOLD with VG at least 0.2 V inside the
+* rails and its N1 within 0.3 V .. NT - 0.05 V over the whole run, IZ - VHOLD stays within 1 mV peak to peak over the ramp (a ringing
 * loop), RAMP was reset, and the ramp crossed 0.6 V.
 
 Vdd vdd_src 0 {vdd}
@@ -39,6 +39,7 @@ Ccmp cmp 0 5f
 
 .control
 save v(ramp) v(vref) v(xdut.iz) v(xdut.vhold) v(xdut.vg) v(vdd) v(xdut.xamp.n1) v(xdut.xamp.nt)
++ v(xdut.xcore.vbb)
 tran 2n 7.5u 0 10n
 * sentinels: a failed measure leaves its preset, which the checks below refuse
 let t02 = -1
@@ -46,11 +47,15 @@ let t06 = -1
 let vrmax = 1
 let vrmin = -1
 let vref_v = -1
+let vbb_v = -1
 meas tran vrmax max v(ramp) from=1u to=1.5u
 meas tran vrmin min v(ramp) from=1u to=1.5u
 meas tran t02 when v(ramp)=0.2 rise=1 from=1.5u
 meas tran t06 when v(ramp)=0.6 rise=1 from=1.5u
 meas tran vref_v find v(vref) at=1.4u
+* the core's second loop in control: the PNP bases VBB within 20..350 mV (53..211 mV over the
+* corners; at 0 the loop has railed and VREF, about V_EB1 + I_P R3, still looks on)
+meas tran vbb_v find v(xdut.xcore.vbb) at=1.4u
 let dh = v(xdut.iz) - v(xdut.vhold)
 let dhmax = vecmax(abs(dh))
 let vgmax = vecmax(v(xdut.vg))
@@ -68,7 +73,7 @@ if t06 gt 2.0u
   meas tran dhlo min dh from=2.0u to=$&t06
   let dhpp = dhhi - dhlo
 end
-let core_ok = (vref_v gt 0.45) & (vref_v lt 1.25)
+let core_ok = (vref_v gt 0.45) & (vref_v lt 1.25) & (vbb_v gt 0.02) & (vbb_v lt 0.35)
 let rst_ok = (vrmax lt 5e-3) & (vrmin gt -5e-3)
 let loop_ok = (dhmax lt 5e-3) & (vgmin gt 0.2) & (vgmax lt vddmin - 0.2) & (n1min gt 0.3) & (n1gap gt 0.05) & (dhpp lt 1e-3)
 let ramp_ok = (t02 gt 1.5u) & (t06 gt t02)
@@ -88,7 +93,7 @@ if core_ok & rst_ok & loop_ok & ramp_ok
   let hold_pp_mv = 1e3 * dhpp
   echo "hold_pp_mv = $&hold_pp_mv"
 else
-  echo "ramp: core $&core_ok, reset $&rst_ok, loop $&loop_ok (max |IZ-VHOLD| $&dhmax, peak to peak $&dhpp, VG from $&vgmin to $&vgmax, N1 min $&n1min, NT - N1 min $&n1gap), crossings $&ramp_ok; no figures"
+  echo "ramp: core $&core_ok (VREF $&vref_v, VBB $&vbb_v), reset $&rst_ok, loop $&loop_ok (max |IZ-VHOLD| $&dhmax, peak to peak $&dhpp, VG from $&vgmin to $&vgmax, N1 min $&n1min, NT - N1 min $&n1gap), crossings $&ramp_ok; no figures"
 end
 .endc
 .end

@@ -85,23 +85,22 @@
 * 1.5 % (the core alone, 150 mismatch samples with the 4 / 12 sizing: 1.34 %). The PMOS sources
 * MP1/MP2 lead: their ratio sets the bipolar currents' ratio, and 1 % of it moves the PTAT
 * voltage by V_T x 1 % (2.4 % of I(M4) per mV). The channel's ramp
-* bench, 200 mismatch samples at tt (make sigma200): slope sigma / mean 1.68 % (budget 2 %, row 3 %).
+* bench, 200 mismatch samples at tt (make sigma200, schematic): slope sigma / mean 1.49 % (budget
+* 2 %, row 3 %; 30 samples, CI's row: 1.43 %).
 *
-* Loops (the channel around the core; benches/loopcore.sp, loopcore2.sp; schematic):
-*   TIA loop     71.6 / 75.6 / 68.2 deg at tt / ss_cold / ff_hot, 67.2..77.1 at the four
-*                crossings; crossover 60..78 kHz (CX7, 10 tiles)
-*   second loop  53.2 / 52.8 / 53.9 deg, 51.3..52.4 at ff_hot_lv and ff_hot_lv_rchigh;
-*                crossover 210..270 kHz (CZ, 4 tiles)
+* Loops (the channel around the core; benches/loopcore.sp, loopcore2.sp; schematic; Tian's
+* current term taken as Ti = iy/ix):
+*   TIA loop     61.4 / 63.7 / 60.1 deg at tt / ss_cold / ff_hot, 59.6..65.0 at the four
+*                crossings (CX7, 24 tiles)
+*   second loop  56.2 / 58.1 / 56.0 deg, 54.9..61.2 at the crossings (CZ, 4 tiles); one 0 dB
+*                crossing everywhere
 *   The two loops meet at A and B: the TIA moves B in common mode, the second loop moves A and B
-*   differentially where their time constants differ. CX7 keeps the TIA loop well under the
-*   second loop, CA brings A's time constant towards B's, and RG/CXF keep the positive path
-*   slower than the negative one (without them: second loop 20..40 deg, TIA loop unstable).
-*   Open: with the bases held (second loop open) the TIA loop alone has only 14 deg at 112 kHz
-*   (the VG node, loaded by the 32 gates of MP1/MP2, is a pole near 70 kHz). Its lightly damped
-*   pair shows in the second loop's gain as a peak near 130 kHz, which at ss, 0 C (1.98 V, and
-*   1.62 V with res and cap low) lifts |T| across 0 dB three times; the margin at the last
-*   crossing is 54 / 57 deg there, and the start-up transients settle at every corner.
-*
+*   differentially where their time constants differ. CX7 keeps the TIA loop under the second
+*   loop, CA brings A's time constant towards B's, and RG/CXF keep the positive path slower than
+*   the negative one. VG, loaded by the 32 gates of MP1/MP2, is driven by MPD and MN10 of 8 units
+*   each, which puts its pole well above the TIA loop's crossover (with one unit it sat near
+*   70 kHz and the TIA loop had 22..29 deg).
+
 * Changes from the paper, and why:
 * - pnp_05v5 (the kit's vertical PNP, collector = substrate), Q1 : Q2 = 1 : 8 for a 3x3 array
 *   with Q1 in the centre; the bases sit at VBB (53..220 mV over the corners and 0..85 C), set by
@@ -121,8 +120,9 @@
 *   rises and MSU3/MSU4 start the core. The positive path cannot hold the second loop at zero:
 *   with VBB at 0, V_A = V_EB1 and VREF ~ 0.78 V, so M4R conducts and Z rises. The start-up
 *   releases at about a quarter of I_P (MSU2 against MSU1 at ss, 0 C, 1.62 V) and the core
-*   finishes on its own: 40..72 us from the fast supply step over the corners and crossings,
-*   the slowest at ss, 0 C, 1.62 V with res and cap low (row at most 100 us).
+*   finishes on its own. CX7 (tied to VDD) would hold X7 high through the supply's rise: MSU5
+*   pulls X7 low while SU is high, the start-up's own direction. 36..77 us from the fast supply
+*   step over the corners and crossings, the slowest at ss_cold (row at most 100 us).
 *
 * Current from VDD (tt, DC operating point of the core alone): 36.8 uA (budget <= 45 uA); the
 * channel's idd bench: 70.6 uA at tt.

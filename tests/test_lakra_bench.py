@@ -175,10 +175,11 @@ def test_code_from_bits():
 
 def test_on_state_checks():
     good = {"vref": 0.8, "iz": 0.45, "vhold": 0.451, "vg": 0.7, "vdd": 1.8, "ramp_reset": 1e-4,
-            "n1": 0.62, "nt": 0.9}
+            "n1": 0.62, "nt": 0.9, "vbb": 0.11}
     lb.check_on_state(good)
     for key, value in [("vref", 0.1), ("iz", 0.46), ("vg", 1.65), ("vg", 0.1),
-                       ("ramp_reset", 0.01), ("n1", 0.29), ("n1", 0.86), ("nt", 0.66)]:
+                       ("ramp_reset", 0.01), ("n1", 0.29), ("n1", 0.86), ("nt", 0.66),
+                       ("vbb", 0.0), ("vbb", 0.019), ("vbb", 0.36)]:
         bad = dict(good, **{key: value})
         with pytest.raises(lb.BenchError):
             lb.check_on_state(bad)

@@ -11,19 +11,20 @@ supply 1.62 to 1.98 V.
 ```
         VDD (1.62..1.98 V)
          |
- +-------+-------------+  VHOLD   +------------+  VG (PMOS mirror gates)
- | lakra_core          |--------->| lakra_amp  |---------------------------+
- | Q1:Q2 = 1:8, R1, R2 |          | two-stage  |                           |
- | TIA: M7/M8 + gain   |   IZ     | Miller     |<--+                       v
- | PMOS sources        |--+------>| (+) IZ     |   |   +---------------------------------+
- | start-up            |  |       | (-) VHOLD  |   +---| lakra_out                       |
- | M4: gate VREF,      |  |       +------------+   IZ  |  PMOS cascode mirror, input at IZ|
- |     drain IZ        |  +--------------------------->|  trim DAC: base 94 + 6 binary    |
- +---------------------+    VBP (bias to amp, cmp)     |  units, T[5:0] steer to RAMP/dump|
-                                                       |  C_R cap_mim_m3_1, RST switch    |
-                                                       +----------------+----------------+
-   VIN --(1 kohm)--> +--------------+                            RAMP    |
-                     | lakra_cmp    |<---------------------------------------+
+ +-----------------------+  VHOLD  +-------------+  VG (PMOS mirror gates)
+ | lakra_core            |-------->| lakra_amp   |---------------------------+
+ |  lakra_core_array     |         | lvt pair,   |                           |
+ |   (drawn): 3x3 PNP    |   IZ    | 2nd stage   |<--+                       v
+ |   Q1:Q2 = 1:8, R1,R3, |--+----->| into diode  |   |   +---------------------------------+
+ |   R_X, R_C; row M4,   |  |      | MD on VDD   |   +---| lakra_out                       |
+ |   M7/M8 x8, M8C, M4R  |  |      | (+) IZ      |   IZ  |  PMOS cascode mirror, input at IZ|
+ |  lakra_core_tia: TIA  |  |      | (-) VHOLD   |       |  trim DAC: base 94 + 6 binary    |
+ |   gain, second loop   |  |      +-------------+       |  units, T[5:0] steer to RAMP/dump|
+ |  lakra_core_bias:     |  +--------------------------->|  C_R cap_mim_m3_1, RST switch    |
+ |   PMOS sources, start |     VBP (bias to amp, cmp)    +----------------+----------------+
+ +-----------------------+                                        RAMP    |
+   VIN --(1 kohm)--> +--------------+                                     |
+                     | lakra_cmp    |<------------------------------------+
                      | LVT PMOS pair|--- CMP ---> lakra_ctrl (SystemVerilog, d_cosim/Verilator, 50 MHz)
                      +--------------+            RST <--- ramp_rst; code[7:0], valid out
 ```
