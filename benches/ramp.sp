@@ -14,8 +14,8 @@ ramp: untrimmed ramp slope (code 32) of the whole channel, from RAMP's 0.2 V and
 *   hold_mv     = largest |IZ - VHOLD| over the run; hold_pp_mv its peak to peak over the ramp
 * Prints nothing unless the core is on (VREF 0.45..1.25 V, its second loop holding VBB within
 * 20..350 mV), the amplifier holds IZ within 5 mV of VHOLD with VG at least 0.2 V inside the
-* rails and its N1 within 0.3 V .. NT - 0.05 V over the whole run, IZ - VHOLD stays within 1 mV peak to peak over the ramp (a ringing
-* loop), RAMP was reset, and the ramp crossed 0.6 V.
+* rails and its N1 within 0.3 V .. NT - 0.05 V over the whole run, IZ - VHOLD stays within
+* 1 mV peak to peak over the ramp (a ringing loop), RAMP was reset, and the ramp crossed 0.6 V.
 
 Vdd vdd_src 0 {vdd}
 Rs vdd_src vdd 1
