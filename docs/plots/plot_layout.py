@@ -35,7 +35,10 @@ def main():
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
         it.next()
     view.zoom_fit()
-    view.save_image_with_options(PNG, 1200, 1080, 0, 0, 0, db.DBox(), False)
+    # the image takes the cell's aspect (the leaf is tall and narrow), 1080 pixels high
+    box = view.active_cellview().layout().top_cell().dbbox()
+    width = max(200, int(1080 * box.width() / box.height()) + 40)
+    view.save_image_with_options(PNG, width, 1080, 0, 0, 0, db.DBox(), False)
     print(f"wrote {PNG} ({os.path.getsize(PNG)} bytes)")
 
 
