@@ -23,7 +23,7 @@
 #        nbase rings) tied by one metal1 line per column (VBB); collectors are the substrate.
 #   Resistors: res_high_po segments of one generator array per resistor group, a dummy at
 #        each end (both pads on the guard ring, so on VSS; LVS drops shorted dummies). Chains
-#        of one array interleave A B A B: RCA with RCB; R_XA + R3A with R_XB + R3B (each one
+#        of one array interleave A B B A: RCA with RCB; R_XA + R3A with R_XB + R3B (each one
 #        chain of 21 segments with its tap after segment 14: VREF on the A side, T2M on the B
 #        side); R1's two strings. Each chain enters its first segment at the bottom and
 #        zigzags: jumpers alternate top and bottom on metal2, one track per chain, so two
@@ -149,7 +149,7 @@ proc sym {hx hy} { return [list [expr {-$hx}] [expr {-$hy}] $hx $hy] }
 # ---------------------------------------------------------------- resistor arrays
 # One generator array of segments; chains is a list of {nseg nodes}, nodes a list of {k net}:
 # net at node k (k = 0 the first segment's lower end, k = nseg the chain's end; an inner k is a
-# tap). Chains are interleaved round robin (two at most). Block's lower left at (xleft, ybase).
+# tap). Two chains are interleaved A B B A (two at most). Block's lower left at (xleft, ybase).
 # Returns {right edge, top edge} of what it drew.
 proc res_array {inst w l chains ndum xleft ybase} {
     set nch [llength $chains]
@@ -192,11 +192,12 @@ proc res_array {inst w l chains ndum xleft ybase} {
     set ytop [expr {$cy + $hb + $xpc / 2.0}]
     set ybot [expr {$cy - $hb - $xpc / 2.0}]
     set track {0.5 1.6}
-    # segment order: dummies, chains round robin, dummies
+    # segment order: dummies, the chains, dummies; two chains as 0 1 1 0, 0 1 1 0, ... (a
+    # common centroid when the count is even; an odd count ends 0 1)
     set order {}
     for {set i 0} {$i < $ndum} {incr i} { lappend order D }
-    for {set s 0} {$s < $nseg} {incr s} {
-        for {set c 0} {$c < $nch} {incr c} { lappend order $c }
+    for {set s 0} {$s < $nch * $nseg} {incr s} {
+        if {$nch == 1} { lappend order 0 } else { lappend order [lindex {0 1 1 0} [expr {$s % 4}]] }
     }
     for {set i 0} {$i < $ndum} {incr i} { lappend order D }
     set segx {}
@@ -212,6 +213,7 @@ proc res_array {inst w l chains ndum xleft ybase} {
     }
     # chains
     set topends {}
+    set topjumps {}
     for {set c 0} {$c < $nch} {incr c} {
         lassign [lindex $chains $c] nseg nodes
         set pos {}
@@ -225,6 +227,7 @@ proc res_array {inst w l chains ndum xleft ybase} {
             set xb [lindex $segx [lindex $pos [expr {$i + 1}]]]
             if {$i % 2 == 0} {
                 set yt [expr {$cy + $hb + [lindex $track $c]}]
+                lappend topjumps [list $c $xa $xb]
             } else {
                 set yt [expr {$cy - $hb - [lindex $track $c]}]
             }
@@ -249,6 +252,13 @@ proc res_array {inst w l chains ndum xleft ybase} {
     # Top ends, left to right: the leftmost rises highest, so no metal2 crosses another;
     # each then drops on its own metal3 line right of the ring.
     set nt [llength $topends]
+    foreach te $topends {
+        lassign $te net xe
+        foreach j $topjumps {
+            lassign $j c xa xb
+            if {$xa < $xe && $xe < $xb} { error "$inst: the end $net rises through a top jumper" }
+        }
+    }
     set xout $ring_r
     set yout $ring_t
     for {set t 0} {$t < $nt} {incr t} {
