@@ -301,3 +301,22 @@ Each entry: what was run, what failed, why, and what changed.
   metal2 to a metal3 line right of the array.
 - **The layout plot did not render.** Run: docs/plots/plot_layout.py: KLayout's
   `save_image_with_options` refuses `None` as the box. Fix: `db.DBox()`.
+
+Redrawn for the re-centred core (the array's netlist gained M4R, MVBP and M8C in the row, the
+R_X chains with the VREF tap, R1 as two strings, RG and the MIMs CA and CXF):
+
+- **Every block landed at the wrong offset.** Run: `make layout` on the first cut of the
+  redraw; blocks overlapped their neighbours' drops. Cause: the search for the leftmost x at which
+  a block's metal3 drops clear the others compared the block's drops, drawn at x = 0, with drops
+  already placed at absolute x. Fix: the trial drawing is made at the column's real edge.
+- **Metal3 spacing errors (m3.2 / met3.2).** Run: signoff's DRC (KLayout deck and Magic's full
+  rules) on the redraw. Cause: drops of one net 0.25..0.66 um apart (two VSS drops, two VXF
+  drops) were let through, since only different nets were checked for clearance. Fix: drops of
+  one net either overlap (under 0.5 um apart) or stand at least 0.8 um apart.
+- **MIM spacing errors (capm.2b_a, capm.11).** Run: the same DRC. Cause: the top plate's via3
+  sat 1.2 um below the bottom plate. Fix: it sits 2.0 um below, and other nets' drops keep
+  1.5 um from a plate.
+- **The planted layout fault no longer applied.** Run: `signoff run signoff/core.toml`: "hunk
+  FAILED". Cause: the script was rewritten. Fix: the patch was remade; its condition uses the
+  unit's position rather than a one-shot flag, because the script draws each block twice (on
+  trial, then for real).
