@@ -35,7 +35,7 @@ def read(out, corner):
 def main():
     if len(sys.argv) < 4:
         sys.exit(__doc__)
-    run = sys.argv[4] if len(sys.argv) > 4 else "signoff sim coretemp"
+    run = sys.argv[4] if len(sys.argv) > 4 else "signoff sim coretemp, netlists not named"
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for out, corner in zip(sys.argv[1:4], CORNERS):
         t, i = read(out, corner)
@@ -45,7 +45,7 @@ def main():
                 label=f"{corner}: {i27:.0f} nA at 27 C, spread {spread:.2f}%")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("I(M4) change from 27 C (%)")
-    ax.set_title("Core ZTC sweep, schematic (" + run + ")", fontsize=9)
+    ax.set_title("Core ZTC sweep (" + run + ")", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

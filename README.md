@@ -31,80 +31,122 @@ supply 1.62 to 1.98 V.
 
 ## Results
 
-Every figure below is from the **schematic** (no layout is drawn yet), from runs of
-`signoff sim signoff/lakra.toml BENCH --corner C` on 2026-12-24 with the netlists of commit
-2d82c0e (spice/ unchanged since); conv and ripple with the benches of commit 1bf9322. Corners
-(locked): tt 1.8 V 27 C; ss_cold ss, 1.62 V, 0 C, res and cap high; ff_hot ff, 1.98 V, 85 C,
-res and cap low. `signoff run signoff/lakra.toml` makes every judged figure again and judges
-it (the coretemp and headroom benches, which no row judges, come from `signoff sim` only);
-its verdict, not this table, is the sign-off.
+Runs of 2026-12-24 on commit aaa5610, with the reference core's matched array
+(lakra_core_array) **extracted** from its drawn layout and every other leaf from its
+**schematic** (signoff's tables call such a mixed run "schematic"; its logs name the
+extracted leaf):
+- **F1** `signoff run signoff/lakra.toml`, the three locked corners: tt 1.8 V 27 C; ss_cold ss,
+  1.62 V, 0 C, res and cap high; ff_hot ff, 1.98 V, 85 C, res and cap low. SIGNOFF OPEN:
+  every row met but model_agreement (not built); three planted faults caught.
+- **X1** `signoff run signoff/crossings.toml`, the crossings: ss_cold_hv (ss, 0 C, 1.98 V),
+  ff_hot_lv (ff, 85 C, 1.62 V), ss_cold_lv_rclow (ss, 0 C, 1.62 V, res and cap low),
+  ff_hot_lv_rchigh (ff, 85 C, 1.62 V, res and cap high). SIGNOFF PASS.
+- **K1** `signoff run signoff/core.toml`, the drawn array alone: DRC clean, LVS match,
+  psrr_10k_core, the layout fault caught. SIGNOFF PASS.
+- **S200** `make sigma200`: 200 mismatch samples at tt (schematic, same netlists).
 
-| row | limit | tt | ss_cold | ff_hot | bench | status |
+The verdict of `signoff run`, not this table, is the sign-off.
+
+| row | limit | tt | ss_cold | ff_hot | bench | run | status |
+|---|---|---|---|---|---|---|---|
+| code_mid_tt: 0.4 V after trim | 124..132 | 128 | | | conv | F1 | met |
+| code_mid_corners | 120..136 | 128 | 127 | 128 | conv | F1 | met |
+| span_tt: code(0.6 V) - code(0.2 V) | 126..130 | 128 | | | conv | F1 | met |
+| span_corners | 124..132 | 128 | 127 | 128 | conv | F1 | met |
+| code_zero (own): 0 V | at most 8 | 0 | 0 | 0 | conv | F1 | met |
+| code_top (own): 0.78 V | 241.6..257.6 | 250 | 248 | 249 | conv | F1 | met |
+| slope_untrimmed, code 32 (V/us) | 0.125..0.1875 | 0.1546 | 0.1354 | 0.1793 | ramp | F1 | met |
+| slope_sigma, 30 mismatch samples | sigma/mean at most 3 % | 1.43 % | | | ramp | F1 | met |
+| slope sigma, 200 samples (budget) | at most 2 % | 1.49 % | | | ramp | S200 | met |
+| slope_trimmed_drift, 0..85 C x 1.62..1.98 V | at most 2 % | 0.64 % | 0.68 % | 0.67 % | trim | F1 | met |
+| trim_range | at least 25 % | 25.099 % | 25.097 % | 25.100 % | trimdac | F1 | met |
+| trim_step (largest) | at most 0.8 % | 0.797 % | 0.797 % | 0.797 % | trimdac | F1 | met |
+| trim_step_positive (smallest) | at least 0 | 0.796 % | 0.796 % | 0.796 % | trimdac | F1 | met |
+| ripple_mid, 20 mV at 1 MHz on VDD | at most 1 LSB | 0.129 | 0.080 | 0.066 | ripple | F1 | met |
+| ripple_at_trim (own): slope at the trimmed code | within 3 % | -0.25 % | +0.43 % | +0.22 % | ripple | F1 | met |
+| supply_current | at most 140 uA | 69.0 uA | | | idd | F1 | met |
+| psrr_dc (own): VREF over 1.62..1.98 V | at least 51 dB | 58.4 dB | 57.0 dB | 56.6 dB | psrr | F1 | met |
+| psrr_10k | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | psrr | F1 | met |
+| psrr_1m (stretch) | at least 25 dB | 55.5 dB | 43.1 dB | 55.1 dB | psrr | F1 | met |
+| psrr_10k_core (own): VREF of the drawn array with the core's leaves | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | corepsrr | K1 | met |
+| pm_core: the core's TIA loop | at least 45 deg | 61.5 | 63.4 | 60.4 | loopcore | F1 | met |
+| pm_core2 (own): the core's second loop | at least 45 deg | 54.7 | 56.5 | 54.6 | loopcore2 | F1 | met |
+| pm_amp: the amplifier's loop | at least 45 deg | 63.4 | 64.1 | 61.0 | loopamp | F1 | met |
+| startup_vref | within 1 % | 5e-5 % | 5e-5 % | 5e-5 % | startup | F1 | met |
+| startup_time | at most 100 us | 45.7 us | 79.5 us | 37.9 us | startup | F1 | met |
+| cmp_offset (reported) | - | 1.42 mV | 1.48 mV | 1.42 mV | cmp | F1 | - |
+| cmp_offset_sigma, 30 samples (reported) | - | 2.86 mV | | | cmp | F1 | - |
+| cmp_noise, .noise estimate (reported) | - | 52.2 uV | 37.6 uV | 72.2 uV | cmpnoise | F1 | - |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | F1 | met |
+| flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.57 ns, 0.087 ns | | | flow | F1 | met |
+| flow_violations | 0 | 0 | | | flow | F1 | met |
+| core array DRC, LVS | clean, match | clean, match | | | signoff | K1 | met |
+| model_agreement, inl | at most 1, 0.5 LSB | not built | | | model | | pending |
+
+At the crossings (X1; the project's rows of signoff/crossings.toml):
+
+| row | limit | ss_cold_hv | ff_hot_lv | ss_cold_lv_rclow | ff_hot_lv_rchigh | bench |
 |---|---|---|---|---|---|---|
-| code_mid_tt: 0.4 V after trim | 124..132 | 128 | | | conv | met |
-| code_mid_corners | 120..136 | 128 | 128 | 128 | conv | met |
-| span_tt: code(0.6 V) - code(0.2 V) | 126..130 | 128 | | | conv | met |
-| span_corners | 124..132 | 128 | 128 | 128 | conv | met |
-| code_zero (own): 0 V | at most 8 | 0 | 0 | 0 | conv | met |
-| code_top (own): 0.78 V | 241.6..257.6 | 250 | 249 | 249 | conv | met |
-| slope_untrimmed, code 32 (V/us) | 0.125..0.1875 | 0.14975 | 0.13117 | 0.17776 | ramp | met |
-| slope_sigma, 30 mismatch samples | sigma/mean at most 3 % | 1.76 % | | | ramp | met |
-| slope_trimmed_drift, 0..85 C x 1.62..1.98 V | at most 2 % | 0.21 % | 0.25 % | 0.24 % | trim | met |
-| trim_range | at least 25 % | 25.099 % | 25.097 % | 25.100 % | trimdac | met |
-| trim_step (largest) | at most 0.8 % | 0.797 % | 0.797 % | 0.797 % | trimdac | met |
-| trim_step_positive (smallest) | at least 0 | 0.795 % | 0.795 % | 0.796 % | trimdac | met |
-| ripple_mid, 20 mV at 1 MHz on VDD | at most 1 LSB | 1.66 | 2.55 | 1.51 | ripple | **unmet** (signoff/pending) |
-| ripple_at_trim (own): slope at the trimmed code | within 3 % | -0.36 % | -0.07 % | +0.23 % | ripple | met |
-| supply_current | at most 140 uA | 57.7 uA | | | idd | met |
-| psrr_dc (own): VREF over 1.62..1.98 V | at least 51 dB | 78.9 dB | 75.8 dB | 100.8 dB | psrr | met |
-| psrr_10k | at least 40 dB | 62.7 dB | 57.2 dB | 63.5 dB | psrr | met |
-| psrr_1m (stretch) | at least 25 dB | 36.9 dB | 34.3 dB | 26.6 dB | psrr | met |
-| pm_core: the core's TIA loop | at least 45 deg | 68.8 | 68.3 | 69.5 | loopcore | met |
-| pm_amp: the amplifier's loop | at least 45 deg | 49.4 | 50.9 | 50.4 | loopamp | met |
-| startup_vref | within 1 % | 6e-5 % | 5e-5 % | 1e-5 % | startup | met |
-| startup_time | at most 100 us | 19.8 us | 15.7 us | 21.1 us | startup | met |
-| cmp_offset (reported) | - | 1.45 mV | 1.51 mV | 1.43 mV | cmp | - |
-| cmp_offset_sigma, 30 samples (reported) | - | 3.51 mV | | | cmp | - |
-| cmp_noise, .noise estimate (reported) | - | 52.9 uV | 38.3 uV | 72.4 uV | cmpnoise | - |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | met |
-| flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.57 ns, 0.087 ns | | | flow | met |
-| flow_violations | 0 | 0 | | | flow | met |
-| model_agreement, inl | at most 1, 0.5 LSB | not built | | | model | pending |
+| slope_reach: code-32 slope (V/us) | 0.1254..0.2094 | 0.1524 | 0.1583 | 0.1718 | 0.1411 | ramp |
+| code_mid_crossings: 0.4 V after trim | 120..136 | 127 | 128 | 127 | 128 | conv |
+| span_crossings | 124..132 | 127 | 127 | 127 | 128 | conv |
+| trim code found at 27 C, 1.8 V | - | 36 | 31 | 21 | 46 | conv |
+| pm_amp_crossings (deg) | at least 45 | 62.8 | 63.6 | 60.5 | 65.1 | loopamp |
+| pm_core_crossings (deg) | at least 45 | 61.4 | 63.0 | 59.9 | 64.8 | loopcore |
+| pm_core2_crossings (deg) | at least 45 | 57.2 | 53.9 | 59.3 | 53.6 | loopcore2 |
+| startup_vref_crossings | within 1 % | 2e-5 % | 6e-5 % | 5e-5 % | 1e-5 % | startup |
+| startup_time_crossings | at most 100 us | 37.3 us | 61.5 us | 75.2 us | 59.2 us | startup |
+
+The comparator's own bench at the crossings (`signoff sim signoff/crossings.toml cmp
+--schematic`, schematic, same commit; no row judges it there): offset 1.39 / 1.50 / 1.42 /
+1.55 mV, delay 8.9 / 9.6 / 9.1 / 9.9 ns, delay change from 0.2 to 0.6 V of common mode
+-0.05 / -0.09 / -0.04 / -0.08 ns.
 
 Conversions of the whole channel, controller in the loop (lakra_ctrl in Verilator through
 ngspice's d_cosim, 50 MHz), after the 27 C, 1.8 V trim, at the corner's temperature and
-supply (conv bench, runs named above; schematic):
+supply (conv bench, F1):
 
 | VIN | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.2 V | 64 | 64 | 64 |
-| 0.4 V | 128 | 128 | 128 |
-| 0.6 V | 192 | 192 | 192 |
+| 0.4 V | 128 | 127 | 128 |
+| 0.6 V | 192 | 191 | 192 |
 | 0 V | 0 | 0 | 0 |
-| 0.78 V | 250 | 249 | 249 |
-| trim code found at 27 C, 1.8 V | 37 | 56 | 17 |
+| 0.78 V | 250 | 248 | 249 |
+| trim code found at 27 C, 1.8 V | 33 | 52 | 16 |
 
 The core (I(M4), the ramp's reference current) over 0..85 C at the three corners, from the
-coretemp bench (schematic):
+coretemp bench (`signoff sim signoff/lakra.toml coretemp --corner C`, commit aaa5610, core
+array extracted): spread 0.58 / 0.55 / 0.60 %.
 
 ![I(M4) against temperature](docs/plots/core_temp.png)
 
-Operating point with RAMP held at 0.85 V, the top of the range (headroom bench, schematic,
-same date and netlists):
+The drawn array (layout/lakra_core_array.tcl; 86.6 x 331.7 um, 28,707 um2): the RC chains on
+the left, and beside them, bottom to top, the MOS row (M4 at the centre of M7/M8, with M8C,
+M4R and MVBP beside it, dummies at both ends), the 3x3 PNP array, R1, the R_X/R3 chains, RG and
+the MIM capacitors CXF and CA; metal4 buses with the ports below.
+
+![layout of lakra_core_array](docs/plots/core_layout.png)
+
+Operating point with RAMP held at 0.85 V, the top of the range (`signoff sim signoff/lakra.toml
+headroom --corner C`, commit aaa5610, core array extracted):
 
 | node | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VREF (V) | 0.859 | 0.875 | 0.849 |
-| VHOLD = IZ (V) | 0.444 | 0.421 | 0.487 |
-| VG, the mirror's gate line (V) | 0.859 | 0.632 | 1.137 |
-| VG's distance from the nearer rail (V) | 0.859 | 0.632 | 0.843 |
-| output unit V_SD, source / cascode (V) | 0.297 / 0.653 | 0.278 / 0.492 | 0.331 / 0.799 |
+| VREF (V) | 0.865 | 0.881 | 0.851 |
+| VHOLD (V) | 0.445 | 0.411 | 0.520 |
+| VG, the mirror's gate line (V) | 0.857 | 0.630 | 1.136 |
+| VG's distance from the nearer rail (V) | 0.857 | 0.630 | 0.844 |
+| output unit V_SD, source / cascode (V) | 0.299 / 0.651 | 0.280 / 0.490 | 0.331 / 0.799 |
 | I(RAMP) at 0.85 V against 0.4 V | -0.016 % | -0.018 % | -0.014 % |
 
-Open items, each still run and printed: **signoff/pending** (ripple_mid unmet; the model,
-the core's layout and extraction, two planted faults and the datasheet not built yet).
-Design failures met on the way, with cause and fix: docs/notes.md. The design review's
-findings and the runs that show them handled: docs/review.md.
+CI (`bash .ci/run` on a clean clone, 8 cores): CI_WALL wall, CI_CPU CPU minutes (user plus
+sys).
+
+Open items, each still run and printed: **signoff/pending** (the model and its bench, the
+circuit fault that moves the model, and the datasheet, not built yet). Design failures met on
+the way, with cause and fix: docs/notes.md. The design reviews' findings and the runs that show
+them handled: docs/review.md.
 
 ## Two commands
 
@@ -124,22 +166,36 @@ every configuration in signoff/ and prints signoff/pending.
 
 The project needs the `signoff` command (this machine's sign-off tool): `signoff run
 signoff/lakra.toml` runs every bench at the three corners and holds each figure to the
-specification's locked limits (signoff/lakra.limits.toml). Its last line is the verdict, and
+specification's locked limits (signoff/lakra.limits.toml); signoff/crossings.toml and
+signoff/core.toml hold the crossings and the drawn array. Its last line is the verdict, and
 only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is listed in
 signoff/pending, which CI prints.
 
 ## Layout of the project
 
-- spice/: one block a file (lakra_core, lakra_amp, lakra_out, lakra_cmp) and the channel
-  lakra.spice. lakra_out.spice is typed out by spice/gen_lakra_out.py (the hand-written
-  source); the others are hand-written.
+- spice/: one block a file and the channel lakra.spice. The reference core is three leaves,
+  joined in lakra_core.spice (whose header holds the core's derivation):
+  lakra_core_array, the **drawn** leaf (the PNP array, the matched resistor chains, the MOS
+  row with M4, M7/M8 and their copies, the caps CA and CXF), whose layout signoff extracts and
+  simulates in every bench; lakra_core_tia and lakra_core_bias, **schematic** leaves (the TIA's
+  cascodes, load and gain stage, the second loop's comparison and follower; the PMOS sources,
+  biases and start-up). lakra_amp, lakra_cmp and lakra_out are schematic leaves;
+  lakra_out.spice is typed out by spice/gen_lakra_out.py (the hand-written source); the others
+  are hand-written.
+- layout/: lakra_core_array.tcl, one Magic batch script that draws the array from the kit's
+  device generators at explicit coordinates (`make layout` writes build/layout/; no GDS is
+  committed).
 - rtl/: the controller lakra_ctrl.sv, its d_cosim wrapper lakra_cosim.sv, and its benches.
 - benches/: ngspice decks and the command benches (trim, conv, ripple: Python driving one
   ngspice session; logic: Verilator and Icarus).
-- signoff/: lakra.toml, the locked lakra.limits.toml, pending.
+- signoff/: lakra.toml (the channel at the locked corners), crossings.toml (the channel at the
+  crossings), core.toml (the drawn array alone: DRC, LVS, psrr_10k_core), the locked
+  lakra.limits.toml, pending.
 - tests/: pytest of the measurement code; cases/ (project-written inputs), faults/ (planted
-  faults).
-- docs/: notes.md (design failures, cause and fix), review.md (the design review's findings
-  and the runs that show them handled), attempts/ (rows missed after three attempts), plots/
-  (core_temp.png and plot_coretemp.py, its generator, which reads the coretemp runs).
+  faults, each a patch that signoff applies to a copy).
+- docs/: notes.md (design failures, cause and fix), review.md (the design reviews' findings
+  and the runs that show them handled), attempts/ (rows missed after attempts), plots/
+  (core_temp.png from plot_coretemp.py, which reads the coretemp runs; core_layout.png from
+  plot_layout.py, which reads the built GDS).
 - flow/: the controller through the stock OpenROAD flow, timed at slow and fast corners.
+- `make sigma200`: the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI).

@@ -31,3 +31,39 @@ Cases found by reading the plan and the specification (nothing simulated by the 
 | # | case | handled by | run and result |
 |---|---|---|---|
 | 1 | The ripple row ran at the untrimmed code, where a corner's slope moves the crossing time T, and the error (proportional to \|sin(pi x 1 MHz x T)\|) can read 2.5 times too small at ss_cold or vanish. | The ripple bench first finds the corner's trim code at 27 C and 1.8 V (as the trim bench does), then runs the clean and rippled crossings at that code at the corner's temperature and supply. Own row ripple_at_trim: the slope there is within 3 % of 0.15625 V/us, so 0.4 V is crossed near 2.56 us. | ripple_at_trim: -0.36 / -0.07 / +0.23 % at tt / ss_cold / ff_hot (trim codes 37 / 56 / 17). **Fixed.** (The ripple row it guards is unmet on its own account: see R9.) |
+
+## Review of the first channel
+
+Findings L1 to L6 of the design review ("Review of the first channel": the project's own
+benches run again at the crossings and with other mismatch seeds), then the finds of a review
+of the core's and the amplifier's redesign held before they were built (C1 to C3 on the core,
+A1 to A3 on the amplifier; the reviewer read the specification, the plan, the design review
+and a description of the two changes, and ran the coretemp bench at ss_cold and its own small
+decks on the core; its ss decks stopped on a model-check error, so its ss figures were hand
+estimates).
+
+**Runs.** Unless a row says otherwise, on commit aaa5610, 2026-12-24, with the core array
+**extracted** from its layout (Magic, through signoff) and the other leaves from their
+schematics:
+- **F1**: `signoff run signoff/lakra.toml` (tt, ss_cold, ff_hot): SIGNOFF OPEN, every row met
+  but model_agreement (not built); the three planted faults caught.
+- **X1**: `signoff run signoff/crossings.toml` (ss_cold_hv, ff_hot_lv, ss_cold_lv_rclow,
+  ff_hot_lv_rchigh): SIGNOFF PASS.
+- **K1**: `signoff run signoff/core.toml`: SIGNOFF PASS (DRC, LVS, psrr_10k_core, the layout
+  fault).
+- **S200**: `make sigma200` (200 mismatch samples at tt, schematic, same netlists).
+
+| # | finding (short) | handled by | run and result |
+|---|---|---|---|
+| L1 | The trim cannot reach the nominal slope where passives run against transistors (0.1146 V/us at ff, 85 C, 1.62 V, res and cap high) | The core's second loop is referred to a copy of M4 (M4R, overdriven at VX = VREF + I_P R_X) instead of to I_P, so VREF - V_GS8 is a resistor-ratio voltage; every resistor is one res_high_po_0p35 segment length (derivation in the core's header). Core alone, 27 C: res low / high move I(M4) +0.14 / -0.15 %, MOS ss / ff -2.03 / +2.08 % (each within 3 %). | X1, ramp, code-32 slope: 0.1524 / 0.1583 / 0.1718 / 0.1411 V/us at the four crossings (reach with 3 % to spare: 0.1254..0.2094); conv: 0.4 V converts to 127 / 128 / 127 / 128 after trim (120..136), span 127 / 127 / 127 / 128 (124..132). F1: slope_untrimmed 0.1546 / 0.1354 / 0.1793 V/us; slope_trimmed_drift 0.64 / 0.68 / 0.67 % (at most 2); psrr_dc 58.4 / 57.0 / 56.6 dB (at least 51). **Handled.** |
+| L2 | ripple_mid unmet (1.66 / 2.55 / 1.51 LSB) | The amplifier's second stage sinks its current out of a diode MD on VDD, so VG is a V_SG referred to VDD and follows VDD at 1 MHz; compensation only at VSS-referred nodes inside the amplifier; VHOLD low-passed at the amplifier's input (lakra_amp's header; docs/attempts/ripple_mid.md, fifth change). | F1, ripple: 0.129 / 0.080 / 0.066 LSB (at most 1). **Handled.** |
+| L3 | The core's second loop shows no margin | benches/loopcore2.sp breaks it at VBB (Tian's injection) and prints the worst margin over every 0 dB crossing; rows pm_core2 and pm_core2_crossings (at least 45). | F1: 54.7 / 56.5 / 54.6 deg; X1: 57.2 / 53.9 / 59.3 / 53.6 deg. One 0 dB crossing everywhere. **Handled.** |
+| L4 | An ideal source sits inside the core | The core is three leaves (array, TIA, bias); loopcore breaks VG between the TIA and bias leaves, loopcore2 VBB between the TIA leaf and the array, in the benches. No source in any block; the array is drawn and matches its schematic. | K1: LVS match. F1 and X1 run loopcore and loopcore2 on the extracted array: TIA loop 61.5 / 63.4 / 60.4 deg (F1), 59.9..64.8 deg (X1). **Handled.** |
+| L5 | Slope sigma passes on one seed only | The core's mismatch budget in its header (MP1/MP2, ML7/ML8 and the ratio devices sized; G = 0.47, see C1). make sigma200 runs 200 samples. | S200: sigma/mean 1.49 % (budget 2 %). F1's 30-sample row: 1.43 % (at most 3). **Handled.** |
+| L6 | Amplifier margin thin at the crossings (45.7 deg) | Compensation re-chosen with the diode output (RC 3 / CC 8 / CI 6 tiles; lakra_amp's header). | F1: 63.4 / 64.1 / 61.0 deg; X1: 62.8 / 63.6 / 60.5 / 65.1 deg (at least 45, aim 60). **Handled.** |
+| C1 | Referring the second loop to a copy of I(M4) multiplies every VREF error by 1/(1 - G), 2.9 with G = 0.65 | G lowered to 0.45..0.48 over corners and 0..85 C by running the reference copy M4R overdriven at VX (gm/I 4.0 /V against M4's 5.8), so 1/(1 - G) = 1.9; the ratio devices (M8C 2 units, MPZ/MDZ 6/12 fingers, ML7/ML8, MP1/MP2) sized for it; M4R, MVBP and M8C inside the drawn row next to M4 (layout: M8C's pair centred on M4, M4R and MVBP one pitch above and below it). | S200: 1.49 %. **Handled.** Gradients across the row were not simulated (no gradient patch was run). |
+| C2 | The reference current I(MVBP) has its drain on VBP, which follows VDD: supply rejection, drift and headroom | The loop's reference is M4R with its drain cascoded by MCR at VC, not MVBP; MPZ is cascoded at VPC; MVBP (VBP for the amplifier and comparator only) is outside both loops. | F1: psrr_dc 58.4 / 57.0 / 56.6 dB, psrr_10k 50.8 / 47.8 / 52.2 dB, slope_trimmed_drift 0.64 / 0.68 / 0.67 %. **Handled.** No headroom print for M4R at ss, 0 C, 1.62 V was added. |
+| C3 | A positive path inside the second loop, and benches that could not see a railed loop | G recorded per corner and temperature in the core's header (0.45..0.48); RG/CXF keep the positive path slower than the negative one; loopcore2 (L3) prints margin, DC gain and VBB; every channel bench (ramp.sp and the Python benches) now prints nothing unless VBB is within 20..350 mV (VBB = 0 is the railed loop whose VREF still looks on). | F1 and X1 (loopcore2 above); the start-up from 1 ms and 1 us supply ramps at every corner and crossing: startup_time 45.7 / 79.5 / 37.9 us (F1), 37.3..75.2 us (X1), at most 100; startup_vref within 6e-5 %. **Handled.** |
+| A1 | Moving RZ/CC would pin VG to VSS again | Compensation only at VSS-referred nodes inside the amplifier (RC and CC from N1 to VSS, CI at IZ); nothing from VG to VSS but XM6's drain and wires. | loopamp prints the input units' V_SG ripple at 1 MHz: -33.2 / -35.0 / -31.4 dB at tt / ss_cold / ff_hot (run of the amplifier's redesign, schematic, before the core's last change; -25..-37 dB over the corners and crossings there). F1 ripple as in L2. **Handled.** |
+| A2 | VG's pole cannot go far above 5 MHz with MD of unit devices | MD sized by its current (16 units of 0.31 uA at tt), crossover lowered to 0.36..0.72 MHz, p_VG at least 10 x crossover; loopamp prints p_VG and I(MD). | loopamp (amplifier's redesign runs, schematic): p_VG 9.3 / 6.8 / 12.4 MHz, 11.8..26 x crossover; I(MD) 5.0 / 3.3 / 7.6 uA; amplifier at most 8.6 uA (budget 15). F1's margins as in L6. **Handled.** |
+| A3 | No transient bench would see a ringing amplifier loop | The ramp bench refuses IZ - VHOLD over 1 mV peak to peak during the ramp; loopamp prints the worst margin over every 0 dB crossing and the gain margin; the VG-rail check is joined by a window on N1 (0.3 V .. NT - 0.05 V) in every channel bench. Planted fault amp_ci_one_tile (CI one tile) in signoff/lakra.toml. | F1: amp_ci_one_tile caught by pm_amp. With the same patch at ss_cold the ramp bench printed nothing (the amplifier's redesign runs). **Handled.** |

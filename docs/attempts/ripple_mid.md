@@ -2,7 +2,9 @@
 
 Row: ripple.dcode_lsb at most 1 LSB (20 mV of 1 MHz on VDD through 1 ohm, VIN = 0.4 V, the
 corner's trimmed code), every corner. Status: **met** by the fifth change (last section):
-0.076 / 0.153 / 0.064 LSB at tt / ss_cold / ff_hot. Before it, on the present bench
+0.076 / 0.153 / 0.064 LSB at tt / ss_cold / ff_hot on the schematic with the core of that
+time; 0.129 / 0.080 / 0.066 LSB with the re-centred core, its array extracted
+(`signoff run signoff/lakra.toml`, 2026-12-24, commit aaa5610). Before it, on the present bench
 (schematic; `signoff sim signoff/lakra.toml ripple --corner C`, 2026-12-24, netlists of
 commit 1bf9322): 1.66 LSB at tt, 2.55 LSB at ss_cold, 1.51 LSB at ff_hot.
 
