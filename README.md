@@ -140,8 +140,8 @@ headroom --corner C`, commit aaa5610, core array extracted):
 | output unit V_SD, source / cascode (V) | 0.299 / 0.651 | 0.280 / 0.490 | 0.331 / 0.799 |
 | I(RAMP) at 0.85 V against 0.4 V | -0.016 % | -0.018 % | -0.014 % |
 
-CI (`bash .ci/run` on a clean clone, 8 cores): CI_WALL wall, CI_CPU CPU minutes (user plus
-sys).
+CI (`bash .ci/run` on a clean clone of commit aaa5610 with these docs, 8 cores, 2026-12-24):
+20.4 minutes wall, 130.2 CPU minutes (user plus sys).
 
 Open items, each still run and printed: **signoff/pending** (the model and its bench, the
 circuit fault that moves the model, and the datasheet, not built yet). Design failures met on
