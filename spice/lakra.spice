@@ -2,7 +2,8 @@
 * Not listed in signoff; benches .include it.
 *
 *   lakra_core  bandgap-TIA ZTC reference: VREF, M4's drain IZ, VHOLD, bias VBP (three leaves)
-*   lakra_amp   two-stage Miller amplifier: holds IZ at VHOLD by driving the mirror gates VG
+*   lakra_amp   two-stage amplifier, its output a diode on VDD: holds IZ at VHOLD by driving
+*               the mirror gates VG
 *   lakra_out   PMOS cascode mirror, 94 + 6-bit steered trim DAC, C_R, reset switch -> RAMP
 *   lakra_cmp   continuous-time comparator: CMP rises when RAMP passes VIN
 *

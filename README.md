@@ -185,6 +185,8 @@ signoff/pending, which CI prints.
 - layout/: lakra_core_array.tcl, one Magic batch script that draws the array from the kit's
   device generators at explicit coordinates (`make layout` writes build/layout/; no GDS is
   committed).
+- model/: lakra.py, the channel's error model (one function an error term, numpy); its bench
+  benches/model.py fits it from block runs at the corner and compares it with the transistors.
 - rtl/: the controller lakra_ctrl.sv, its d_cosim wrapper lakra_cosim.sv, and its benches.
 - benches/: ngspice decks and the command benches (trim, conv, ripple: Python driving one
   ngspice session; logic: Verilator and Icarus).
@@ -193,9 +195,10 @@ signoff/pending, which CI prints.
   lakra.limits.toml, pending.
 - tests/: pytest of the measurement code; cases/ (project-written inputs), faults/ (planted
   faults, each a patch that signoff applies to a copy).
-- docs/: notes.md (design failures, cause and fix), review.md (the design reviews' findings
+- docs/: datasheet.md (pins, operation, every row at every corner and crossing with its run
+  and source, the model, the main curves), notes.md (design failures, cause and fix), review.md (the design reviews' findings
   and the runs that show them handled), attempts/ (rows missed after attempts), plots/
-  (core_temp.png from plot_coretemp.py, which reads the coretemp runs; core_layout.png from
-  plot_layout.py, which reads the built GDS).
+  (each PNG made by the plot_*.py beside it from bench run folders, named in its docstring;
+  core_layout.png from plot_layout.py, which reads the built GDS).
 - flow/: the controller through the stock OpenROAD flow, timed at slow and fast corners.
 - `make sigma200`: the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI).

@@ -320,3 +320,23 @@ R_X chains with the VREF tap, R1 as two strings, RG and the MIMs CA and CXF):
   FAILED". Cause: the script was rewritten. Fix: the patch was remade; its condition uses the
   unit's position rather than a one-shot flag, because the script draws each block twice (on
   trial, then for real).
+
+## Error model (model/lakra.py, benches/model.py)
+
+- **A deck's title was read as an ngspice error.** Run: the model bench at tt: "ngspice:
+  Circuit: model bench: lakra_cmp alone, trip error at two slopes". Cause: the sessions refuse
+  any printed line with the word "error" in it (lakra_bench.fatal_lines), and ngspice echoes
+  the title. Fix: the title says "trip point".
+- **Vector elements could not be echoed.** Run: the same: "&i4[0]: no such variable". Cause:
+  ngspice's `$&` takes a vector's name, not an indexed one, nor i(...). Fix: each value is
+  copied into a scalar with `let` first.
+- **The INL at ff_hot did not cover the code range.** Run: the model bench at ff_hot: "the code
+  range is not covered by the input range". Cause: the INL was taken at code 32, where ff_hot's
+  slope (0.179 V/us) needs 0.92 V for 256 codes. Fix: the INL is taken at the model's own trim
+  code at the corner (the current scaled by the DAC's unit count, the times by its inverse).
+- **The planted cascode fault failed no binding row.** Run: the model bench at tt on a copy
+  with MNB2's gate on VDD: INL 0.063 -> 0.94 LSB, agreement still 0 (the transistors' code
+  129 both ways), and the reviewer's headroom runs showed the trim absorbing the slope change.
+  Cause: the model follows the fault (its bend is measured), and the specification's inl is
+  a stretch row. Fix: the project holds the model's INL to 0.5 LSB at every corner as its own
+  binding row (inl_model), which the fault fails.
