@@ -7,7 +7,10 @@ psrr: VREF supply rejection of the whole channel, small-signal and over the supp
 *   psrr_1m_db  = the same at 1 MHz
 *   psrr_dc_db  = 20 log10 (0.36 V / |VREF(1.98 V) - VREF(1.62 V)|), a DC sweep of the
 *                 supply source, each end checked for the on state as above
-* Prints nothing unless every check holds.
+* and, for the datasheet's curve (no row judges them), the rejection at 10 points a decade
+* from 10 Hz to 10 MHz (every other point of the .ac grid), psrr_fN in dB, N the frequency
+* in Hz rounded to an integer (psrr_f10, psrr_f13, ..., psrr_f10000 = psrr_10k_db, ...,
+* psrr_f10000000). Prints nothing unless every check holds.
 
 Vdd vdd_src 0 DC {vdd} AC 1
 Rs vdd_src vdd 1
@@ -42,6 +45,9 @@ let ok0 = (vref0 gt 0.45) & (vref0 lt 1.25) & (herr0 lt 5e-3) & (vg0 gt 0.2) & (
 set ok0 = "$&ok0"
 set vref0 = "$&vref0"
 ac dec 20 10 100meg
+* the .ac plot's name, to come back to it for the curve after the supply sweep
+set acplot = $curplot
+let pdb = -vdb(vref)
 let p10k = -1
 let p1m = -1
 meas ac m10k find vdb(vref) at=10k
@@ -78,6 +84,32 @@ if $ok0 & okdc & ($p10k gt 0) & ($p1m gt 0)
   echo "psrr_1m_db = $p1m"
   echo "dvref_mv = $&dvref_mv"
   echo "vref_v = $vref0"
+* the curve: grid points 0, 2, ..., 120 are 10 Hz .. 10 MHz, 10 a decade; each name is its
+* frequency in Hz, rounded, written in thousands and a zero-padded remainder (ngspice
+* prints 1e6 and above in exponent form)
+  setplot $acplot
+  set z = 0
+  let k = 0
+  while k le 120
+    let fk = floor(real(frequency[k]) + 0.5)
+    let fa = floor(fk/1000)
+    let fb = fk - 1000*fa
+    let pk = pdb[k]
+    if fa = 0
+      echo "psrr_f$&fb = $&pk"
+    else
+      if fb ge 100
+        echo "psrr_f$&fa$&fb = $&pk"
+      else
+        if fb ge 10
+          echo "psrr_f$&fa$z$&fb = $&pk"
+        else
+          echo "psrr_f$&fa$z$z$&fb = $&pk"
+        end
+      end
+    end
+    let k = k + 2
+  end
 else
   echo "psrr: on-state at the corner $ok0, at 1.62 and 1.98 V $&okdc; no figures"
 end

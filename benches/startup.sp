@@ -13,6 +13,8 @@ startup: the channel's core from a dead supply, slow (1 ms) and fast (1 us) supp
 * Each start must end with the core on: VREF 0.45..1.25 V, the amplifier holding IZ within
 * 5 mV of VHOLD, VG at least 0.2 V inside the rails (over the last 10 us). If either start
 * leaves the core off, the bench prints which and no figure.
+* For the datasheet's plot, the slow start's waveform (time, VDD, VREF; every simulated point)
+* is written to startup_slow.txt in the run's folder; no row judges it.
 
 .param tr=1u
 Vdd vdd_src 0 PWL(0 0 {tr} {vdd})
@@ -71,6 +73,9 @@ end
 alterparam tr=1m
 reset
 tran 0.5u 1.2m 0 1u uic
+set wr_singlescale
+set wr_vecnames
+wrdata startup_slow.txt v(vdd) v(vref)
 let tend = 1.2e-3
 let t1 = tend - 10e-6
 meas tran vs avg v(vref) from=$&t1 to=$&tend
