@@ -32,9 +32,9 @@ if vmin > 0.45
       echo "i4_t$tn = $&ik"
       let k = k + 1
     end
-    let i27 = i4[5]*0.2 + i4[6]*0.8
+    let i27 = i4[5]*0.6 + i4[6]*0.4
     let sp = (vecmax(i4) - vecmin(i4))/i27*100
-    let vr = v(vref)[5]*0.2 + v(vref)[6]*0.8
+    let vr = v(vref)[5]*0.6 + v(vref)[6]*0.4
     echo "spread_pct = $&sp"
     echo "vref_v = $&vr"
   end

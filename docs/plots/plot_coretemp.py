@@ -39,7 +39,7 @@ def main():
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for out, corner in zip(sys.argv[1:4], CORNERS):
         t, i = read(out, corner)
-        i27 = i[5] * 0.2 + i[6] * 0.8
+        i27 = i[5] * 0.6 + i[6] * 0.4  # 27 C between the 25 C and 30 C points
         spread = (max(i) - min(i)) / i27 * 100
         ax.plot(t, [100 * (x / i27 - 1) for x in i], marker="o", ms=3,
                 label=f"{corner}: {i27:.0f} nA at 27 C, spread {spread:.2f}%")
