@@ -345,6 +345,6 @@ R_X chains with the VREF tap, R1 as two strings, RG and the MIMs CA and CXF):
 
 - **"27 C" read at 29 C.** Found while the datasheet's curves were made: coretemp.sp and
   plot_coretemp.py took I(27 C) as 0.2 I(25 C) + 0.8 I(30 C), which is I at 29 C. Cause: the
-  weights were swapped. Fix: 0.6 I(25) + 0.4 I(30) in both. No row reads it. It moved spread_pct
-  and the plot's normalisation by under 0.01 % of I(M4), and vref_v (printed at "27 C") by
-  under 0.2 mV.
+  weights were swapped. Fix: 0.6 I(25) + 0.4 I(30) in both. No row reads it. I(M4) moves by
+  0.7 nA (0.03 %) from 25 to 30 C at tt (run ct_tt), so the normalisation moved by about 0.01 %;
+  vref_v's change was not computed.
