@@ -31,7 +31,7 @@ supply 1.62 to 1.98 V.
 
 ## Results
 
-Runs of 2026-12-24 on commit aaa5610, with the reference core's matched array
+Runs of 2026-12-24 on commit aaa5610 (M3 on 6bb815b; the circuits unchanged between them), with the reference core's matched array
 (lakra_core_array) **extracted** from its drawn layout and every other leaf from its
 **schematic** (signoff's tables call such a mixed run "schematic"; its logs name the
 extracted leaf):
@@ -44,8 +44,13 @@ extracted leaf):
 - **K1** `signoff run signoff/core.toml`, the drawn array alone: DRC clean, LVS match,
   psrr_10k_core, the layout fault caught. SIGNOFF PASS.
 - **S200** `make sigma200`: 200 mismatch samples at tt (schematic, same netlists).
+- **M3** `signoff sim signoff/lakra.toml model --corner tt,ss_cold,ff_hot`, commit 6bb815b:
+  the error model (model/lakra.py) fitted from block runs at each corner, figures from the
+  **model**; its agreement row compares it with the extracted channel.
 
 The verdict of `signoff run`, not this table, is the sign-off.
+
+Pins, operation, every figure with its source and the main curves: **docs/datasheet.md**.
 
 | row | limit | tt | ss_cold | ff_hot | bench | run | status |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +86,11 @@ The verdict of `signoff run`, not this table, is the sign-off.
 | flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.57 ns, 0.087 ns | | | flow | F1 | met |
 | flow_violations | 0 | 0 | | | flow | F1 | met |
 | core array DRC, LVS | clean, match | clean, match | | | signoff | K1 | met |
-| model_agreement, inl | at most 1, 0.5 LSB | not built | | | model | | pending |
+| model_agreement: the model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | 0 | 1 | 1 | model | M3 | met |
+| trip time, model minus transistors (reported) | - | -0.17 LSB | -0.12 LSB | -0.28 LSB | model | M3 | - |
+| inl (stretch), over 256 codes at the trim code, from the model | at most 0.5 LSB | 0.063 | 0.053 | 0.125 | model | M3 | met |
+| inl_model (own): the same, held as a bar | at most 0.5 LSB | 0.063 | 0.053 | 0.125 | model | M3 | met |
+| noise of one conversion, an estimate (reported) | - | 0.042 LSB | 0.038 LSB | 0.048 LSB | model | M3 | - |
 
 At the crossings (X1; the project's rows of signoff/crossings.toml):
 
@@ -143,10 +152,9 @@ headroom --corner C`, commit aaa5610, core array extracted):
 CI (`bash .ci/run` on a clean clone of commit aaa5610 with these docs, 8 cores, 2026-12-24):
 20.4 minutes wall, 130.2 CPU minutes (user plus sys).
 
-Open items, each still run and printed: **signoff/pending** (the model and its bench, the
-circuit fault that moves the model, and the datasheet, not built yet). Design failures met on
-the way, with cause and fix: docs/notes.md. The design reviews' findings and the runs that show
-them handled: docs/review.md.
+Open items: **signoff/pending**, which CI prints (empty when nothing is open). Design failures
+met on the way, with cause and fix: docs/notes.md. The design reviews' findings and the runs
+that show them handled: docs/review.md.
 
 ## Two commands
 

@@ -25,8 +25,8 @@ The runs, all of 2026-12-24:
 | X1 | `signoff run signoff/crossings.toml` | aaa5610 | extracted |
 | K1 | `signoff run signoff/core.toml` | aaa5610 | extracted (the array alone, with the core's other leaves) |
 | S200 | `make sigma200` (200 mismatch samples at tt) | aaa5610 | schematic |
-| C2 | `signoff run signoff/lakra.toml` inside `bash .ci/run`, on a clean clone | CI_COMMIT | extracted; the model bench's figures are **model** (agreement: model against extracted) |
-| P1 | `signoff sim signoff/lakra.toml BENCH --corner C` for the curves below | RUN_P1_COMMIT | extracted |
+| M3 | `signoff sim signoff/lakra.toml model --corner tt,ss_cold,ff_hot` | 6bb815b | **model**, fitted on extracted block runs; its agreement is the model against the extracted channel |
+| P1 | `signoff sim signoff/lakra.toml BENCH --corner tt,ss_cold,ff_hot` for the curves below (coretemp, trim, psrr, startup; trimdac) | bab76d0 (trimdac: 1546c02, same sources) | extracted |
 
 Corners (the specification's): **tt** 1.8 V, 27 C, typical devices; **ss_cold** slow devices,
 1.62 V, 0 C, resistors and capacitors high; **ff_hot** fast devices, 1.98 V, 85 C, resistors
@@ -107,8 +107,8 @@ unless named).
 | cmp_offset: trip error at 0.15625 V/us, delay included (reported) | - | 1.42 mV | 1.48 mV | 1.42 mV | F1 |
 | cmp_offset_sigma, 30 samples (reported) | - | 2.86 mV | | | F1 |
 | cmp_noise: **an estimate** from .noise at the trip point (reported) | - | 52.2 uV | 37.6 uV | 72.2 uV | F1 |
-| model_agreement: model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | MA_TT | MA_SS | MA_FF | C2, model against extracted |
-| inl: over 256 codes at the trim code (stretch) | at most 0.5 LSB | INL_TT | INL_SS | INL_FF | C2, model |
+| model_agreement: model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | 0 | 1 | 1 | M3, model against extracted |
+| inl: over 256 codes at the trim code (stretch) | at most 0.5 LSB | 0.063 | 0.053 | 0.125 | M3, model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | F1 (digital simulation) |
 | flow_setup, flow_hold (slow and fast cell corners, 5 % derate) | at least 0 | 13.57 ns, 0.087 ns | | | F1 (flow) |
 | flow_violations | 0 | 0 | | | F1 (flow) |
@@ -117,7 +117,7 @@ unless named).
 | own: psrr_dc, VREF over 1.62..1.98 V | at least 51 dB | 58.4 dB | 57.0 dB | 56.6 dB | F1 |
 | own: pm_core2, the core's second loop | at least 45 deg | 54.7 | 56.5 | 54.6 | F1 |
 | own: ripple_at_trim | within 3 % | -0.25 % | +0.43 % | +0.22 % | F1 |
-| own: inl_model, the model's INL held as a bar | at most 0.5 LSB | INL_TT | INL_SS | INL_FF | C2, model |
+| own: inl_model, the model's INL held as a bar | at most 0.5 LSB | 0.063 | 0.053 | 0.125 | M3, model |
 | own: psrr_10k_core, the drawn array with the core's leaves | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | K1 |
 | own: DRC, LVS of the drawn array | clean, match | clean, match | | | K1 |
 
@@ -146,11 +146,32 @@ runs at the corner and compares its mid-scale code with the transistors'. The co
     C_R dv/dt = I_R(v) = m I_ZTC (94 + code) / 100 (1 - lam v),  v(0) = v_ped
 
 plus the ramp's measured bend (shape only), the trim's choice at 27 C, 1.8 V, the slope's
-drift from I_ZTC(T, V), and a noise estimate. Parameters and results at each corner (C2,
+drift from I_ZTC(T, V), and a noise estimate. Parameters and results at each corner (M3,
 model; the parameters come from the corner's block runs: the core alone, the channel with
 RAMP held, the comparator alone, the ramp's transient, the controller's conversion):
 
-MODEL_TABLE
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I_ZTC at the corner (nA; core alone) | 2032.7 | 1994.3 | 2090.0 |
+| capacitance on RAMP (pF; .ac with RAMP held) | 16.52 | 18.51 | 14.64 |
+| mirror ratio error m - 1 (%) | +0.010 | +0.008 | +0.010 |
+| lam, the current's fall per volt of RAMP (/V) | 3.2e-4 | 3.5e-4 | 2.8e-4 |
+| pedestal v_ped (mV) | -0.17 | +0.04 | -0.37 |
+| comparator static offset at 0.4 V (mV) | 0.149 | 0.129 | 0.143 |
+| comparator delay at 0.4 V (ns) | 7.77 | 8.83 | 7.81 |
+| RST's delay from its clock edge, d_rst (ns) | 2.15 | 2.15 | 2.15 |
+| code-32 slope (V/us) | 0.1550 | 0.1357 | 0.1799 |
+| code of 0.4 V at code 32: model / transistors | 129 / 129 | 147 / 148 | 111 / 112 |
+| model_agreement (LSB) | 0 | 1 | 1 |
+| trip time, model minus transistors (LSB) | -0.17 | -0.12 | -0.28 |
+| trim code at 27 C, 1.8 V: model / conv bench (F1) | 33 / 33 | 51 / 52 | 16 / 16 |
+| trimmed slope's drift over 0..85 C x 1.62..1.98 V from I_ZTC (%) | 0.66 | 0.72 | 0.60 |
+| INL over 256 codes at the trim code (LSB) | 0.063 | 0.053 | 0.125 |
+| noise of one conversion, an estimate (LSB rms) | 0.042 | 0.038 | 0.048 |
+
+The model's drift (I_ZTC alone) sits near the trim bench's, which measures the whole channel:
+0.64 / 0.68 / 0.67 % (F1). Where the model and the transistors differ by a code, the trip
+times differ by 0.12 and 0.28 LSB: the two codes straddle a clock edge.
 
 The noise figure is **an estimate**: the comparator's .noise at its trip point, C_R's kT/C and
 the output units' gate-line kT/C, added in quadrature (ngspice's transient devices are

@@ -77,25 +77,26 @@ the output stage (unchanged; the output cascodes' gates on the source devices' g
 VSS) and a ramp variant with crossings from 5 mV to 0.78 V, at tt (nothing else). Its finds,
 what was built for each, and the run or test that covers it.
 
-**Runs.** M2: `signoff sim signoff/lakra.toml model --corner C` on the working tree of
-2026-12-24 (core array extracted, other leaves schematic): tt and ff_hot with the final bench,
-ss_cold with the bench before the INL moved to the trim code (its agreement figures are the
-same code path). FM: the same bench at tt on a copy with tests/faults/out_cascode_bias.patch
-applied. pytest: tests/test_model.py.
+**Runs.** M3: `signoff sim signoff/lakra.toml model --corner tt,ss_cold,ff_hot`, commit 6bb815b,
+2026-12-24 (core array extracted, other leaves schematic; the figures are the model's and, for
+the agreement, the transistors'). FM: the fault run of `signoff run signoff/lakra.toml --only
+faults` on the working tree of 2026-12-24, item out_cascode_bias (the model bench with
+tests/faults/out_cascode_bias.patch applied, three corners; that run's other items were
+stopped before they ended). pytest: tests/test_model.py.
 
 | # | find (short) | built | test or run |
 |---|---|---|---|
-| 1 | The comparator's delay counted twice: the cmp bench's offset already holds it | The bench runs the comparator alone at two slopes and five levels and separates static offset and delay (E(s) = v_os + s t_d, model.comparator_split); the crossing adds each once | test_comparator_split_separates_offset_and_delay, test_delay_counted_once; M2: v_os 0.15 / 0.13 / 0.14 mV, t_d 7.8 / 8.8 / 7.8 ns at 0.4 V |
-| 2 | A circular fit: the ramp fitted on the very crossing it is compared with, at the trimmed code where 128 comes by construction | The prediction is at code 32 (no trim); the slope is I(RAMP) from DC operating points with RAMP held over the capacitance on RAMP from an .ac, and I_ZTC from the core alone; the ramp's transient gives only the pedestal and a shape term that is zero at both ends | M2: code 129 / 147 / 111 (model) against 129 / 148 / 112 (transistors) |
-| 3 | A whole-code difference cannot see errors under 1 LSB | model.agree_time_lsb: the model's trip time minus the transistors' (CMP's rise against the releasing clock edge), over T_clk | M2: -0.17 / -0.12 / -0.28 LSB; FM: -0.74 LSB |
-| 4 | RST's release delay: wrong sign, no data | d_rst measured in the controller run (RST's fall against the clock edge that releases it) and added | test_release_delay_sign; M2: d_rst 2.15 ns |
+| 1 | The comparator's delay counted twice: the cmp bench's offset already holds it | The bench runs the comparator alone at two slopes and five levels and separates static offset and delay (E(s) = v_os + s t_d, model.comparator_split); the crossing adds each once | test_comparator_split_separates_offset_and_delay, test_delay_counted_once; M3: v_os 0.15 / 0.13 / 0.14 mV, t_d 7.8 / 8.8 / 7.8 ns at 0.4 V |
+| 2 | A circular fit: the ramp fitted on the very crossing it is compared with, at the trimmed code where 128 comes by construction | The prediction is at code 32 (no trim); the slope is I(RAMP) from DC operating points with RAMP held over the capacitance on RAMP from an .ac, and I_ZTC from the core alone; the ramp's transient gives only the pedestal and a shape term that is zero at both ends | M3: code 129 / 147 / 111 (model) against 129 / 148 / 112 (transistors) |
+| 3 | A whole-code difference cannot see errors under 1 LSB | model.agree_time_lsb: the model's trip time minus the transistors' (CMP's rise against the releasing clock edge), over T_clk | M3: -0.17 / -0.12 / -0.28 LSB; FM: -0.74 / -0.28 / -1.97 LSB |
+| 4 | RST's release delay: wrong sign, no data | d_rst measured in the controller run (RST's fall against the clock edge that releases it) and added | test_release_delay_sign; M3: d_rst 2.15 ns |
 | 5 | The plan's ramp formula did not solve its own equation | model.ramp_voltage and ramp_time solve C_R dv/dt = I0 (1 - lam v) exactly, with the lam = 0 branch | test_ramp_solves_its_equation (RK4, both pedestal signs, 1 uV), test_ramp_lam_positive_is_later, test_ramp_linear_when_lam_zero |
-| 6 | The ramp's bend is not the output resistance; codes below 0.1 V unfitted | The bend from eleven crossings 10 mV..0.78 V with VIN at 0.85 V (the comparator untripped), the DC model's own bend taken out | M2: bend up to -1.1 ns (tt), 2.5 ns (ff_hot); model INL 0.063 / 0.028 / 0.125 LSB. The reviewer's 0.20 LSB was read against the 0.2..0.6 V line, not the endpoint fit: not compared further |
+| 6 | The ramp's bend is not the output resistance; codes below 0.1 V unfitted | The bend from eleven crossings 10 mV..0.78 V with VIN at 0.85 V (the comparator untripped), the DC model's own bend taken out | M3: bend up to -1.1 ns (tt), 2.5 ns (ff_hot); model INL 0.063 / 0.053 / 0.125 LSB. The reviewer's 0.20 LSB was read against the 0.2..0.6 V line, not the endpoint fit: not compared further |
 | 7 | Comparator delay against level extrapolated to the ends | Offset and delay at VIN 0.02, 0.1, 0.4, 0.7, 0.78 V, interpolated | test_comparator_term_interpolates_both_orders, test_inl_endpoint_delays_in_either_order |
-| 8 | The cascode fault fails no binding row for a real reason | The fault out_cascode_bias (MNB2's gate drawn to VDD: VCAS near VSS) fails the project's own binding row inl_model (model.inl_lsb at most 0.5 at every corner; the specification's inl stays a stretch row) | FM: inl 0.063 -> 0.94 LSB; `signoff run signoff/lakra.toml`, faults: see the README's run |
+| 8 | The cascode fault fails no binding row for a real reason | The fault out_cascode_bias (MNB2's gate drawn to VDD: VCAS near VSS) fails the project's own binding row inl_model (model.inl_lsb at most 0.5 at every corner; the specification's inl stays a stretch row) | FM: inl_model 0.93 / 0.29 / 2.60 LSB at tt / ss_cold / ff_hot (0.063 / 0.053 / 0.125 without it): caught; model_agreement 2 at ff_hot |
 | 9 | Mismatch draws differ between the block decks and the channel | The bench runs at nominal devices only; its docstring says why | - |
 | 10 | The supply term from M4's gm, which an extracted run cannot read | I_ZTC(T, V) from the core's own sweep at three supplies (current through a source) | test_ztc_fit_recovers_its_parameters, test_drift_sign_and_reference |
-| 11 | Two trim rules | model.trim_code picks the nearest code, the lower on a tie, as the trim bench's search | test_trim_code_matches_the_trim_bench, test_trim_code_tie_takes_lower_code_in_either_order; M2: trim codes 33 / 51 / 16 against the conv bench's 33 / 52 / 16 |
-| 12 | Noise from the comparator only | noise_lsb adds C_R's kT/C and the output units' gate-line kT/C through gm/Id (typed in from the output stage's header); labelled an estimate | test_noise_lsb; M2: 0.042 / 0.038 / 0.048 LSB rms |
+| 11 | Two trim rules | model.trim_code picks the nearest code, the lower on a tie, as the trim bench's search | test_trim_code_matches_the_trim_bench, test_trim_code_tie_takes_lower_code_in_either_order; M3: trim codes 33 / 51 / 16 against the conv bench's 33 / 52 / 16 (F1) |
+| 12 | Noise from the comparator only | noise_lsb adds C_R's kT/C and the output units' gate-line kT/C through gm/Id (typed in from the output stage's header); labelled an estimate | test_noise_lsb; M3: 0.042 / 0.038 / 0.048 LSB rms |
 | 13 | The planned tests would not catch these slips | Tests as listed in this table, each failing on the one-line slip it names | pytest |
-| 14 | CI time; the trim search avoidable | No trim search (code 32); about 3 CPU minutes a corner | M2 times; CI's figure in the README |
+| 14 | CI time; the trim search avoidable | No trim search (code 32); about 3 CPU minutes a corner | M3; CI's time in the README |
