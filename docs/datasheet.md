@@ -123,6 +123,10 @@ unless named).
 
 ## Figures at the crossings (X1, extracted)
 
+At the crossings the project runs the conversion, the ramp, the three loops and the start-up
+(signoff/crossings.toml, its own rows); the specification's other rows are judged at the three
+corners above only. The comparator's bench also ran there once (schematic; README).
+
 | row | limit | ss_cold_hv | ff_hot_lv | ss_cold_lv_rclow | ff_hot_lv_rchigh |
 |---|---|---|---|---|---|
 | code-32 slope inside the trim's reach (V/us) | 0.1254..0.2094 | 0.1524 | 0.1583 | 0.1718 | 0.1411 |
@@ -193,11 +197,16 @@ The trim DAC's slope against code (trimdac, P1):
 
 ![trim DAC](plots/trim_dac.png)
 
-VREF's supply rejection against frequency (psrr, P1):
+VREF's supply rejection against frequency (psrr, P1). The specification's rows are at 10 kHz
+(at least 40 dB: 50.8 / 47.8 / 52.2 dB) and 1 MHz (stretch, 25 dB). Between them the rejection
+dips to 37.8 / 36.7 / 38.0 dB near 63 kHz at tt / ss_cold / ff_hot, near the core's loops'
+crossovers; no row judges it there. At 10 MHz it is 42.5 / 34.6 / 44.5 dB.
 
 ![VREF supply rejection](plots/psrr.png)
 
-The start-up from a 1 ms supply ramp (startup, P1):
+The start-up from a 1 ms supply ramp (startup, P1). During the ramp VREF comes within 1 % of its
+settled value once VDD passes 1.52 / 1.31 / 1.46 V at tt / ss_cold / ff_hot, and overshoots by
+about 1.2 % (tt) and 1.6 % (ff_hot) on the way up before it settles.
 
 ![start-up](plots/startup.png)
 
