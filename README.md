@@ -149,8 +149,10 @@ headroom --corner C`, commit aaa5610, core array extracted):
 | output unit V_SD, source / cascode (V) | 0.299 / 0.651 | 0.280 / 0.490 | 0.331 / 0.799 |
 | I(RAMP) at 0.85 V against 0.4 V | -0.016 % | -0.018 % | -0.014 % |
 
-CI (`bash .ci/run` on a clean clone of commit aaa5610 with these docs, 8 cores, 2026-12-24):
-20.4 minutes wall, 130.2 CPU minutes (user plus sys).
+CI (`bash .ci/run` on a clean clone of commit 945c6fe with an empty HOME, 8 cores,
+2026-12-24): SIGNOFF PASS on signoff/core.toml, signoff/crossings.toml and signoff/lakra.toml
+(29 of 29 rows, four planted faults caught), nothing pending; every figure in the tables above
+made again and equal. 25.3 minutes wall, 147.6 CPU minutes (user plus sys).
 
 Open items: **signoff/pending**, which CI prints (empty when nothing is open). Design failures
 met on the way, with cause and fix: docs/notes.md. The design reviews' findings and the runs

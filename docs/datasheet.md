@@ -26,6 +26,7 @@ The runs, all of 2026-12-24:
 | K1 | `signoff run signoff/core.toml` | aaa5610 | extracted (the array alone, with the core's other leaves) |
 | S200 | `make sigma200` (200 mismatch samples at tt) | aaa5610 | schematic |
 | M3 | `signoff sim signoff/lakra.toml model --corner tt,ss_cold,ff_hot` | 6bb815b | **model**, fitted on extracted block runs; its agreement is the model against the extracted channel |
+| C2 | `bash .ci/run` on a clean clone (every configuration, SIGNOFF PASS); it made every figure of F1, X1, K1 and M3 again, equal | 945c6fe | as F1, X1, K1, M3 |
 | P1 | `signoff sim signoff/lakra.toml BENCH --corner tt,ss_cold,ff_hot` for the curves below (coretemp, trim, psrr, startup; trimdac) | bab76d0 (trimdac: 1546c02, same sources) | extracted |
 
 Corners (the specification's): **tt** 1.8 V, 27 C, typical devices; **ss_cold** slow devices,
