@@ -331,6 +331,26 @@ class Ngspice:
         self.log.close()
 
 
+def measure(session, meas_lines, names):
+    """Run .meas lines in a session; every name must come back measured (a sentinel catches a
+    failed measure, which would otherwise keep an old value)."""
+    # Results are kept under m_NAME: a vector named as a node (vref, vdd) would shadow that
+    # node's voltage in the plot, and the measure would read its own sentinel.
+    lines = []
+    for line in meas_lines:
+        words = line.split(None, 3)
+        if len(words) < 4 or words[0] != "meas" or words[2] not in names:
+            raise BenchError(f"not a measure of a listed name: {line!r}")
+        lines.append(f"{words[0]} {words[1]} m_{words[2]} {words[3]}")
+    cmds = [f"let m_{n} = {SENTINEL}" for n in names] + lines
+    cmds += [f'echo "@v {n} $&m_{n}"' for n in names]
+    v = session.values(cmds, names)
+    failed = [n for n in names if v[n] == SENTINEL]
+    if failed:
+        raise BenchError(f"measure failed: {', '.join(failed)}")
+    return v
+
+
 # ---------------------------------------------------------------- the channel deck
 
 def env_corner():
@@ -472,23 +492,7 @@ class Channel:
         self.session.run(cmds)
 
     def measure(self, meas_lines, names):
-        """Run .meas lines; every name must come back measured (a sentinel catches a failed
-        measure, which would otherwise keep an old value)."""
-        # Results are kept under m_NAME: a vector named as a node (vref, vdd) would shadow
-        # that node's voltage in the plot, and the measure would read its own sentinel.
-        lines = []
-        for line in meas_lines:
-            words = line.split(None, 3)
-            if len(words) < 4 or words[0] != "meas" or words[2] not in names:
-                raise BenchError(f"not a measure of a listed name: {line!r}")
-            lines.append(f"{words[0]} {words[1]} m_{words[2]} {words[3]}")
-        cmds = [f"let m_{n} = {SENTINEL}" for n in names] + lines
-        cmds += [f'echo "@v {n} $&m_{n}"' for n in names]
-        v = self.session.values(cmds, names)
-        failed = [n for n in names if v[n] == SENTINEL]
-        if failed:
-            raise BenchError(f"measure failed: {', '.join(failed)}")
-        return v
+        return measure(self.session, meas_lines, names)
 
     def transient(self, tstop=None):
         """One transient; returns RST's release time and the on-state checks before it.

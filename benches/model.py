@@ -38,9 +38,9 @@ import sys
 
 import numpy as np
 
-from lakra_bench import (SENTINEL, BenchError, Ngspice, T_CLK, TRIM_BITS, UNTRIMMED_CODE,
-                         VREF_WINDOW, HOLD_ERROR_MAX, VBB_WINDOW, check_analysis_temp,
-                         env_corner, open_channel, print_figures, root_dir, trim_bits)
+from lakra_bench import (BenchError, Ngspice, T_CLK, UNTRIMMED_CODE, VREF_WINDOW,
+                         check_analysis_temp, check_on_state, env_corner, measure,
+                         open_channel, print_figures, root_dir, trim_bits)
 
 sys.path.insert(0, os.path.join(root_dir(), "model"))
 import lakra as mdl  # noqa: E402
@@ -139,17 +139,17 @@ def ramp_held(corner, root):
         for v in DC_LEVELS:
             out = s.run([f"alterparam vr={v}", "reset", f"option temp={corner['temp']}", "op"])
             check_analysis_temp(out, corner["temp"])
-            val = s.values(["let ir = i(vramp)", "let vrf = v(vref)", "let dh = v(xdut.iz)",
-                            "let vh = v(xdut.vhold)", "let vbb = v(xdut.xcore.vbb)",
-                            'echo "@v ir $&ir"', 'echo "@v vref $&vrf"',
-                            'echo "@v dh $&dh"', 'echo "@v vh $&vh"', 'echo "@v vbb $&vbb"'],
-                           ["ir", "vref", "dh", "vh", "vbb"])
-            if not VREF_WINDOW[0] <= val["vref"] <= VREF_WINDOW[1]:
-                raise BenchError(f"core off with RAMP held at {v} V: VREF {val['vref']:.3f} V")
-            if abs(val["dh"] - val["vh"]) > HOLD_ERROR_MAX:
-                raise BenchError(f"amplifier railed with RAMP held at {v} V")
-            if not VBB_WINDOW[0] <= val["vbb"] <= VBB_WINDOW[1]:
-                raise BenchError(f"core's second loop railed with RAMP held at {v} V")
+            # the channel's on-state checks (lakra_bench.check_on_state) at each level
+            nodes = {"ir": "i(vramp)", "vref": "v(vref)", "iz": "v(xdut.iz)",
+                     "vhold": "v(xdut.vhold)", "vg": "v(xdut.vg)", "n1": "v(xdut.xamp.n1)",
+                     "nt": "v(xdut.xamp.nt)", "vbb": "v(xdut.xcore.vbb)", "vdd": "v(vdd)"}
+            cmds = [f"let op_{n} = {e}" for n, e in nodes.items()]
+            cmds += [f'echo "@v {n} $&op_{n}"' for n in nodes]
+            val = s.values(cmds, list(nodes))
+            try:
+                check_on_state(val)
+            except BenchError as exc:
+                raise BenchError(f"with RAMP held at {v} V: {exc}") from exc
             cur.append(val["ir"])
         out = s.run(["alterparam vr=0.4", "reset", f"option temp={corner['temp']}",
                      f"ac lin 1 {AC_FREQ} {AC_FREQ}"])
@@ -193,13 +193,13 @@ def comparator(corner, root):
                              f"option temp={corner['temp']}",
                              f"tran 0.1n {tstop:.4g} 0 1n"])
                 check_analysis_temp(out, corner["temp"])
-                cmds = [f"let m_vx = {SENTINEL}", f"let m_lo = {SENTINEL}",
-                        f"meas tran m_vx find v(inp) when v(out)={half} rise=1",
-                        "meas tran m_lo find v(out) at=1n",
-                        'echo "@v vx $&m_vx"', 'echo "@v lo $&m_lo"']
-                val = s.values(cmds, ["vx", "lo"])
-                if val["vx"] == SENTINEL or val["lo"] == SENTINEL or val["lo"] > half / 5:
-                    raise BenchError(f"comparator did not trip once from low at VIN {vin} V")
+                try:
+                    val = measure(s, [f"meas tran vx find v(inp) when v(out)={half} rise=1",
+                                      "meas tran lo find v(out) at=1n"], ["vx", "lo"])
+                except BenchError as exc:
+                    raise BenchError(f"comparator at VIN {vin} V: {exc}") from exc
+                if val["lo"] > half / 5:
+                    raise BenchError(f"comparator did not start low at VIN {vin} V")
                 e[(vin, sl)] = val["vx"] - vin
     finally:
         s.close()
@@ -301,46 +301,28 @@ def main():
     vn = comparator_noise(corner, root)
     s_dc = i0 / c_ramp
     t_meas, v_at, _ = ramp_shape(s_dc)
-    v_ped = v_at - (mdl.ramp_voltage(T_PED, i0, c_ramp, lam) - 0.0)
+    v_ped = v_at - mdl.ramp_voltage(T_PED, i0, c_ramp, lam)
     bow_lv = np.array(BOW_LEVELS)
     t_dc = mdl.ramp_time(bow_lv, i0, c_ramp, lam, v_ped)
     residual = mdl.endpoint_residual(bow_lv, t_meas) - mdl.endpoint_residual(bow_lv, t_dc)
 
-    def t_ramp(v):
-        return mdl.ramp_time(v, i0, c_ramp, lam, v_ped) + mdl.bow_time(v, bow_lv, residual)
-
     code_tr, t_tr, d_rst = conversion(s_dc)
 
-    def crossing(vin):
-        return mdl.crossing_time(vin, t_ramp,
-                                 mdl.comparator_term(vin, CMP_LEVELS, v_os),
-                                 mdl.comparator_term(vin, CMP_LEVELS, t_d), d_rst)
-
-    t_model = float(crossing(VIN))
+    # the fitted parameters (also written out for the datasheet's plot, docs/plots/plot_model.py)
+    params = {"corner": corner["name"], "i0": i0, "c_ramp": c_ramp, "lam": lam,
+              "v_ped": v_ped, "bow_levels": list(BOW_LEVELS), "bow_residual": list(residual),
+              "cmp_levels": list(CMP_LEVELS), "v_os": list(v_os), "t_d": list(t_d),
+              "d_rst": d_rst, "code": CODE}
+    t_model = float(mdl.crossing_at_code(params, CODE)(VIN))
     code_model = int(mdl.code_from_time(t_model))
-    # the trim's choice at 27 C, 1.8 V, from the core's fit and the model's slope
+    # the trim's choice at 27 C, 1.8 V, from the core's fit and the model's slope; the INL over
+    # 256 codes at that trim code, at the corner
     s32_trim = s_dc * mdl.ztc_current(27.0, 1.8, p_ztc) / i_c
     code_trim = mdl.trim_code(s32_trim)
-    # INL over 256 codes at that trim code, at the corner: the ramp's current scaled by the
-    # DAC's unit count, its times (the bend too) by the inverse
-    k_trim = (mdl.DAC_BASE + code_trim) / (mdl.DAC_BASE + CODE)
-
-    def crossing_trim(vin):
-        return mdl.crossing_time(
-            vin,
-            lambda v: (mdl.ramp_time(v, i0 * k_trim, c_ramp, lam, v_ped)
-                       + mdl.bow_time(v, bow_lv, residual) / k_trim),
-            mdl.comparator_term(vin, CMP_LEVELS, v_os),
-            mdl.comparator_term(vin, CMP_LEVELS, t_d), d_rst)
-
-    inl = mdl.inl_lsb(mdl.transition_levels(crossing_trim, v_hi=0.86))
-    # the fitted parameters, for the datasheet's plots (docs/plots/plot_model.py)
+    params["trim_code"] = code_trim
+    inl = mdl.inl_lsb(mdl.transition_levels(mdl.crossing_at_code(params, code_trim), v_hi=0.86))
     with open(os.path.join(corner["dir"], "model_params.json"), "w") as f:
-        json.dump({"corner": corner["name"], "i0": i0, "c_ramp": c_ramp, "lam": lam,
-                   "v_ped": v_ped, "bow_levels": list(BOW_LEVELS),
-                   "bow_residual": list(residual), "cmp_levels": list(CMP_LEVELS),
-                   "v_os": list(v_os), "t_d": list(t_d), "d_rst": d_rst,
-                   "code": CODE, "trim_code": code_trim}, f, indent=1)
+        json.dump(params, f, indent=1)
     grid = [(t, v) for t in (0.0, 27.0, 55.0, 85.0) for v in (1.62, 1.8, 1.98)]
     drift = max(abs(mdl.slope_drift_pct(t, v, p_ztc)) for t, v in grid)
     noise = mdl.noise_lsb(vn, c_ramp, corner["temp"], VIN, VGF_GM_OVER_ID,

@@ -115,6 +115,27 @@ def crossing_time(vin, ramp_t, v_os, t_d, d_rst=0.0):
     return d_rst + ramp_t(np.asarray(vin, dtype=float) + v_os) + t_d
 
 
+def crossing_at_code(p, code):
+    """The crossing-time function t_x(vin) at trim code `code`, from the parameters p fitted at
+    code p["code"] (keys i0, c_ramp, lam, v_ped, bow_levels, bow_residual, cmp_levels, v_os,
+    t_d, d_rst, code): the ramp's current scales by the DAC's unit count, its times (the bend
+    too) by the inverse,
+
+        k = (94 + code) / (94 + p["code"]),  t_ramp(v) = ramp_time(v, k I0, ...) + bow(v) / k
+    """
+    k = (DAC_BASE + code) / (DAC_BASE + p["code"])
+
+    def ramp_t(v):
+        return (ramp_time(v, p["i0"] * k, p["c_ramp"], p["lam"], p["v_ped"])
+                + bow_time(v, p["bow_levels"], p["bow_residual"]) / k)
+
+    def crossing(vin):
+        return crossing_time(vin, ramp_t,
+                             comparator_term(vin, p["cmp_levels"], p["v_os"]),
+                             comparator_term(vin, p["cmp_levels"], p["t_d"]), p["d_rst"])
+    return crossing
+
+
 def code_from_time(t_x, t_clk=T_CLK, n=N_CODES):
     """The controller's code for a comparator trip at t_x after the releasing edge:
 

@@ -227,3 +227,21 @@ def test_bench_values_missing_or_garbled_fail():
         lb.parse_values(["@v ir nan", "@v vref 0.86"], ["ir", "vref"])
     with pytest.raises(lb.BenchError):
         lb.parse_values(["@v ir 1", "@v ir 2", "@v vref 0.86"], ["ir", "vref"])
+
+
+def test_crossing_at_code_scales_the_ramp_by_the_unit_count():
+    p = {"i0": 2.5e-6, "c_ramp": 16e-12, "lam": 0.0, "v_ped": 0.0,
+         "bow_levels": [0.0, 0.4, 0.8], "bow_residual": [0.0, 4e-9, 0.0],
+         "cmp_levels": [0.0, 0.8], "v_os": [0.0, 0.0], "t_d": [0.0, 0.0], "d_rst": 0.0,
+         "code": 32}
+    t32 = 16e-12 * 0.4 / 2.5e-6
+    assert m.crossing_at_code(p, 32)(0.4) == pytest.approx(t32 + 4e-9, rel=1e-12)
+    # code 63: 157 units against 126, so the ramp (and its bend) runs 126/157 of the time
+    k = 157 / 126
+    assert m.crossing_at_code(p, 63)(0.4) == pytest.approx((t32 + 4e-9) / k, rel=1e-12)
+    # the comparator's terms and RST's delay add once (no bend, so the offset's level shift is
+    # the ramp's line alone)
+    flat = dict(p, bow_residual=[0.0, 0.0, 0.0])
+    q = dict(flat, v_os=[1e-3, 1e-3], t_d=[8e-9, 8e-9], d_rst=2e-9)
+    assert m.crossing_at_code(q, 32)(0.4) - m.crossing_at_code(flat, 32)(0.4) == pytest.approx(
+        1e-3 * 16e-12 / 2.5e-6 + 10e-9, rel=1e-9)

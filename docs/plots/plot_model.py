@@ -23,19 +23,6 @@ import lakra as mdl  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def crossing_at_trim(p):
-    k = (mdl.DAC_BASE + p["trim_code"]) / (mdl.DAC_BASE + p["code"])
-
-    def f(vin):
-        return mdl.crossing_time(
-            vin,
-            lambda v: (mdl.ramp_time(v, p["i0"] * k, p["c_ramp"], p["lam"], p["v_ped"])
-                       + mdl.bow_time(v, p["bow_levels"], p["bow_residual"]) / k),
-            mdl.comparator_term(vin, p["cmp_levels"], p["v_os"]),
-            mdl.comparator_term(vin, p["cmp_levels"], p["t_d"]), p["d_rst"])
-    return f
-
-
 def main():
     if len(sys.argv) < 4:
         sys.exit(__doc__)
@@ -44,7 +31,7 @@ def main():
     for out, corner in zip(sys.argv[1:4], CORNERS):
         with open(os.path.join(out, "spec", "model", corner, "model_params.json")) as f:
             p = json.load(f)
-        cross = crossing_at_trim(p)
+        cross = mdl.crossing_at_code(p, p["trim_code"])
         vin = np.linspace(0.0, 0.8, 801)
         codes = mdl.code_from_time(cross(vin))
         ax1.plot(vin, codes, lw=1, label=f"{corner} (trim {p['trim_code']})")
