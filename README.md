@@ -149,10 +149,11 @@ headroom --corner C`, commit aaa5610, core array extracted):
 | output unit V_SD, source / cascode (V) | 0.299 / 0.651 | 0.280 / 0.490 | 0.331 / 0.799 |
 | I(RAMP) at 0.85 V against 0.4 V | -0.016 % | -0.018 % | -0.014 % |
 
-CI (`bash .ci/run` on a clean clone of commit 945c6fe with an empty HOME, 8 cores,
+CI (`bash .ci/run` on a clean clone of commit b7200b0 with an empty HOME, 8 cores,
 2026-12-24): SIGNOFF PASS on signoff/core.toml, signoff/crossings.toml and signoff/lakra.toml
 (29 of 29 rows, four planted faults caught), nothing pending; every figure in the tables above
-made again and equal. 25.3 minutes wall, 147.6 CPU minutes (user plus sys).
+made again and equal. 22.8 minutes wall, 128.0 CPU minutes (user plus sys). (The run before,
+on 945c6fe: 25.3 minutes wall, 147.6 CPU minutes, the same figures.)
 
 Open items: **signoff/pending**, which CI prints (empty when nothing is open). Design failures
 met on the way, with cause and fix: docs/notes.md. The design reviews' findings and the runs
