@@ -1,7 +1,11 @@
 # Lakra: build, tests and the main job.
-#   make cosim     the controller as a d_cosim library (Verilator through ngspice's vlnggen)
+#   make cosim     the controller as d_cosim libraries (Verilator through ngspice's vlnggen):
+#                  build/cosim (the product's wake) and build/cosim_conv (WAKE_CYCLES = 1)
 #   make test      pytest of the measurement code; the generated netlist is up to date
-#   make conv-tt   the main job: a whole-channel conversion at typical (signoff sim)
+#   make conv-tt   the main job: a whole-channel conversion at typical (signoff sim); builds
+#                  the controller, the venv and the drawn leaf that it simulates
+#   make wake-clocked  one clocked wake at typical with the product's controller (outside CI:
+#                  about half an hour of one core; benches/wakeclk.toml)
 #   make layout    the core's drawn leaf: build/layout/lakra_core_array.gds (Magic, batch)
 #   make signoff   every configuration in signoff/, whole
 #   make sigma200  the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI, about
@@ -10,9 +14,10 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 COSIM := build/cosim/lakra_cosim.so
+COSIM_CONV := build/cosim_conv/lakra_cosim.so
 RTL := rtl/lakra_cosim.sv rtl/lakra_ctrl.sv
 
-.PHONY: all cosim venv test conv-tt layout signoff sigma200 clean
+.PHONY: all cosim venv test conv-tt wake-clocked layout signoff sigma200 clean
 all: cosim venv layout
 
 # the Python packages the project imports, in a venv of its own
@@ -22,15 +27,29 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(COSIM_CONV)
 
-# vlnggen names its output after the first .v file and wants .v names; the sources are copied.
+# vlnggen names its output after the first .v file and wants .v names; the sources are copied,
+# and each build has a folder of its own. $(1): folder, $(2): extra Verilator arguments, after
+# "--" so that ngspice leaves them to the script. A warning, an error or an option ngspice
+# refused in the log fails the build, as does a missing library.
+define vlnggen_build
+	rm -rf $(1) && mkdir -p $(1)
+	cp rtl/lakra_cosim.sv $(1)/lakra_cosim.v
+	cp rtl/lakra_ctrl.sv $(1)/lakra_ctrl.v
+	cd $(1) && ngspice -- vlnggen $(2) lakra_cosim.v lakra_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	! grep -E '%Warning|%Error|invalid option|[Ee]rror:' $(1)/vlnggen.log || { echo "vlnggen log not clean: $(1)"; exit 1; }
+	test -f $(1)/lakra_cosim.so || { cat $(1)/vlnggen.log; echo "vlnggen made no library in $(1)"; exit 1; }
+endef
+
+# the product: WAKE_CYCLES as the controller's default
 $(COSIM): $(RTL)
-	rm -rf build/cosim && mkdir -p build/cosim
-	cp rtl/lakra_cosim.sv build/cosim/lakra_cosim.v
-	cp rtl/lakra_ctrl.sv build/cosim/lakra_ctrl.v
-	cd build/cosim && ngspice vlnggen lakra_cosim.v lakra_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	test -f $(COSIM) || { cat build/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	$(call vlnggen_build,build/cosim,)
+
+# the whole-channel conversion benches: a channel already settled on, enable high from reset,
+# so ready one cycle after en (the product's wake is tested by its own benches)
+$(COSIM_CONV): $(RTL)
+	$(call vlnggen_build,build/cosim_conv,-GWAKE_CYCLES=1)
 
 test: cosim venv
 	$(PYTHON) -m pytest -q tests
@@ -47,8 +66,12 @@ layout:
 	@grep -h "Error\|^lakra_core_array:" build/layout/magic.log || true
 	@test -f build/layout/lakra_core_array.gds || { echo "magic wrote no GDS"; exit 1; }
 
-conv-tt: cosim venv
+conv-tt: cosim venv layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lakra.toml conv --corner tt
+
+WAKECLK_OUT ?= build/wakeclk
+wake-clocked: cosim venv layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/wakeclk.toml wakeclk --corner tt --out $(WAKECLK_OUT)
 
 signoff: cosim venv layout
 	export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done

@@ -21,13 +21,15 @@ cmp: lakra_cmp alone, trip point and delay at the ramp's slope, VIN 0.4 V (also 
 .param vin=0.4 vstart=0 acd=0 aci=0
 Vdd vdd_src 0 DC {vdd} AC {acd}
 Rs vdd_src vdd 1
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
 * ammeter: the comparator's own supply current
 Vm vdd vddc 0
 
 * VBP from the real core (its own supply, not through the comparator's ammeter). The core's
 * ramp transistor M4 (drain IZ) is held at VHOLD by an ideal stand-in for the amplifier, EIZ:
 * the comparator bench needs only VBP, which does not depend on IZ's load.
-Xcore vdd 0 vref iz vhold vbp lakra_core
+Xcore vdd 0 en vref iz vhold vbp lakra_core
 * the core joins its three leaves (spice/lakra_core.spice)
 .include spice/lakra_core.spice
 EIZ iz 0 vhold 0 1
@@ -39,7 +41,7 @@ Rin vin_src inn 1k
 Vr r_src 0 PWL(0 {vstart} 6.4u {vstart+1.0}) AC {aci}
 Rr r_src inp 100
 
-X1 vddc 0 inp inn out vbp lakra_cmp
+X1 vddc 0 en inp inn out vbp lakra_cmp
 
 * next stage: the counter's adc_bridge at VDD/2, and 5 fF
 Cl out 0 5f

@@ -23,9 +23,11 @@ cmpnoise: lakra_cmp alone, input-referred noise at its trip point (an estimate)
 *   balance; it does not model the decision under a moving ramp.
 
 Vdd vdd 0 DC {vdd}
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
 
 * VBP from the real core; M4's drain held at VHOLD by an ideal stand-in for the amplifier
-Xcore vdd 0 vref iz vhold vbp lakra_core
+Xcore vdd 0 en vref iz vhold vbp lakra_core
 * the core joins its three leaves (spice/lakra_core.spice)
 .include spice/lakra_core.spice
 EIZ iz 0 vhold 0 1
@@ -40,7 +42,7 @@ Vr r_src 0 DC 0 AC 1
 Rr r_src rx 100
 CFB rx inp 1
 
-X1 vdd 0 inp inn out vbp lakra_cmp
+X1 vdd 0 en inp inn out vbp lakra_cmp
 Cl out 0 5f
 
 .control

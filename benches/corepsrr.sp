@@ -13,6 +13,8 @@ corepsrr: VREF supply rejection of the whole channel with the drawn core (lakra_
 
 Vdd vdd_src 0 DC {vdd} AC 1
 Rs vdd_src vdd 1
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
 Vvin vin_src 0 0.4
 Rvin vin_src vin 1k
 * code 32: T5 high, T4..T0 low, each through 10 kohm
@@ -25,7 +27,7 @@ Rt1 0 t1 10k
 Rt0 0 t0 10k
 * RST high (C_R shorted), through 2 kohm, from the supply as the logic's output would be
 Rrst vdd rst 2k
-Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
+Xdut vdd 0 en vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
 .include spice/lakra_core_tia.spice
 .include spice/lakra_core_bias.spice
 .include spice/lakra_amp.spice

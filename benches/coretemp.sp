@@ -10,7 +10,9 @@ coretemp: lakra_core alone, I(M4) over temperature (the ZTC sweep of the core's 
 * figures are for the datasheet's plots; no row judges them: the trimmed drift of the whole
 * channel is the trim bench's.
 Vdd vdd 0 DC {vdd}
-Xcore vdd 0 vref izs vhold vbp lakra_core
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
+Xcore vdd 0 en vref izs vhold vbp lakra_core
 * the core joins its three leaves (spice/lakra_core.spice)
 .include spice/lakra_core.spice
 EIZ iz 0 vhold 0 1

@@ -6,6 +6,8 @@ idd: mean supply current over one whole conversion, typical
 .param vin=0.4
 Vdd vdd_src 0 DC {vdd}
 Rs vdd_src vdd 1
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
 Vvin vin_src 0 DC {vin}
 Rvin vin_src vin 1k
 * trim code 32: T5 high, through 10 kohm
@@ -16,7 +18,7 @@ Rt1 t1 0 10k
 Rt2 t2 0 10k
 Rt3 t3 0 10k
 Rt4 t4 0 10k
-Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
+Xdut vdd 0 en vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
 .include spice/lakra.spice
 Ccmp cmp 0 5f
 Acmp [cmp] [dcmp] cmpbridge
@@ -25,10 +27,13 @@ Acmp [cmp] [dcmp] cmpbridge
 Vclk clk 0 PULSE(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 Vrstn rstn 0 PWL(0 0 100n 0 100.2n {vdd})
 Vstart start 0 PWL(0 0 1.2u 0 1.2002u {vdd} 1.24u {vdd} 1.2402u 0)
-Ain [clk rstn start] [dclk drstn dstart] inbridge
+* enable high from the start: the channel is settled on (EN above); the controller is the
+* conversion benches' build (WAKE_CYCLES = 1, build/cosim_conv), so ready is up before start
+Venable enable 0 DC {vdd}
+Ain [clk rstn enable start] [dclk drstn denable dstart] inbridge
 .model inbridge adc_bridge in_low={vdd/2} in_high={vdd/2}
-Actl [dclk drstn dstart dcmp] [drst dval dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctl
-.model ctl d_cosim simulation="$ROOT/build/cosim/lakra_cosim.so"
+Actl [dclk drstn denable dstart dcmp] [den drdy drst dval dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctl
+.model ctl d_cosim simulation="$ROOT/build/cosim_conv/lakra_cosim.so"
 Aout [drst dval] [rst_d val] outbridge
 .model outbridge dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 Rrst rst_d rst 2k

@@ -409,6 +409,8 @@ def channel_deck(corner, root, counter=False, ripple=False):
         lines.append("Vdd vdd_src 0 DC {vdd}")
     lines += [
         "Rs vdd_src vdd 1",
+        "* EN high (channel on from its operating point), through 2 kohm from the supply",
+        "Ren vdd en 2k",
         "* VIN from a source with 1 kohm",
         "Vvin vin_src 0 DC {vin}",
         "Rvin vin_src vin 1k",
@@ -417,7 +419,7 @@ def channel_deck(corner, root, counter=False, ripple=False):
     for i in range(TRIM_BITS):
         lines += [f"Vt{i} t{i}_src 0 DC {{b{i}*vdd}}", f"Rt{i} t{i}_src t{i} 10k"]
     lines += [
-        "Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra",
+        "Xdut vdd 0 en vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra",
         "* CMP leaves through adc_bridge at VDD/2 with 5 fF",
         "Ccmp cmp 0 5f",
         f"Acmp [cmp] [dcmp] cmpbridge",
@@ -431,10 +433,15 @@ def channel_deck(corner, root, counter=False, ripple=False):
             "Vrstn rstn 0 PWL(0 0 100n 0 100.2n {vdd})",
             f"Vstart start 0 PWL(0 0 {T_START_CTRL:g} 0 {T_START_CTRL + 0.2e-9:g} {{vdd}} "
             f"{T_START_CTRL + 40e-9:g} {{vdd}} {T_START_CTRL + 40.2e-9:g} 0)",
-            "Ain [clk rstn start] [dclk drstn dstart] inbridge",
+            "* enable high from the start: the channel converts settled on (EN above, from its",
+            "* operating point); the controller is the conversion benches' build (WAKE_CYCLES = 1,",
+            "* build/cosim_conv), so ready is up before start. The product's wake: the wake benches",
+            "Venable enable 0 DC {vdd}",
+            "Ain [clk rstn enable start] [dclk drstn denable dstart] inbridge",
             f".model inbridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
-            "Actl [dclk drstn dstart dcmp] [drst dval dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctl",
-            f".model ctl d_cosim simulation=\"{root}/build/cosim/lakra_cosim.so\"",
+            "Actl [dclk drstn denable dstart dcmp] "
+            "[den drdy drst dval dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctl",
+            f".model ctl d_cosim simulation=\"{root}/build/cosim_conv/lakra_cosim.so\"",
             "* controller bits reach the pins through dac_bridge, 0.2 ns edges, 2 kohm",
             "Aout [drst dval dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] "
             "[rst_d val c7 c6 c5 c4 c3 c2 c1 c0] outbridge",
@@ -576,6 +583,28 @@ class Channel:
 
 def root_dir():
     return os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+
+_RTL_WAKE = re.compile(r"^\s*parameter\s+int\s+WAKE_CYCLES\s*=\s*(\d+)\s*,?\s*(//.*)?$")
+_DECK_WAKE = re.compile(r"^\.param\s+wake_cycles\s*=\s*(\d+)\s*$", re.IGNORECASE)
+
+
+def _one_match(lines, pattern, what):
+    found = [int(m.group(1)) for m in map(pattern.match, lines) if m]
+    if len(found) != 1:
+        raise BenchError(f"{what}: {len(found)} definitions, not one")
+    return found[0]
+
+
+def wake_cycles_rtl(text):
+    """WAKE_CYCLES, the controller's default (text of rtl/lakra_ctrl.sv): ready rises this
+    many clock cycles after en."""
+    return _one_match(text.splitlines(), _RTL_WAKE, "WAKE_CYCLES in the controller")
+
+
+def wake_cycles_deck(text):
+    """wake_cycles of the wake deck (text of benches/wake.sp): RST's release after EN's rise."""
+    return _one_match(text.splitlines(), _DECK_WAKE, "wake_cycles in the wake deck")
 
 
 def open_channel(name, counter=False, ripple=False):

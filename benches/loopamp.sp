@@ -30,14 +30,16 @@ loopamp: loop gain of the amplifier loop that holds M4's drain (Tian's injection
 .param va=1 ia=0 vac=0 cbig=1e-18
 Vdd vdd_src 0 DC {vdd} AC {vac}
 Rs vdd_src vdd 1
-Xcore vdd 0 vref iz vhold vbp lakra_core
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
+Xcore vdd 0 en vref iz vhold vbp lakra_core
 * the core joins its three leaves (spice/lakra_core.spice)
 .include spice/lakra_core.spice
-Xamp  vdd 0 iz vhold a vbp lakra_amp
+Xamp  vdd 0 en iz vhold a vbp lakra_amp
 Vi g a DC 0 AC {va}
 Ii 0 a DC 0 AC {ia}
-Xout  vdd 0 iz g rst t0 t1 t2 t3 t4 t5 ramp lakra_out
-Xcmp  vdd 0 ramp vin cmp vbp lakra_cmp
+Xout  vdd 0 en iz g rst t0 t1 t2 t3 t4 t5 ramp lakra_out
+Xcmp  vdd 0 en ramp vin cmp vbp lakra_cmp
 * wire load estimates as in spice/lakra.spice
 CWIZ iz 0 10f
 CWVH vhold 0 10f

@@ -11,15 +11,17 @@ loopcore: loop gain of the reference core's TIA loop (Tian's injection)
 .param va=1 ia=0
 Vdd vdd_src 0 DC {vdd}
 Rs vdd_src vdd 1
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
 * the core's leaves as in spice/lakra_core.spice, the TIA loop broken at VG
 Xarr  0 vbb vx vref ct2 iz vhold d8 vbp d4r d8c lakra_core_array
-Xtia  vdd 0 vhold d8 vc vpc nb a vbb d4r d8c su lakra_core_tia
-Xbias vdd 0 g vx ct2 vc vpc nb vbp su lakra_core_bias
+Xtia  vdd 0 en vhold d8 vc vpc nb a vbb d4r d8c su lakra_core_tia
+Xbias vdd 0 en g vx ct2 vc vpc nb vbp su lakra_core_bias
 Vi g a DC 0 AC {va}
 Ii 0 a DC 0 AC {ia}
-Xamp  vdd 0 iz vhold vg vbp lakra_amp
-Xout  vdd 0 iz vg rst t0 t1 t2 t3 t4 t5 ramp lakra_out
-Xcmp  vdd 0 ramp vin cmp vbp lakra_cmp
+Xamp  vdd 0 en iz vhold vg vbp lakra_amp
+Xout  vdd 0 en iz vg rst t0 t1 t2 t3 t4 t5 ramp lakra_out
+Xcmp  vdd 0 en ramp vin cmp vbp lakra_cmp
 * wire load estimates as in spice/lakra.spice
 CWIZ iz 0 10f
 CWVH vhold 0 10f

@@ -72,7 +72,8 @@ def core_sweep(corner, root):
                      + header(corner, root) + [
         f".include {root}/spice/lakra_core.spice",
         "Vdd vdd 0 DC {vdd}",
-        "Xcore vdd 0 vref izs vhold vbp lakra_core",
+        "Ren vdd en 2k",
+        "Xcore vdd 0 en vref izs vhold vbp lakra_core",
         "EIZ iz 0 vhold 0 1",
         "VM iz izs 0",
         ".end", ""])
@@ -117,6 +118,7 @@ def channel_held_deck(corner, root):
         ".param vr=0.4",
         "Vdd vdd_src 0 DC {vdd}",
         "Rs vdd_src vdd 1",
+        "Ren vdd en 2k",
         "Vvin vin_src 0 DC 0.85",
         "Rvin vin_src vin 1k",
     ]
@@ -172,14 +174,15 @@ def comparator(corner, root):
         f".include {root}/spice/lakra_core.spice",
         f".param vin=0.4 sl=0.15625e6 lead={CMP_LEAD}",
         "Vdd vdd 0 DC {vdd}",
-        "Xcore vdd 0 vref iz vhold vbp lakra_core",
+        "Ren vdd en 2k",
+        "Xcore vdd 0 en vref iz vhold vbp lakra_core",
         "EIZ iz 0 vhold 0 1",
         "Vin vin_src 0 DC {vin}",
         "Rin vin_src inn 1k",
         "* INP: from VIN - lead at the slope sl, through 100 ohm",
         "Vr r_src 0 PWL(0 {vin-lead} 10u {vin-lead+sl*10u})",
         "Rr r_src inp 100",
-        "X1 vdd 0 inp inn out vbp lakra_cmp",
+        "X1 vdd 0 en inp inn out vbp lakra_cmp",
         "Cl out 0 5f",
         ".end", ""])
     s = Ngspice(deck, corner["dir"], "model_cmp")

@@ -19,6 +19,8 @@ ramp: untrimmed ramp slope (code 32) of the whole channel, from RAMP's 0.2 V and
 
 Vdd vdd_src 0 {vdd}
 Rs vdd_src vdd 1
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
 Vvin vin_src 0 0.4
 Rvin vin_src vin 1k
 * code 32: T5 high, T4..T0 low, each through 10 kohm
@@ -32,7 +34,7 @@ Rt0 0 t0 10k
 * RST: high until 1.5 us, then a 0.2 ns fall, through 2 kohm
 Vrst rsts 0 PWL(0 {vdd} 1.5u {vdd} 1.5002u 0)
 Rrst rsts rst 2k
-Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
+Xdut vdd 0 en vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
 .include spice/lakra.spice
 * the counter's input bridge: 5 fF
 Ccmp cmp 0 5f

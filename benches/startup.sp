@@ -19,6 +19,8 @@ startup: the channel's core from a dead supply, slow (1 ms) and fast (1 us) supp
 .param tr=1u
 Vdd vdd_src 0 PWL(0 0 {tr} {vdd})
 Rs vdd_src vdd 1
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
 * VIN from the supply's divider, so it too starts at 0 V
 Rvin1 vdd vin 35k
 Rvin2 vin 0 20k
@@ -31,7 +33,7 @@ Rt1 0 t1 10k
 Rt0 0 t0 10k
 * RST high (C_R shorted), through 2 kohm from the supply, as the logic's output would be
 Rrst vdd rst 2k
-Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
+Xdut vdd 0 en vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
 .include spice/lakra.spice
 Ccmp cmp 0 5f
 

@@ -17,6 +17,8 @@ trimdac: lakra_out trim DAC, I(RAMP) at all 64 codes with RAMP held at 0.4 V, by
 
 Vdd vdd_src 0 {vdd}
 Rs vdd_src vdd 1
+* EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply
+Ren vdd en 2k
 
 
 * trim bits: the code is one swept source; each bit is vdd times that bit of the code, and
@@ -43,7 +45,7 @@ Vramp ramp 0 0.4
 * the whole channel: core, amplifier, output stage and comparator, VIN at 0.4 V
 Vvin vin_src 0 0.4
 Rvin vin_src vin 1k
-Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
+Xdut vdd 0 en vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra
 .include spice/lakra.spice
 
 .control

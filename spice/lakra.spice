@@ -12,11 +12,11 @@
 * The core's three leaves are joined in spice/lakra_core.spice, included here.
 .include lakra_core.spice
 
-.subckt lakra VDD VSS VIN RST T0 T1 T2 T3 T4 T5 CMP VREF RAMP
-Xcore VDD VSS VREF IZ VHOLD VBP lakra_core
-Xamp  VDD VSS IZ VHOLD VG VBP lakra_amp
-Xout  VDD VSS IZ VG RST T0 T1 T2 T3 T4 T5 RAMP lakra_out
-Xcmp  VDD VSS RAMP VIN CMP VBP lakra_cmp
+.subckt lakra VDD VSS EN VIN RST T0 T1 T2 T3 T4 T5 CMP VREF RAMP
+Xcore VDD VSS EN VREF IZ VHOLD VBP lakra_core
+Xamp  VDD VSS EN IZ VHOLD VG VBP lakra_amp
+Xout  VDD VSS EN IZ VG RST T0 T1 T2 T3 T4 T5 RAMP lakra_out
+Xcmp  VDD VSS EN RAMP VIN CMP VBP lakra_cmp
 * wire load estimate: IZ, core to mirror input and amp (about 100 um of metal 1/2)
 CWIZ IZ VSS 10f
 * wire load estimate: VHOLD, core to amp

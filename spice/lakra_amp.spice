@@ -61,8 +61,33 @@
 * NT - 0.05 V; N1 is 0.59..0.66 V at every corner and crossing).
 *
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um, one finger each.
+*
+* Ports: VDD VSS; EN (in: 1.8 V CMOS, high on, low off); INP (in: IZ, M4's drain); INN (in:
+* VHOLD, through the filter RI/CIN); OUT (out: VG, the mirror's gate line); VBP (in: the core's
+* bias, one unit at the tail).
+* Off state (EN low; VBP then sits near VDD, the core's diodes MBP1/MBP2 at zero current, so the
+* tail XMT is off): MOU pulls OUT (VG)
+* to VDD, so MD and every mirror unit on VG (and, through R_F, on VGF) sit at V_SG = 0; MN1D
+* pulls N1 to VSS, so the second stage XM6 is off and CC (which would hold N1 near 0.6 V for
+* milliseconds, XM6 sinking MD's current) is emptied through RC. N0 needs no switch: the
+* diode XM3 holds it at the level where it carries what the (off) pair gives it, and XM4's
+* drain sits at VSS with N1. EN_B comes from the static inverter MENP/MENN. No other device
+* has its source on a rail: the pair's sources and wells are on NT.
 
-.subckt lakra_amp VDD VSS INP INN OUT VBP
+.subckt lakra_amp VDD VSS EN INP INN OUT VBP
+
+* ---- off state (EN low). EN_B from a static inverter: its input is a gate only; minimum W,
+* L 0.5 (as in the core) so the half that is off leaks at the junction floor.
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MOU: OUT (VG) to VDD with EN low. It fights nothing once N1 is low (XM6 off); it charges
+* VG's own 1.2 pF and, through R_F, C_F. Minimum W, L 0.5: on, it adds one small drain to VG
+* (about 0.5 fF against 1.2 pF); off, its leakage goes into MD beside 3..8 uA.
+XMOU OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MN1D: N1 to VSS with EN_B high; empties CC through RC (140 kohm x 14.4 pF, 2 us). Minimum W,
+* L 0.5: N1 is the first stage's high-impedance output, and its off-leakage there, divided by
+* gm1 (6.5 uS), is the offset it adds.
+XMN1D N1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Tail: one pfet_01v8 W 2 / L 2 at VBP, 1.0 uA (the core's unit). Half the previous tail:
 * gm1 enters the crossover and the CI x CC product (header), not the offset.

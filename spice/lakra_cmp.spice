@@ -49,8 +49,32 @@
 * Junction areas: ad = as = W * 0.29, pd = ps = 2 * (W + 0.29) per finger. Matched devices are
 * repeated instances, one per finger/unit, no m=. Wire loads are estimates (C elements marked)
 * and go when the block is drawn.
+*
+* Ports: VDD VSS; EN (in: 1.8 V CMOS, high on, low off); INP (in: RAMP); INN (in: VIN); OUT
+* (out: CMP, to the controller); VBP (in: the core's bias, gate of every tail and of F's load).
+* Off state (EN low; VBP then sits near VDD, the core's diodes MBP1/MBP2 at zero current, so all
+* 21 bias units are off): the
+* resistor loads take A1..B3 to VSS, and the pairs' sources float on their (off) tails. What
+* is left is the output: with XTL off nothing holds F, and E, no longer driven by SC, would
+* float on its own capacitance; E high would turn M9 on, pull F low and raise CMP. MFU pulls
+* F to VDD, so the output inverter holds OUT (CMP) low and the controller's input never
+* floats; MED pulls E to VSS, so M9 is off and does not fight MFU. G needs no switch: the
+* diode MNG holds it at the level of the (off) tail's leakage, and MNE's drain E is at VSS.
+* EN_B comes from the static inverter MENP/MENN.
 
-.subckt lakra_cmp VDD VSS INP INN OUT VBP
+.subckt lakra_cmp VDD VSS EN INP INN OUT VBP
+
+* ---- off state (EN low). EN_B from a static inverter: its input is a gate only; minimum W,
+* L 0.5 (as in the core) so the half that is off leaks at the junction floor.
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MFU: F to VDD with EN low, so OUT (CMP) is held low. Fights nothing once E is low. Minimum W,
+* L 0.5: on, it adds one small drain to F beside XTL's; its leakage there is nothing against
+* XTL's 1 uA.
+XMFU F EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MED: E to VSS with EN_B high, so M9 is off. Minimum W (E's capacitance sets the delay: one
+* small drain more), L 0.5 so its leakage from E is nothing against SC's 2 uA a side.
+XMED E ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- S1: input pair, pfet_01v8_lvt, well (body) on the common source CS1 -------------------
 * Tail: 8 bias units = 8 uA, 4 uA a side at balance. L = 2 units keep the tail current flat

@@ -124,12 +124,32 @@
 *   pulls X7 low while SU is high, the start-up's own direction. 36..77 us from the fast supply
 *   step over the corners and crossings, the slowest at ss_cold (row at most 100 us).
 *
+* Off state (EN low; the switches sit in lakra_core_tia and lakra_core_bias, the drawn array
+* has none). The rule: every device whose source sits on a rail has its gate driven to its
+* off level, and no capacitor is left holding a gate on. lakra_core_tia pulls X7 to VDD (CX7
+* is tied to VDD: it then holds no charge, and X7 sits where a supply ramp leaves it): M9, and
+* with it MN9/MN10, is off, and the diode MPD takes VG up to its zero-current level, so MP1,
+* MP2, MPH and MPB carry only leakage; each bias line then sits at its own diode's
+* zero-current level, driven by that diode and held by no charge: NB (MNB) near VSS, so MNPC,
+* MSU2 and MNBB are off; VPC (MPCD) and VBP (MBP1/MBP2, MVBP's gate following VREF to VSS)
+* near VDD, so the lvt cascodes and every tail on VBP are off; with MPH off, RH takes VC to
+* VSS. (Four pull switches on VG, VPC, VBP and NB were tried first and taken out: with them
+* ngspice's operating point of the channel failed at ss, 0 C, docs/notes.md.) lakra_core_tia
+* also pulls Z to VSS (CZ would hold Z near 0.6 V for milliseconds and the follower MSF would
+* drive 0.6 uA at tt, 11 uA at ff_hot into VBB) and VBB to VSS. The start-up is held disarmed:
+* its pull-up chain MSU1/MSU1B has its gates on EN_B (open with EN low, so it draws nothing)
+* and MSUD holds SU low, so MSU3, MSU4 and MSU5 do not pull VG, VPC and X7 against the off
+* state. EN rising opens the switches and re-arms the start-up, which starts the core from
+* its zero-current state as after a supply ramp. Each
+* switch is one minimum-width device of L 0.5 on a node it drives to a rail; the figures (off
+* current, wake, and the on-state rows with the switches in place) are in the datasheet.
+*
 * Current from VDD (tt, DC operating point of the core alone): 36.8 uA (budget <= 45 uA); the
 * channel's idd bench: 70.6 uA at tt.
 * Junction areas: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um. No wire loads inside the
 * core yet (its nodes are local; estimates come with the layout).
-.subckt lakra_core VDD VSS VREF IZ VHOLD VBP
+.subckt lakra_core VDD VSS EN VREF IZ VHOLD VBP
 Xarr  VSS VBB VX VREF T2 IZ VHOLD D8 VBP D4R D8C lakra_core_array
-Xtia  VDD VSS VHOLD D8 VC VPC NB VG VBB D4R D8C SU lakra_core_tia
-Xbias VDD VSS VG VX T2 VC VPC NB VBP SU lakra_core_bias
+Xtia  VDD VSS EN VHOLD D8 VC VPC NB VG VBB D4R D8C SU lakra_core_tia
+Xbias VDD VSS EN VG VX T2 VC VPC NB VBP SU lakra_core_bias
 .ends lakra_core

@@ -3,8 +3,20 @@
 * Ports: VDD VSS; VG (in: the sources' gate line, driven by lakra_core_tia; the start-up pulls it
 * low); VX, T2 (MP1's and MP2's drains, in lakra_core_array); VC, VPC, NB (biases out); VBP (the
 * amplifier's and comparator's bias, MVBP's drain in lakra_core_array); SU (out: the start-up signal,
-* high while the core is off, to MSU5 in lakra_core_tia).
-.subckt lakra_core_bias VDD VSS VG VX T2 VC VPC NB VBP SU
+* high while the core is off, to MSU5 in lakra_core_tia); EN (in: 1.8 V CMOS, high on, low off;
+* low holds the start-up disarmed with SU low; the bias lines then settle at their diodes'
+* zero-current levels, see the core's header, "Off state").
+.subckt lakra_core_bias VDD VSS EN VG VX T2 VC VPC NB VBP SU
+* ---- off state (EN low). EN_B from a small static inverter (as in lakra_core_tia: L 0.5 keeps
+* its off-leakage at the junction floor); it opens the start-up's pull-up chain and drives MSUD
+* (below). The bias lines need no switch of their own: with X7 at VDD (lakra_core_tia) nothing
+* pulls VG down, so the diode MPD takes VG up to its zero-current level and every source on VG
+* carries only leakage; NB (MNB, fed by MPB), VPC (MPCD, fed by MNPC) and VBP (MBP1/MBP2, fed by
+* MVBP, whose gate follows VREF to VSS) follow to their diodes' zero-current levels. Four pull
+* switches on VG, VPC, VBP and NB were tried first: with them the channel's DC operating point
+* at ss, 0 C failed ngspice's Newton, gmin and source stepping (docs/notes.md)
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- the bipolar branches' sources MP1, MP2: each 8 strings of 2 x pfet_01v8 W 2 / L 16 (W/L
 * 0.5, 512 um2 a side). Their ratio sets the bipolar currents' ratio, and 1 % of it moves the
 * PTAT voltage by V_T x 1 % (2.4 % of I(M4) per mV of offset): large and long for matching;
@@ -66,8 +78,12 @@ XMBP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 * ---- start-up (see header): weak pull-up MSU1/MSU1B, release by MSU2 (NB mirror), kicks MSU3
 * (VG) and MSU4 (VPC). MSU1 is two W 0.42 / L 20 in series: with one, at 1.98 V it outran
 * MSU2 (I_P is 0.66 uA) and the start-up stayed half on (VREF moved 4 mV with VDD).
-XMSU1 SUa VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSU1B SU VSS SUa VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Their gates sit on EN_B (VSS while EN is high): EN low opens the chain, so it draws nothing
+* and does not fight MSUD, which holds SU low (start-up disarmed: MSU3, MSU4 and MSU5 off, so
+* they do not fight the off-state switches). EN rising re-arms it, as a supply ramp does.
+XMSU1 SUa ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSU1B SU ENB SUa VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSUD SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSU3 VG SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MSU4 pulls VPC low with SU: in the zero state NB is 0, so VPC floats up to VDD - |V_T| and

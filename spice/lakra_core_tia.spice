@@ -3,8 +3,14 @@
 * Ports: VDD VSS; VHOLD, D8 (the TIA pair's drains, in lakra_core_array); VC, VPC, NB (biases
 * from lakra_core_bias); VG (out: the PMOS sources' gate line); VBB (out: the PNP bases); D4R (the
 * reference copy M4R's drain); D8C (the M8 copy M8C's drains); SU (the start-up signal, from
-* lakra_core_bias: high while the core is off).
-.subckt lakra_core_tia VDD VSS VHOLD D8 VC VPC NB VG VBB D4R D8C SU
+* lakra_core_bias: high while the core is off); EN (in: 1.8 V CMOS, high on, low off; low pulls
+* X7 to VDD and Z and VBB to VSS, see the core's header, "Off state").
+.subckt lakra_core_tia VDD VSS EN VHOLD D8 VC VPC NB VG VBB D4R D8C SU
+* ---- off state (EN low). EN_B from a small static inverter: its input is a gate only, and
+* L 0.5 keeps either half's off-leakage at the junction floor (a few pA at ff, 85 C, 1.98 V;
+* L 0.15 pfet: 3.7 nA)
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cascodes at VC: M7/M8 drains at VHOLD = VC - V_GS(MC), independent of VDD
 XMC7 X7 VC VHOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC8 X8 VC D8 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -121,6 +127,11 @@ XMPD_7 VG VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.5
 * (startup bench, ss 0 C 1.62 V res/cap low, 1 us supply ramp: 107 us). X7 low turns M9 on and
 * pulls VG low, the same way as MSU3; once NB conducts, SU falls and MSU5 is off (pA).
 XMSU5 X7 SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off state: MX7U pulls X7 to VDD with EN low (CX7 holds it near 0.96 V for milliseconds, and
+* M9 and MN10 would keep conducting and hold VG down), the state a supply ramp leaves, so
+* the start-up finds X7 where it finds it after power-on. Minimum W, L 0.5: X7 is the TIA's
+* high-impedance node, and the switch only moves CX7 (nothing drives X7 low once SU is held low)
+XMX7U X7 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- second loop. Reference side: MCR cascodes M4R at VC (wide and short, so D4R sits 0.1 V
 * above VHOLD and keeps the overdriven M4R saturated), into the diode MDZ; MPZ copies it to Z
 * through the cascode MPZK (VPC), so neither side's V_SD follows VDD.
@@ -157,4 +168,11 @@ XCZ_2 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCZ_3 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMSF VDD Z VBB VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNBB VBB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* off state: MZD is Z's pull-down (EN_B high). Without it CZ holds Z near 0.6 V (tt) for
+* milliseconds and the follower MSF drives current into the grounded VBB (pd bench with MZD left
+* out: 0.57 uA at tt, 11 uA at ff_hot; with it, nA). Minimum W, L 0.5:
+* Z is the second loop's high-impedance node; nothing drives Z once VG and VPC have risen
+XMZD Z ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* off state: MVBBD holds the PNP bases at VSS (MNBB is off with NB low, and VBB would float)
+XMVBBD VBB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lakra_core_tia

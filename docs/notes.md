@@ -348,3 +348,55 @@ R_X chains with the VREF tap, R1 as two strings, RG and the MIMs CA and CXF):
   weights were swapped. Fix: 0.6 I(25) + 0.4 I(30) in both. No row reads it. I(M4) moves by
   0.7 nA (0.03 %) from 25 to 30 C at tt (run ct_tt), so the normalisation moved by about 0.01 %;
   vref_v's change was not computed.
+
+## Power-down (EN, the off-state switches, the controller's wake)
+
+- **vlnggen read the parameter as its own option.** Run: `ngspice vlnggen -GWAKE_CYCLES=1 ...`
+  to build the conversion benches' controller with a one-cycle wake: ngspice took -G as an
+  option of its own and stopped. Fix: `ngspice -- vlnggen -GWAKE_CYCLES=1 ...` (the Makefile's
+  build/cosim_conv); the product's library build/cosim keeps the RTL's default.
+- **A clocked wake costs half an hour of one core.** Run: the wakeclk bench (the controller in
+  the loop through d_cosim) with a PULSE clock, a d_osc clock and a d_source clock read from a
+  file: all about 10 CPU s a clocked microsecond, since every clock edge is an analog time
+  point; the wake alone is WAKE_CYCLES x 20 ns = 200 us. Fix: the wake at every corner and
+  crossing is a deck without the clock (benches/wake.sp, the controller's timing typed in and
+  kept equal to the RTL's by tests/test_wake.py); the one clocked run at tt is a make target
+  (`make wake-clocked`, benches/wakeclk.toml), outside CI.
+- **The supply sweep found a state no supply ramp reaches.** Run: psrr at tt with the switches
+  in place: its DC sweep of the supply, two points solved from scratch, ended at 1.62 V with
+  VREF 0.57 V and the start-up's SU at 0.58 V (the core half started), and the bench refused
+  it. A 1 ms supply ramp to 1.62 V at tt (the startup bench's deck at that supply) ends on,
+  VREF 0.8645 V, settle 62 us. Cause: with the switches' small devices on VG, VPC, VBP, NB,
+  X7, Z, VBB and SU, ngspice's Newton, gmin and source stepping miss the on state there and
+  its transient fallback (10 us by default) ends mid-start. Stepping the sweep from the
+  corner's supply in 20 mV steps then jumped by tens of mV from point to point at ss_cold
+  (each point ran out of ngspice's 50 iterations); with 500 iterations it was right but took
+  10 minutes. Fix: the psrr bench moves the supply in a transient (50 us ramp to 1.62 V, held
+  400 us, 100 us ramp to 1.98 V, held 400 us; 44 s at tt), which is what a slow supply change
+  does: psrr_dc 58.68 dB at tt against 58.68 dB from the stepped DC sweep.
+- **The channel's operating point came out half on at ss_cold.** Run: the first full run with
+  the switches (`signoff run` on both configurations, 2026-12-25, with the psrr attempt that
+  lengthened MN9/MN10, docs/attempts/psrr_min.md): at ss_cold and ss_cold_lv_rclow the ramp,
+  loop, pd and conv benches found the channel half on (VREF 0.58..0.63 V) or aborted; the wake
+  bench, which starts from EN low, reached the right state but read its EN-high operating
+  point 287..304 mV away. A transient from that operating point with EN held high leaves it
+  and settles by 50 us (VREF 0.8811 V at ss_cold_lv_rclow): it is no solution, only the end of
+  ngspice's 10 us transient fallback after Newton, gmin and source stepping all failed.
+  With the psrr attempt withdrawn (MN9/MN10 back at L 4) the trim-DAC bench still fell back at
+  most of its 64 points at ss_cold (35 fallbacks in its first 16 minutes, against none before
+  the switches). Which switches did it: with all others in place, removing the four pull
+  switches on the bias lines (MVGU, MVPCU, MVBPU, MNBD in lakra_core_bias) left no fallback in
+  the trim-DAC sweep at ss_cold (true gmin stepping solves each point, as before the switches);
+  the reviewer's subsets (docs/review.md) found MVGU alone, or MVPCU with MVBPU or MNBD, enough
+  to fail. Fixes: the four are taken out; with X7 pulled to VDD the bias lines settle at their
+  own diodes' zero-current levels (off current 4.4 / 4.2 / 6.6 nA at tt / ss_cold / ff_hot, pd
+  bench on that netlist). And the configurations give ngspice's fallback 300 us of 1 us steps
+  (`optran 1 1 1 1u 300u 0` in [spice] init), so any fallback left ends where a supply step
+  ends, not mid-start (pd at ss_cold_lv_rclow with it, before the four were taken out: VREF
+  0.8811 V, idd_pd 0.0074 uA). The operating point stays marginal at ss, 0 C (each trim code
+  needs true gmin stepping, as before the switches): the drawn leaves' parasitics may tip it
+  again, and the fallback is then the guard.
+- **The Z fault read under the limit at tt.** Run: pd with tests/faults/core_z_switch.patch
+  (MZD left out): 0.57 uA at tt, 11.2 uA at ff_hot, 0.07 uA at ss_cold. With Z at 0.59 V the
+  follower MSF runs in weak inversion, not at the 10 uA the plan estimated from 0.81 V. The
+  row idd_pd holds every corner, so the fault fails it at ff_hot; no limit was moved.
