@@ -128,7 +128,7 @@ def channel_held_deck(corner, root):
         "Vrst rst_src 0 DC 0",
         "Rrst rst_src rst 2k",
         "Vramp ramp 0 DC {vr} AC 1",
-        "Xdut vdd 0 vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra",
+        "Xdut vdd 0 en vin rst t0 t1 t2 t3 t4 t5 cmp vref ramp lakra",
         "Ccmp cmp 0 5f",
         ".end", ""]
     return "\n".join(lines)

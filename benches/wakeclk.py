@@ -16,8 +16,11 @@ Prints wake_code (the first conversion), settled_code, wake_code_diff = wake_cod
 (the project's row: within 1), and wake_ready_us, the time from en's rise to ready's as the
 analog pins saw it. Fails (exit 1, no figures) if ready rose before en or not at all, a
 conversion gave no valid, or a code bit is neither 0 nor 1.
-About 10 CPU s a clocked us (every clock edge is an analog time point): a make target, not a CI
-row (benches/wakeclk.toml, make wake-clocked).
+The internal step is at most 2 ns, over the whole run: with 200 ns the comparator's trip after
+the wake came 14.6 ns later than after the settle, with every analog node equal at both
+releases (RAMP crossed 0.4 V 2.5835 us after each release; a step-size artefact, docs/notes.md).
+The conversion benches step at most 10 ns. A make target, not a CI row (benches/wakeclk.toml,
+make wake-clocked).
 """
 import os
 import sys
@@ -120,7 +123,7 @@ def main():
     s = Ngspice(deck(corner, root, clk, t_ready, t_second, tstop), corner["dir"], "wakeclk")
     try:
         s.run(["save v(en) v(rdy) v(val) v(rst) v(vref) " + " ".join(f"v({b})" for b in BITS),
-                     f"tran 2n {tstop:.12g} 0 200n"])
+                     f"tran 1n {tstop:.12g} 0 2n"])
         half = corner["vdd"] / 2
         t = measure(s, [f"meas tran ten when v(en)={half} rise=1",
                         f"meas tran trdy when v(rdy)={half} rise=1",

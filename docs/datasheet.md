@@ -42,6 +42,7 @@ The analog channel (spice/lakra.spice, subcircuit lakra):
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; 69 uA at tt (F1) |
+| EN | input | 1.8 V CMOS from lakra_ctrl's en: high on; low turns every branch off (power-down, below) |
 | VIN | input | the voltage converted, 0 to 0.8 V; drive it from at most 1 kohm (the benches' source) |
 | RST | input | high: the ramp capacitor is shorted; its fall starts a ramp (from lakra_ctrl's ramp_rst) |
 | T0..T5 | input, static | trim code, 0 to 63; 32 is untrimmed; code c gives a ramp current of I_ZTC (94 + c) / 100 |
@@ -56,8 +57,11 @@ standard-cell flow):
 |---|---|---|
 | clk | input | count clock, 50 MHz |
 | rst_n | input | asynchronous reset, active low |
-| start | input | request for one conversion, sampled on clk |
+| enable | input | asynchronous, high: channel on; through two synchroniser flops to en |
+| start | input | request for one conversion, sampled on clk; ignored (not queued) while ready is low |
 | cmp | input | from CMP, asynchronous (two-flop synchroniser) |
+| en | output | to EN, from a flop: every low lasts at least one clock cycle |
+| ready | output | high WAKE_CYCLES (parameter, 10000: 200 us at 50 MHz) clock cycles after en rises; low while en is low |
 | ramp_rst | output | to RST |
 | code[7:0] | output | the conversion's result |
 | valid | output | one-cycle pulse with the code |
@@ -74,6 +78,19 @@ Trim once, at 27 C and 1.8 V: choose the code whose slope is nearest 0.15625 V/u
 trimmed ramp crosses 0.8 V at 5.12 us). The trim bench's search and the model's choice agree
 within one code (below). The code range covers +-25 % of the untrimmed slope in steps under
 0.8 %.
+
+Power-down: enable low reaches en (EN) two or three clock edges later; en low aborts a
+conversion in progress (no valid), clears ready, holds ramp_rst high and ignores start. In
+the channel EN low pulls the core's TIA output X7 to VDD (so its gain stage, and through the
+diode MPD every PMOS source, carries only leakage; the bias lines settle at their diodes'
+zero-current levels), Z and the PNP bases VBB to VSS, and holds the start-up disarmed; the
+amplifier pulls the mirror's gate line VG to VDD and its N1 to VSS; the comparator holds CMP
+low. enable high: en rises, the core restarts through its own start-up as after a supply
+ramp, and ready rises WAKE_CYCLES cycles later; the first conversion after ready is as good
+as a settled one (figures below). The wake count runs on clock edges: ready comes
+WAKE_CYCLES edges after en's rise, 200 us with the 50 MHz clock; a slower or paused clock only
+lengthens the wake, a faster one needs WAKE_CYCLES scaled with it (the analog wake is fixed in
+time).
 
 Start-up: the core starts by itself from a supply ramp of 1 us to 1 ms; allow 100 us after the
 supply settles before the first conversion (longest start-up over corners and crossings:
