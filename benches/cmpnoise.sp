@@ -44,6 +44,10 @@ CFB rx inp 1
 
 X1 vdd 0 en inp inn out vbp lakra_cmp
 Cl out 0 5f
+* a first guess for the core (the ss_cold operating point): at ss, 0 C ngspice's stepping
+* misses the core's on state, and its transient fallback cannot close the DC-only feedback
+* above (docs/notes.md); the solution itself is Newton's, at every corner
+.nodeset v(vref)=0.88 v(vbp)=0.65 v(xcore.vg)=0.63
 
 .control
 set num_threads=1

@@ -6,7 +6,8 @@ voltage by a bandgap core whose two nodes are kept equal by a transimpedance amp
 on a pair matched to that output transistor, so that threshold shifts cancel. The gain holds
 within 2% from 0 to 85 C after one gain trim at 27 C (a 6-bit mirror ratio on static pins),
 with strong supply rejection. Full scale 0.8 V, 50 MHz count clock, 5.12 us a conversion,
-supply 1.62 to 1.98 V.
+supply 1.62 to 1.98 V. EN low (the controller's en, from its enable input) powers the channel
+down to a few nA; it wakes to a settled first conversion 200 us after enable rises.
 
 ```
         VDD (1.62..1.98 V)
@@ -27,6 +28,7 @@ supply 1.62 to 1.98 V.
                      | lakra_cmp    |<------------------------------------+
                      | LVT PMOS pair|--- CMP ---> lakra_ctrl (SystemVerilog, d_cosim/Verilator, 50 MHz)
                      +--------------+            RST <--- ramp_rst; code[7:0], valid out
+                                                 EN  <--- en (every leaf); enable in, ready out
 ```
 
 ## Results

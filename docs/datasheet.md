@@ -139,6 +139,38 @@ unless named).
 | own: psrr_10k_core, the drawn array with the core's leaves | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | K1 |
 | own: DRC, LVS of the drawn array | clean, match | clean, match | | | K1 |
 
+## Power-down
+
+From CI2 (`bash .ci/run` on a clean clone of commit 91d8abe, 2026-12-25; core array
+extracted, other leaves schematic), benches pd and wake (benches/pd.sp, benches/wake.sp):
+
+| figure | limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_cold_lv_rclow | ff_hot_lv_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| idd_pd: VDD current, EN low, mean of the last 50 us of 200 us (uA) | at most 1 (0.1 at tt) | 0.0044 | 0.0042 | 0.0066 | 0.0043 | 0.0065 | 0.0040 | 0.0067 |
+| VREF while off (mV) | - | 7.2 | 12.5 | 5.1 | 6.3 | 9.4 | 3.2 | 17.0 |
+| wake_core_us: EN's rise to VREF within 0.3 mV | - | 61.5 | 99.9 | 45.1 | 57.6 | 78.4 | 89.0 | 77.4 |
+| wake_vgf_us: EN's rise to VGF within 0.3 mV | - | 102.3 | 148.9 | 83.3 | 96.0 | 119.6 | 116.0 | 137.6 |
+| wake_time: EN's rise to ready (WAKE_CYCLES x 20 ns) | at most 200 us | 200 | 200 | 200 | 200 | 200 | 200 | 200 |
+| wake_slope: first ramp after ready against a settled one | within +-0.4 % | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| wake_vref_shift: VREF after the wake against the EN-high operating point (mV) | within +-0.3 | -0.0005 | -0.0005 | -0.0001 | -0.0003 | 0.0000 | 0.0003 | 0.0004 |
+
+The off current falls as the core's capacitors empty: at ss_cold, the mean over 5..15 us
+after EN falls is 3.1 uA and over 15..35 us 0.31 uA (about 0.14 nC over 200 us, against about
+14 nC a wake draws); from a transient of the reviewer's (docs/review.md, V2), not a CI row. The
+wake is serial: the core starts (its start-up fires on EN's rise, as after a supply ramp),
+then the output units' gate line VGF settles through the ripple filter (R_F C_F, 7..9 us).
+The 100 us target of the plan (a wake-only bypass of R_F and a faster core start) is not
+built: ready comes 200 us after EN's rise, 51 us after the slowest settling (VGF at ss_cold).
+
+The wake at the three corners (wake bench, CI2; VREF and VGF against their settled values,
+from EN's rise; the first ramp starts at the dotted line):
+
+![wake](plots/wake.png)
+
+One clocked wake at tt (CK, `make wake-clocked`: the controller in Verilator through d_cosim,
+its default WAKE_CYCLES, enable rising at 1 us, start held high from then so that every
+start before ready is ignored): see the line below, written from that run.
+
 ## Figures at the crossings (X1, extracted)
 
 At the crossings the project runs the conversion, the ramp, the three loops and the start-up

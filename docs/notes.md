@@ -400,3 +400,17 @@ R_X chains with the VREF tap, R1 as two strings, RG and the MIMs CA and CXF):
   (MZD left out): 0.57 uA at tt, 11.2 uA at ff_hot, 0.07 uA at ss_cold. With Z at 0.59 V the
   follower MSF runs in weak inversion, not at the 10 uA the plan estimated from 0.81 V. The
   row idd_pd holds every corner, so the fault fails it at ff_hot; no limit was moved.
+- **The clocked wake read 2 codes high.** Run: `make wake-clocked` at tt (2026-12-25, netlists
+  of 33b6062): wake_code 131, settled_code 129 (row within 1). A copy of its deck with every
+  node saved: at both releases VREF (0.8647525 V), VGF, VBP, the comparator's nodes and RAMP
+  were equal, RAMP crossed 0.4 V 2.5835 us after each release, yet CMP rose 19.8 ns after that
+  crossing in the first conversion and 5.2 ns in the second. Cause: the deck's internal step
+  was allowed to reach 200 ns (to make the 200 us wake cheap), and the comparator's fast
+  regeneration was then integrated differently in the two conversions. Fix: at most 2 ns
+  everywhere (the conversion benches use 10 ns with the clock forcing points every 10 ns).
+- **The comparator's noise bench gave no figure at ss_cold.** Run: CI on 91d8abe: cmpnoise at
+  ss_cold printed nothing, and the model bench, which runs the same deck, failed there. Cause:
+  ngspice's stepping missed the core's on state, and its transient fallback cannot close the
+  deck's DC-only feedback (a 1e12 H inductor), so the comparator ended railed. Fix: a
+  `.nodeset` of VREF, VBP and the core's VG at their ss_cold values, a first guess only (the
+  solution is Newton's): 51.83 / 37.50 / 71.64 uV at tt / ss_cold / ff_hot, no fallback.

@@ -100,3 +100,43 @@ stopped before they ended). pytest: tests/test_model.py.
 | 12 | Noise from the comparator only | noise_lsb adds C_R's kT/C and the output units' gate-line kT/C through gm/Id (typed in from the output stage's header); labelled an estimate | test_noise_lsb; M3: 0.042 / 0.038 / 0.048 LSB rms |
 | 13 | The planned tests would not catch these slips | Tests as listed in this table, each failing on the one-line slip it names | pytest |
 | 14 | CI time; the trim search avoidable | No trim search (code 32); about 3 CPU minutes a corner | M3; CI's time in the README |
+
+## Review of the signed-off channel, and of the power-down plan
+
+The design review's findings S1 to S6 (the channel as signed off) and P1 to P5 (the plan for
+power-down and the macro), then the finds of two fault hunts held here before building: W1 to
+W6 on the power-down plan as first written, V1 to V4 on taking the core's four bias-line
+switches out (docs/notes.md, "Power-down").
+
+**Runs.** CI2: `bash .ci/run` on a clean clone of commit 91d8abe with an empty HOME,
+2026-12-25 (its `signoff run` on signoff/lakra.toml and signoff/crossings.toml; core array
+extracted, other leaves schematic). HR: `signoff sim signoff/lakra.toml headroom --corner C`,
+same netlists. GR: the gradient runs, copies of the channel with the array's schematic and a
+threshold shift on each device of the MOS row, ramp bench at the three corners (2026-12-25,
+netlists before the off-state switches). CK: `make wake-clocked` (benches/wakeclk.toml, tt).
+RV: the second fault hunt's own runs (copies of the decks, four bias switches removed, the
+netlists of 91d8abe otherwise).
+
+| # | finding (short) | handled by | run and result |
+|---|---|---|---|
+| S1 | The README's results said SIGNOFF OPEN where CI said PASS | The README's results are rewritten from CI2's run | README, "Results". **Handled.** |
+| S2 | VREF's rejection dips below 40 dB between 10 kHz and 1 MHz | psrr prints psrr_min_db over every .ac point from 10 Hz to 1 MHz; project rows psrr_min and psrr_min_crossings at least 40 dB | CI2: 37.77 / 36.68 / 37.99 dB at tt / ss_cold / ff_hot, 38.45 / 35.40 / 34.71 / 36.54 dB at the crossings: **unmet**, in signoff/pending; cause and eight attempts in docs/attempts/psrr_min.md |
+| S3 | CX7 is the channel's largest capacitor and slows the start | Not built here: the compensation is weighed before lakra_core_tia is drawn | **Open**, with the drawing of the core's last two leaves |
+| S4 | No gradient across the drawn MOS row; no M4R headroom print | GR: a linear threshold gradient of 1 mV per device pitch (4.77 um) along the row, devices placed as layout/lakra_core_array.tcl places them (M4 at 0, M4R +1, MVBP -1, M8C +-2, M7 at +-3, 6, 7, 10, M8 at +-4, 5, 8, 9). The headroom bench prints M4R's V_DS, V_dsat and their difference | GR: the code-32 slope moves -0.50 / -0.54 / -0.42 % at tt / ss_cold / ff_hot (0.15464 -> 0.15387, 0.13544 -> 0.13471, 0.17935 -> 0.17860 V/us) for 20 mV across the row; M4, M7, M8 and M8C sit about the centre, M4R one pitch off it. HR: M4R's V_DS - V_dsat 0.126 / 0.119 / 0.138 V (V_DS 0.554 / 0.512 / 0.644 V). **Recorded.** |
+| S5 | Block files open with long derivations | Not built here | **Open**, with the drawing of each leaf (derivations to docs/design.md) |
+| S6 | `make conv-tt` fails on a fresh clone | conv-tt depends on `make layout`; .ci/run runs `make test` and `make conv-tt` on its clean clone | CI2: both commands ran before the sign-off (conv at tt: codes 64 / 128 / 192 / 0 / 250). **Handled.** |
+| P1 | Wake in 100 us is out of reach at ss_cold | Wake budget 200 us at every corner and crossing (WAKE_CYCLES 10000 at 50 MHz); the wake bench prints the core's and VGF's settling | CI2: wake_core_us 61.5 / 99.9 / 45.1 us, wake_vgf_us 102.3 / 148.9 / 83.3 us at tt / ss_cold / ff_hot; at the crossings at most 89.0 and 137.6 us; ready at 200 us. The 100 us target (a wake-only bypass of R_F, a faster core start) is **not built**: the wake is 200 us |
+| P2 | A code window cannot see a half-settled wake | wake_slope_err_pct, the first ramp against a settled ramp of the same run, within +-0.4 %; the clocked run at tt against its settled code within 1 | CI2: wake_slope_err_pct 0.000 % at every corner and crossing (the first ramp's slope equals the settled one to 1e-11 %). CK: see the datasheet ("Power-down") |
+| P3 | Held charge leaves DC paths in the off state | X7 to VDD, Z and VBB to VSS, start-up disarmed, amplifier output and N1 and the comparator's F and E pinned; pd starts from the settled on state; planted fault core_z_switch | CI2: idd_pd_ua 0.0044 / 0.0042 / 0.0066 uA at tt / ss_cold / ff_hot, 0.0040..0.0067 uA at the crossings (row at most 1, target 0.1 at tt). The fault (MZD left out) reads 0.57 uA at tt and 11.2 uA at ff_hot (pd, working tree of 2026-12-25): caught by idd_pd at ff_hot in CI2's fault run. **Handled** |
+| P4 | CI's budget cannot hold clocked wakes at every corner | The wake deck runs without a clock at every corner and crossing; one clocked run at tt as a make target outside CI; CI's time printed a configuration | CI2's table in the README. **Handled** |
+| P5 | A glitch on enable restarts the core behind the controller | enable through two synchroniser flops, en from a flop; every en low aborts and clears ready | logic bench (CI2): the power-down cases of tests/cases/ctrl_power_cases.txt and the timed Icarus test with sub-cycle enable pulses at several phases, failures 0; flow: no violation, setup and hold slack positive. **Handled** |
+| W1 | A clocked wake costs about 10 CPU s a clocked us | Measured with PULSE, d_osc and d_source clocks alike; the clocked run is a make target | docs/notes.md. **Handled** |
+| W2 | The off current must be read at VDD's source, not summed from branches | pd reads the mean of i(vdd) | pd (CI2). **Handled** |
+| W3 | The comparator's E, G and F float with its tails off | MFU pins F to VDD (CMP low), MED pins E to VSS; G sits on its diode | pd: cmp_off_v at most 0.39 mV at every corner and crossing (CI2). **Handled** |
+| W4 | A wake that ends in another state moves both ramps alike | wake prints wake_vref_shift_mv, VREF after the wake against the EN-high operating point; project rows within +-0.3 mV | CI2: within +-0.0005 mV at every corner and crossing. It caught, before the fix, the half-on operating points at ss_cold (287..304 mV, docs/notes.md). **Handled** |
+| W5 | The wake budget's margin: CC's recharge, the stage times | wake prints wake_core_us and wake_vgf_us | P1's row above; the worst, 148.9 us at ss_cold, leaves 51 us to ready |
+| W6 | Short sleeps and a power-up with EN low | RV: the wake deck with longsleep=0 and tsleep 20 ns .. 20 us at ss_cold | RV: the core settles in 18..71 us and VGF in 32..112 us, no half-on state; the start-up fires for sleeps of 1 us and longer, and for 200..600 ns the loop recovers by itself within 35 us. Not in CI (one corner, the reviewer's runs) |
+| V1 | The plan's off-state rule and the comments named the four switches | The core's header, lakra_core_bias's and lakra_core_tia's comments rewritten: the bias lines are released to their own diodes' zero-current levels, held by no charge. The plan's own text (architecture, "Power-down") is the specification owner's | Read here. The plan's bullet list still names VG, VPC, VBP and NB as pulled: **open** in the plan |
+| V2 | Without the switches the off current decays instead of being cut | Recorded: RV at ss_cold, mean 3.1 uA from 5 to 15 us after EN falls and 0.31 uA from 15 to 35 us (0.69 and 0.06 uA with the switches); 138 pC over 200 us against 45 pC, beside the wake's 14 nC | No row judges it; the datasheet states it |
+| V3 | The wake deck starts only from the DC floor; a real sleep leaves VG between | RV's short sleeps (W6) | W6's row |
+| V4 | The operating point at ss, 0 C stays marginal | The configurations give ngspice's fallback 300 us (optran), so a fallback ends on, not mid-start | CI2's trimdac at ss_cold needs true gmin stepping at each code, as before the switches; the comparator's noise bench at ss_cold fell back and gave no figure (its DC-only feedback cannot settle in a transient): a reported row with no limit, **not measured** at ss_cold |
