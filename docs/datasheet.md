@@ -169,7 +169,10 @@ from EN's rise; the first ramp starts at the dotted line):
 
 One clocked wake at tt (CK, `make wake-clocked`: the controller in Verilator through d_cosim,
 its default WAKE_CYCLES, enable rising at 1 us, start held high from then so that every
-start before ready is ignored): see the line below, written from that run.
+start before ready is ignored; 2026-12-25, netlists of 91d8abe, core array extracted): ready
+200 us after en, the first conversion of 0.4 V at code 32 gives 129, the settled conversion
+of the same run 129 (row within 1: met). 35.8 CPU minutes. An earlier run of the same deck
+with 200 ns steps read 131 against 129, a step-size artefact (docs/notes.md).
 
 ## Figures at the crossings (X1, extracted)
 

@@ -126,8 +126,8 @@ netlists of 91d8abe otherwise).
 | S5 | Block files open with long derivations | Not built here | **Open**, with the drawing of each leaf (derivations to docs/design.md) |
 | S6 | `make conv-tt` fails on a fresh clone | conv-tt depends on `make layout`; .ci/run runs `make test` and `make conv-tt` on its clean clone | CI2: both commands ran before the sign-off (conv at tt: codes 64 / 128 / 192 / 0 / 250). **Handled.** |
 | P1 | Wake in 100 us is out of reach at ss_cold | Wake budget 200 us at every corner and crossing (WAKE_CYCLES 10000 at 50 MHz); the wake bench prints the core's and VGF's settling | CI2: wake_core_us 61.5 / 99.9 / 45.1 us, wake_vgf_us 102.3 / 148.9 / 83.3 us at tt / ss_cold / ff_hot; at the crossings at most 89.0 and 137.6 us; ready at 200 us. The 100 us target (a wake-only bypass of R_F, a faster core start) is **not built**: the wake is 200 us |
-| P2 | A code window cannot see a half-settled wake | wake_slope_err_pct, the first ramp against a settled ramp of the same run, within +-0.4 %; the clocked run at tt against its settled code within 1 | CI2: wake_slope_err_pct 0.000 % at every corner and crossing (the first ramp's slope equals the settled one to 1e-11 %). CK: see the datasheet ("Power-down") |
-| P3 | Held charge leaves DC paths in the off state | X7 to VDD, Z and VBB to VSS, start-up disarmed, amplifier output and N1 and the comparator's F and E pinned; pd starts from the settled on state; planted fault core_z_switch | CI2: idd_pd_ua 0.0044 / 0.0042 / 0.0066 uA at tt / ss_cold / ff_hot, 0.0040..0.0067 uA at the crossings (row at most 1, target 0.1 at tt). The fault (MZD left out) reads 0.57 uA at tt and 11.2 uA at ff_hot (pd, working tree of 2026-12-25): caught by idd_pd at ff_hot in CI2's fault run. **Handled** |
+| P2 | A code window cannot see a half-settled wake | wake_slope_err_pct, the first ramp against a settled ramp of the same run, within +-0.4 %; the clocked run at tt against its settled code within 1 | CI2: wake_slope_err_pct 0.000 % at every corner and crossing (the first ramp's slope equals the settled one to 1e-11 %). CK: ready 200 us after en; the first conversion 129, the settled one 129 (within 1: met; 35.8 CPU minutes). **Handled** |
+| P3 | Held charge leaves DC paths in the off state | X7 to VDD, Z and VBB to VSS, start-up disarmed, amplifier output and N1 and the comparator's F and E pinned; pd starts from the settled on state; planted fault core_z_switch | CI2: idd_pd_ua 0.0044 / 0.0042 / 0.0066 uA at tt / ss_cold / ff_hot, 0.0040..0.0067 uA at the crossings (row at most 1, target 0.1 at tt). The fault (MZD left out) reads 0.57 uA at tt and 11.2 uA at ff_hot (pd, working tree of 2026-12-25): caught by idd_pd at ff_hot in the fault run of CI3 (`bash .ci/run` on a clean clone of a49f15e). **Handled** |
 | P4 | CI's budget cannot hold clocked wakes at every corner | The wake deck runs without a clock at every corner and crossing; one clocked run at tt as a make target outside CI; CI's time printed a configuration | CI2's table in the README. **Handled** |
 | P5 | A glitch on enable restarts the core behind the controller | enable through two synchroniser flops, en from a flop; every en low aborts and clears ready | logic bench (CI2): the power-down cases of tests/cases/ctrl_power_cases.txt and the timed Icarus test with sub-cycle enable pulses at several phases, failures 0; flow: no violation, setup and hold slack positive. **Handled** |
 | W1 | A clocked wake costs about 10 CPU s a clocked us | Measured with PULSE, d_osc and d_source clocks alike; the clocked run is a make target | docs/notes.md. **Handled** |
