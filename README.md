@@ -89,11 +89,11 @@ Pins, operation, every figure with its source and the main curves: **docs/datash
 | flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.48 ns, 0.086 ns | | | flow | CI2 | met |
 | flow_violations | 0 | 0 | | | flow | CI2 | met |
 | core array DRC, LVS | clean, match | clean, match | | | signoff | CI2 | met |
-| model_agreement: the model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | 0 | 1 | 1 | model | M3 | met |
-| trip time, model minus transistors (reported) | - | -0.17 LSB | -0.12 LSB | -0.28 LSB | model | M3 | - |
-| inl (stretch), over 256 codes at the trim code, from the model | at most 0.5 LSB | 0.063 | 0.053 | 0.125 | model | M3 | met |
-| inl_model (own): the same, held as a bar | at most 0.5 LSB | 0.063 | 0.053 | 0.125 | model | M3 | met |
-| noise of one conversion, an estimate (reported) | - | 0.042 LSB | 0.038 LSB | 0.048 LSB | model | M3 | - |
+| model_agreement: the model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | 0 | 1 | 1 | model | CI3 | met |
+| trip time, model minus transistors (reported) | - | -0.15 LSB | -0.13 LSB | -0.25 LSB | model | CI3 | - |
+| inl (stretch), over 256 codes at the trim code, from the model | at most 0.5 LSB | 0.061 | 0.053 | 0.140 | model | CI3 | met |
+| inl_model (own): the same, held as a bar | at most 0.5 LSB | 0.061 | 0.053 | 0.140 | model | CI3 | met |
+| noise of one conversion, an estimate (reported) | - | 0.042 LSB | 0.038 LSB | 0.048 LSB | model | CI3 | - |
 
 At the crossings (CI2; the project's rows of signoff/crossings.toml):
 
@@ -162,10 +162,12 @@ CI2 (`bash .ci/run` on a clean clone of 91d8abe, empty HOME, 8 cores): `make tes
 signoff/crossings.toml (only psrr_min_crossings, listed in signoff/pending); signoff/lakra.toml
 failed on model_agreement and inl_model at ss_cold only, where the comparator's noise deck
 gave no figure (docs/notes.md), and was stopped in its fault run. Commit a49f15e mends that
-deck. CI3, the same on a clean clone of a49f15e, was still running when this was written:
-SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/crossings.toml (as CI2);
-signoff/lakra.toml's verdict, its fault run (five planted faults, the Z switch among them)
-and the table of CPU minutes a configuration are in its log, not yet here. Before power-down
+deck. CI3, the same on a clean clone of a49f15e, was still in signoff/lakra.toml's fault run
+when this was written: SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on
+signoff/crossings.toml (as CI2), and signoff/lakra.toml's spec check OPEN with 33 of 34 rows
+met, the one miss psrr_min (listed in signoff/pending). Its fault run (six planted faults,
+the Z switch among them), its verdict and the table of CPU minutes a configuration are in
+its log, not yet here. Before power-down
 (commit b7200b0, 2026-12-24): 22.8 minutes wall, 128.0 CPU minutes, SIGNOFF PASS on all three.
 
 Open items: **signoff/pending**, which CI prints: the lowest supply rejection between 10 Hz and
