@@ -165,7 +165,7 @@ gave no figure (docs/notes.md), and was stopped in its fault run. Commit a49f15e
 deck. CI3, the same on a clean clone of a49f15e, was still in signoff/lakra.toml's fault run
 when this was written: SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on
 signoff/crossings.toml (as CI2), and signoff/lakra.toml's spec check OPEN with 33 of 34 rows
-met, the one miss psrr_min (listed in signoff/pending). Its fault run (six planted faults,
+met, the one miss psrr_min (listed in signoff/pending). Its fault run (five planted faults,
 the Z switch among them), its verdict and the table of CPU minutes a configuration are in
 its log, not yet here. Before power-down
 (commit b7200b0, 2026-12-24): 22.8 minutes wall, 128.0 CPU minutes, SIGNOFF PASS on all three.
