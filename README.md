@@ -162,12 +162,18 @@ CI2 (`bash .ci/run` on a clean clone of 91d8abe, empty HOME, 8 cores): `make tes
 signoff/crossings.toml (only psrr_min_crossings, listed in signoff/pending); signoff/lakra.toml
 failed on model_agreement and inl_model at ss_cold only, where the comparator's noise deck
 gave no figure (docs/notes.md), and was stopped in its fault run. Commit a49f15e mends that
-deck. CI3, the same on a clean clone of a49f15e, was still in signoff/lakra.toml's fault run
-when this was written: SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on
-signoff/crossings.toml (as CI2), and signoff/lakra.toml's spec check OPEN with 33 of 34 rows
-met, the one miss psrr_min (listed in signoff/pending). Its fault run (five planted faults,
-the Z switch among them), its verdict and the table of CPU minutes a configuration are in
-its log, not yet here. Before power-down
+deck. CI3, the same on a clean clone of a49f15e: exit 0; SIGNOFF PASS on signoff/core.toml,
+SIGNOFF OPEN on signoff/crossings.toml and signoff/lakra.toml, each open only on psrr_min
+(listed in signoff/pending); 33 of 34 rows of lakra.toml met, five planted faults caught (the Z
+switch among them). 28.7 minutes wall, 141.6 CPU minutes (user plus sys), a configuration:
+
+| configuration | wall (min) | CPU (min) |
+|---|---|---|
+| core | 0.6 | 1.5 |
+| crossings | 5.4 | 34.2 |
+| lakra | 17.9 | 101.1 |
+
+Before power-down
 (commit b7200b0, 2026-12-24): 22.8 minutes wall, 128.0 CPU minutes, SIGNOFF PASS on all three.
 
 Open items: **signoff/pending**, which CI prints: the lowest supply rejection between 10 Hz and
