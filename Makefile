@@ -6,7 +6,8 @@
 #                  the controller, the venv and the drawn leaf that it simulates
 #   make wake-clocked  one clocked wake at typical with the product's controller (outside CI:
 #                  about half an hour of one core; benches/wakeclk.toml)
-#   make layout    the core's drawn leaf: build/layout/lakra_core_array.gds (Magic, batch)
+#   make layout    the drawn leaves: build/layout/CELL.gds (Magic, batch); make layout-CELL, one
+#   make plots-layout  the drawn leaves' plots in docs/plots
 #   make signoff   every configuration in signoff/, whole
 #   make sigma200  the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI, about
 #                  15 CPU s a sample on 3 cores); prints the slope_sigma row
@@ -17,7 +18,7 @@ COSIM := build/cosim/lakra_cosim.so
 COSIM_CONV := build/cosim_conv/lakra_cosim.so
 RTL := rtl/lakra_cosim.sv rtl/lakra_ctrl.sv
 
-.PHONY: all cosim venv test conv-tt wake-clocked layout signoff sigma200 clean
+.PHONY: all cosim venv test conv-tt wake-clocked layout plots-layout signoff sigma200 clean
 all: cosim venv layout
 
 # the Python packages the project imports, in a venv of its own
@@ -57,14 +58,25 @@ test: cosim venv
 	mkdir -p build && $(PYTHON) spice/gen_lakra_out.py build/lakra_out.spice
 	cmp build/lakra_out.spice spice/lakra_out.spice
 
-# The drawn leaf, always made afresh from its script (a second); a script error leaves no GDS.
+# The drawn leaves, each made afresh from its script (seconds); a script error leaves no GDS.
+# make layout-CELL remakes one leaf.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
-	rm -rf build/layout && mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lakra_core_array.tcl \
-	  < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@grep -h "Error\|^lakra_core_array:" build/layout/magic.log || true
-	@test -f build/layout/lakra_core_array.gds || { echo "magic wrote no GDS"; exit 1; }
+LEAVES := lakra_core_array lakra_out lakra_amp lakra_cmp
+layout: $(addprefix layout-,$(LEAVES))
+layout-%:
+	mkdir -p build/layout && rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl \
+	  < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@grep -h "Error\|^$*:" build/layout/$*.log || true
+	@test -f build/layout/$*.gds || { echo "magic wrote no GDS for $*"; exit 1; }
+
+# the leaves' plots in docs/plots (KLayout's Python, $$PYTHON_EXE); the leaves with MIM tiles over
+# their devices are drawn without metal3 and metal4, so that the devices show
+plots-layout: layout
+	$(PYTHON_EXE) docs/plots/plot_layout.py build/layout/lakra_core_array.gds docs/plots/core_layout.png
+	$(PYTHON_EXE) docs/plots/plot_layout.py build/layout/lakra_out.gds docs/plots/out_layout.png under
+	$(PYTHON_EXE) docs/plots/plot_layout.py build/layout/lakra_amp.gds docs/plots/amp_layout.png under
+	$(PYTHON_EXE) docs/plots/plot_layout.py build/layout/lakra_cmp.gds docs/plots/cmp_layout.png
 
 conv-tt: cosim venv layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lakra.toml conv --corner tt

@@ -18,7 +18,7 @@ loopamp: loop gain of the amplifier loop that holds M4's drain (Tian's injection
 *   p_vg_hz     the pole at VG: |v(a)| for a current into a with IZ held for ac by 1 F (bench
 *               element, so the loop is open and VG sees only its own admittance), 3 dB below
 *               its 10 kHz value; p_vg_over_ugf = p_vg_hz / ugf_hz
-*   i_md_ua     the current of the output diode MD (sum of its 16 fingers), in uA
+*   i_amp_ua    the amplifier's supply current (MD and the tail), in uA
 *   vsg_1m_db   v(vdd) - v(g) over v(vdd) at 1 MHz with VDD driven (ac, loop closed): the part
 *               of VDD's ripple that reaches the input and bias units' V_SG;
 *               vsgf_1m_db the same for the output units (gate line VGF)
@@ -35,7 +35,10 @@ Ren vdd en 2k
 Xcore vdd 0 en vref iz vhold vbp lakra_core
 * the core joins its three leaves (spice/lakra_core.spice)
 .include spice/lakra_core.spice
-Xamp  vdd 0 en iz vhold a vbp lakra_amp
+* the amplifier's own supply (MD's current plus the 1 uA tail), read by a 0 V source, so the
+* figure holds on an extracted amplifier too (its devices are renumbered)
+Vamp vdd vdd_amp DC 0
+Xamp  vdd_amp 0 en iz vhold a vbp lakra_amp
 Vi g a DC 0 AC {va}
 Ii 0 a DC 0 AC {ia}
 Xout  vdd 0 en iz g rst t0 t1 t2 t3 t4 t5 ramp lakra_out
@@ -85,26 +88,8 @@ end
 if v(vref) > 1.25
   let ok = 0
 end
-* MD's 16 fingers, XMD_0 .. XMD_15 in spice/lakra_amp.spice
-let imd = 0
-let imd = imd + @m.xamp.xmd_0.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_1.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_2.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_3.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_4.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_5.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_6.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_7.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_8.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_9.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_10.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_11.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_12.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_13.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_14.msky130_fd_pr__pfet_01v8[id]
-let imd = imd + @m.xamp.xmd_15.msky130_fd_pr__pfet_01v8[id]
-let i_md_ua = 1e6*imd
-set i_md_ua = "$&i_md_ua"
+let i_amp_ua = 1e6*i(vamp)
+set i_amp_ua = "$&i_amp_ua"
 set n1_v = "$&n1"
 if ok > 0
   ac dec 50 100 1e9
@@ -199,7 +184,7 @@ if ok > 0
     echo "dc_gain_db = $dc_gain_db"
     echo "p_vg_hz = $&p_vg_hz"
     echo "p_vg_over_ugf = $&pr"
-    echo "i_md_ua = $i_md_ua"
+    echo "i_amp_ua = $i_amp_ua"
     echo "n1_v = $n1_v"
     echo "vsg_1m_db = $vsg_1m_db"
     echo "vsgf_1m_db = $vsgf_1m_db"

@@ -1,126 +1,63 @@
 #!/usr/bin/env python3
-"""Types out spice/lakra_out.spice, the Lakra output stage.
-
-This script is the hand-written source of lakra_out; the .spice file is its output.
+"""Types out spice/lakra_out.spice, the Lakra output stage (the .spice file is its output).
 Run from the project root:  python3 spice/gen_lakra_out.py  (writes spice/lakra_out.spice)
 
-The block: a PMOS cascode mirror whose source devices share the gate line VG (driven by
-lakra_amp, which holds IZ at VHOLD), a 94 + 6-bit binary steered trim DAC,
-the ramp capacitor C_R and its reset switch.
+A PMOS cascode mirror from the gate line VG (driven by lakra_amp, which holds IZ at VHOLD)
+with a 94 + 6-bit binary steered trim DAC, the ramp capacitor C_R and its reset switch:
+    I_RAMP = I_ZTC * (94 + code) / 100,  code = T5..T0
+Every unit is a source device MS (gate VG or VGF, source VDD) and a cascode MC (gate VCAS),
+each its own instance. Input units end on IZ, base units on RAMP, trim group b's units on
+node Gb, which a switch pair steers to RAMP (T_b high) or to VSS. The output units' gates
+sit on VGF, VG through the ripple filter R_F / C_F referred to VDD.
 
-    I_RAMP = I_unit * (94 + code),  I_unit = I_ZTC / N_IN,  code = T5..T0
+Ports: VDD VSS; EN (unused inside); IZ; VG (in, from lakra_amp); RST (high shorts C_R);
+T0..T5 (trim code, static); RAMP (top of C_R).
 
-Every unit (input, base and trim alike) is the same two devices, each its own instance:
-    MS  source   pfet_01v8      gate VG,   source VDD          (sets the unit current)
-    MC  cascode  pfet_01v8_lvt  gate VCAS                      (output impedance, headroom)
-Input units' cascodes end on IZ, base units' on RAMP. The cascodes of one trim group end
-on the group's node, which one pair of switches steers:
-    MA  switch   pfet_01v8_lvt  to RAMP when the group's T bit is high
-    MB  switch   pfet_01v8_lvt  to the dump node, which is VSS, when it is low
-A unit never switches off: its T bit only steers it. One switch pair a group, not a
-unit: the channel's transients run through this block, and 402 fewer devices halve the
-simulation time. The switch of a group passes at most 32 x 20 nA with a gate at 0 V, so
-its drop is millivolts across a cascode: the unit currents do not see it.
-Reasons for each size sit beside its parameter below; figures are from the runs recorded
-in docs/notes.md.
+Off state (EN low): lakra_amp pulls VG to VDD, so every source device sits at V_SG = 0 (VGF
+follows through R_F) and the cascode bias carries only leakage; the controller holds RST
+high, so MRST shorts C_R and RAMP sits at VSS. No switch of its own.
 
-Ports: VDD VSS; EN (1.8 V CMOS, high on, low off; no device of this block uses it, see the off
-state below); IZ (the input units' drains, M4's drain in the core); VG (in: the gate line from
-lakra_amp); RST (high shorts C_R); T0..T5 (trim code, static); RAMP (top of C_R).
-
-Off state (EN low). The block needs no switch of its own: every device whose source sits on a
-rail has its gate driven off by a neighbour. lakra_amp pulls VG to VDD, so the input and bias
-units sit at V_SG = 0, and VGF follows VG to VDD through R_F (C_F is referred to VDD, so once
-charged it holds VGF at VDD and draws nothing): the base and trim units are off. The cascode
-bias then gets no current: MNB1 and MPD are diodes and settle at the (off) bias units' leakage,
-so MNB2 and MPD carry only that. The trim and reset inverters have static CMOS inputs (T0..T5
-from the controller's registers, RST held high by the controller while EN is low), and RST high
-keeps C_R shorted by MRST, so RAMP sits at VSS. When EN rises, VGF settles from VDD through
-R_F (tau R_F C_F, about 7..9 us); the wake's budget counts it (architecture, "Power-down").
+Derivation: Lakra design notes, section lakra_out.
 """
 import os
 import sys
 
 # ---------------------------------------------------------------- sizes and reasons
-# Source device (the matched one). pfet_01v8, not _lvt: the LVT matching constant is
-# 10.9 mV*um against 5.86 mV*um for pfet_01v8 (kit models_global, "Matching constants"),
-# and at 20 nA a pfet_01v8 of L = 5 um needs V_SG = 0.86 (ff, 85 C) .. 1.00 V (ss, 0 C),
-# so VG sits 0.55..1.1 V at every corner (the amplifier's diode MD takes the same V_SG).
-# W at the kit minimum and L = 5 um: VG carries about 262 such gates, and the gate
-# capacitance (about 9 fF each in saturation) must stay near 2.5 pF for the amplifier;
-# (behind the filter R_F only the 102 input and bias gates load VG: the VG pole, lakra_amp);
-# a longer L (deeper strong inversion) would cost 2.2 fF/um of L per unit on VG. At 20 nA
-# this device runs at gm/Id about 15 /V (vdsat about 0.09 V): moderate-to-strong
-# inversion; sigma(Vth) = 5.86 mV / sqrt(2.1 um2) = 4.0 mV, so 6% per unit, and with 100
-# input and 126 output units (code 32) the mirror ratio's sigma is about 0.8%.
+# Source device, the matched one: pfet_01v8 (Avt 5.86 against 10.9 mV*um for _lvt); W at the
+# kit minimum and L = 5 keep VG's gate load near 2.5 pF while sigma(Vth) is 4 mV a unit.
 SRC = dict(model="sky130_fd_pr__pfet_01v8", w=0.42, l=5.0)
-# Cascode: pfet_01v8_lvt (V_SG about 0.2..0.55 V at 20 nA), wide and short for a small
-# V_SG so VCAS = VDD - V_SD(source) - V_SG(cascode) leaves room for RAMP up to 0.85 V at
-# ss, 0 C, 1.62 V; L = 2 um keeps its own r_o and gm*r_o high (unit r_out >> 10 Gohm).
+# Cascode: _lvt, wide and short for a small V_SG (headroom for RAMP up to 0.85 V at ss, 0 C,
+# 1.62 V); L = 2 keeps the unit's output resistance far above 10 Gohm.
 CAS = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.84, l=2.0)
-# Steering switches: pfet_01v8_lvt at its minimum size, gate at 0 V (on) or VDD (off).
-# On at RAMP = 0 it works saturated and holds the cascode drain at its V_SG (0.3..0.75 V);
-# at RAMP = 0.85 V it is in triode and drops a few mV at 20 nA. Off, its gate is 0.7 V or
-# more above its source, so it leaks nothing measurable even at ff, 85 C.
+# Steering switches: _lvt at the minimum size; a few mV across at 32 x 20 nA, no leakage off.
 SW = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=0.35)
-# Cascode bias: N_BIAS source units (gate VG, so the bias tracks I_ZTC) feed an NMOS diode
-# MNB1; MNB2 copies the current and draws it out of the PMOS diodes MPD (pfet_01v8_lvt,
-# long and narrow so their V_SG is the cascode's V_SG plus a source-device headroom of
-# about 0.25 V, tracking the cascode's threshold over process and temperature):
-#   VCAS = VDD - V_SG(MPD)
+# Cascode bias: N_BIAS source units on VG (the bias tracks I_ZTC) into the NMOS mirror
+# MNB1 -> MNB2, which draws it out of the diode MPD: VCAS = VDD - V_SG(MPD).
 N_BIAS = 2
-# Dump node: VSS itself. A steered-off unit's MB switch then works saturated and holds
-# that unit's cascode drain at the switch's V_SG (0.3..0.75 V), where the units on RAMP
-# sit for RAMP below about 0.5 V: the off units' cascodes stay saturated, and a bit flip
-# moves no cascode far from its operating point.
+# Dump node: VSS; the off units' MB switch holds their cascode drains where the on units sit.
 DUMP = "VSS"
 NB = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=4.0)
+# MPD: long and narrow, so V_SG(MPD) is the cascode's V_SG plus ~0.25 V of source headroom.
 PD = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=20.0)
-N_PD = 1            # MPD diodes in parallel (each its own instance), one unit current each
-# Trim DAC: B = 94 base units (the window 93.5 < B <= 94.5 of the architecture's "Trim"
-# paragraph and design review R6), binary groups 1..32 units.
+N_PD = 1            # MPD diodes in parallel (each its own instance)
+# Trim DAC: 94 base units (the window 93.5 < B <= 94.5, design review R6), groups 1..32.
 N_BASE = 94
 BITS = 6
-# Mirror input: N_IN units, so I_unit = I_ZTC / N_IN = 2.0 uA / 100 = 20 nA at tt and the
-# ratio is a unit count: I_RAMP(code) = I_ZTC * (94 + code) / 100.
+# Mirror input: 100 units, so I_unit = I_ZTC / 100 (20 nA at tt) and the ratio is a count.
 N_IN = 100
-# Ramp capacitor: N_CAP cap_mim_m3_1 tiles (the kit's generator draws at most 30 x 30 um),
-# C = 2.0 fF/um2 * (w + 0.15) (l + 0.15) each. Chosen so the code-32 slope is about 2%
-# below 0.15625 V/us at tt (the ramp bench reads 0.153 V/us; see the notes).
+# Ramp capacitor: 9 MIM tiles, ~16.3 pF; the code-32 slope about 2 % below 0.15625 V/us at tt.
 N_CAP = 9
 CAP = dict(model="sky130_fd_pr__cap_mim_m3_1", w=30.0, l=29.9)
-# Reset switch: nfet_01v8 across C_R, R_on about 0.2 kohm at 1.62 V, so RAMP stays under
-# 1 mV with up to 3.8 uA of ramp current flowing into it while RST is high; its channel
-# charge (about 10 fC) is small against C_R (16 pF). Driven from RST through two
-# inverters so RST high shorts C_R (design review R11).
+# Reset switch: R_on ~0.2 kohm at 1.62 V (RAMP under 1 mV with 3.8 uA flowing in), channel
+# charge ~10 fC against 16 pF; RST -> two inverters -> gate (review R11).
 RSTSW = dict(model="sky130_fd_pr__nfet_01v8", w=6.0, l=0.35)
-# Gate-line filter on the output units' gates. First cut: the amplifier held VG against VSS
-# above its loop's crossover, so 20 mV of 1 MHz VDD ripple moved every source device's V_SG by
-# nearly 20 mV (a 30% current ripple on RAMP; ripple bench 3.6 LSB, row ripple_mid at most 1).
-# The output units (base and trim) take their gates from VGF, a low-pass of VG referred to
-# VDD: R_F from VG to VGF and C_F from VGF to VDD. At DC no current flows in R_F, so VGF = VG
-# and the mirror ratio is untouched; above the corner VGF follows VDD. The input units (the
-# amplifier's loop) and the cascode bias stay on VG.
-# Since the amplifier's output is a diode on VDD, VG itself follows VDD (loopamp: the input
-# units' V_SG carries -25..-37 dB of the supply at 1 MHz), and VGF -36..-38 dB. The filter is
-# kept for what VG still carries and the output units must not: the amplifier's own noise and
-# the core's residual ripple within the loop's band (0.36..0.72 MHz), which VGF cuts to 23 kHz
-# (the ramp integrates the output units' current, so their gate noise is the slope's); and the
-# kicks of RST and the trim switches through the output cascodes, which C_F holds, so that VG, a
-# 11..20 kohm node now, and the loop's input units get them only through R_F. Seen from VG: R_F in
-# series with C_F to VDD: at the crossover 1.6 uS against gm(MD) 50..87 uS, no loop phase.
-# R_F = 8 x 80 um res_high_po_0p35 (~640 kohm); C_F = 5 cap_mim_m3_1 30 x 30 um tiles
-# (~9.2 pF) plus the output units' own gate capacitance (~1.4 pF, mostly to VDD): corner
-# ~23 kHz, so about 1/40 of VG's ripple at 1 MHz; kT/C on VGF ~20 uV rms (0.03% of I_RAMP).
+# Ripple filter on the output units' gates: R_F ~640 kohm VG -> VGF, C_F ~9.2 pF VGF -> VDD,
+# corner ~23 kHz (1/40 of VG's ripple at 1 MHz); no loop phase at the amplifier's crossover.
 RF = dict(model="sky130_fd_pr__res_high_po_0p35", l=80.0, n=8)
 CF = dict(model="sky130_fd_pr__cap_mim_m3_1", w=30.0, l=30.0, n=5)
 # Logic inverters for T0..T5 and RST: static, small.
 INVN = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=0.35)
 INVP = dict(model="sky130_fd_pr__pfet_01v8", w=0.84, l=0.35)
-# Wire load estimates (removed when the block is drawn): VG runs past every unit gate,
-# RAMP past 94 cascode and 6 switch drains and the cap array, VCAS past 262 cascode gates.
-WIRES = [("VG", "VSS", "80f"), ("VGF", "VSS", "130f"), ("RAMP", "VSS", "150f"),
-         ("VCAS", "VSS", "100f"), ("IZ", "VSS", "20f")]
 
 
 def mos(name, d, g, s, b, dev):
@@ -213,10 +150,6 @@ def netlist():
             L += unit(f"t{b}_{i}", f"G{b}", "VGF")
         L.append(mos(f"MA_{b}", "RAMP", f"TB{b}", f"G{b}", "VDD", SW))
         L.append(mos(f"MB_{b}", DUMP, f"TP{b}", f"G{b}", "VDD", SW))
-    L.append("")
-    L.append("* ---- wire load estimates")
-    for i, (a, b, c) in enumerate(WIRES):
-        L.append(f"CW{i} {a} {b} {c} $ wire load estimate")
     L.append("")
     L.append(".ends lakra_out")
     return "\n".join(L) + "\n"

@@ -414,3 +414,161 @@ R_X chains with the VREF tap, R1 as two strings, RG and the MIMs CA and CXF):
   deck's DC-only feedback (a 1e12 H inductor), so the comparator ended railed. Fix: a
   `.nodeset` of VREF, VBP and the core's VG at their ss_cold values, a first guess only (the
   solution is Newton's): 51.83 / 37.50 / 71.64 uV at tt / ss_cold / ff_hot, no fallback.
+
+## Output stage layout (layout/lakra_out.tcl)
+
+- **C_R's top plates were not on RAMP.** Run: `signoff extract signoff/out.toml lakra_out` on
+  the first cut: "cap_mim_m3_1: 4 in the layout, 2 in the schematic", three nets of three top
+  plates each, none on RAMP. Cause: the metal4 stubs that carry each tile column's top plate
+  down to the strap below C_R began 0.05 um below the end of the generator's own stubs, so they
+  never touched them. Fix: each stub starts inside the generator's.
+- **The reset inverters' middle node was open.** Run: the same extraction: "unmatched nets of
+  the schematic: rstb". Cause: in the reset slice, inverter A's output line (metal2) was drawn
+  from the nfet's drain only up to the branch onto inverter B's gates, below the pfet's drain;
+  in the trim slices the same line goes on up to the switch's gate and so passes the pfet. Fix:
+  the line runs from the nfet's drain to the pfet's drain in every slice.
+- **N-well spacing errors in the digital slices (nwell.2a, hvi.5).** Run: `signoff run
+  signoff/out.toml --only drc` (KLayout and Magic). Cause: the well drawn over each slice's
+  pfets and switches reached 1.305 um about a pfet's centre, but the generator's wells of the
+  0.84 um pfets reach 1.515 um, so the two inverters' wells stood 0.69 um apart below and above
+  it. Fix: the slice's well covers 1.6 um about the pfet row.
+- **Metal1 minimum-area errors (m1.6, met1.6).** Run: the same DRC. Cause: the unused gate
+  strip of every small device (the inverters, the switches, MRST's upper strips) is 0.31 x
+  0.23 um, 0.071 um2 against 0.083. Fix: the unused strips are grown to 0.285 um high; MRST's
+  upper strips are joined, as its lower ones.
+- **The slope fell about 4.5 % with the leaf extracted.** Run: `signoff run signoff/out.toml`
+  (extracted lakra_out, the other leaves as schematics): slope 0.1476 / 0.1299 / 0.1699 V/us at
+  tt / ss_cold / ff_hot against the schematic's 0.1546 / 0.1354 / 0.1793 (CI2). Cause: RAMP
+  carries 0.93 pF of extracted capacitance where the schematic's estimate was 0.15 pF; 0.78 pF
+  of it is to VSS, about 87 fF a C_R tile: Magic's extraction rules count the top plate's metal4
+  over the bottom plate's metal3 (84 aF/um2) on top of the MIM device itself (C_F shows the same
+  on VGF to VDD). Not changed: the row (0.125..0.1875) holds at every corner, the least margin
+  4 % at ss_cold; the trim absorbs a static slope shift.
+
+## Drain-holding amplifier, drawn (layout/lakra_amp.tcl, signoff/amp.toml)
+
+- **The loop bench gave no figure on the extracted amplifier.** Run: `signoff run
+  signoff/amp.toml` (lakra_amp extracted, the other leaves as schematics through spice.include),
+  all three corners: "no such device or model name m.xamp.xmd_0.msky130_fd_pr__pfet_01v8" and
+  15 more, so every run was void and pm_amp_drawn was not measured, although the deck's own
+  figures were printed (pm_deg 61.5 / 61.8 / 59.7 deg at tt / ss_cold / ff_hot, extracted).
+  Cause: benches/loopamp.sp reads MD's current from its 16 fingers by name
+  (@m.xamp.xmd_N...[id]); the extracted netlist renumbers devices (X0, X1, ...), so those
+  probes exist only on the schematic. Fix: benches/loopamp.sp reads the amplifier's supply current through a 0 V source in its VDD
+  (i_amp_ua, MD plus the 1 uA tail: 6.14 / 4.36 / 8.71 uA, extracted) in place of the device
+  probes; the same configuration then gave SIGNOFF PASS.
+- **Minimum-size gate straps take no via.** Found while planning the script, not by a failed
+  check: on an L 0.5 finger (XM6, MD, the switches) a via1 pad (metal1 0.40) centred on the
+  poly strap comes within 0.08 um of the source and drain strips (metal1 spacing 0.14). Fix:
+  the strap's metal1 runs up over the ring and takes its via outside (the L 8 and L 2 devices
+  take theirs on the strap's middle, 3.8 and 0.8 um from the strips).
+
+## Comparator, drawn leaf (layout/lakra_cmp.tcl)
+
+- **Metal1 under its minimum area at the short gates.** Run: signoff's drc on the first cut
+  (signoff/cmp.toml). 19 m1.6 errors (KLayout) and 57 met1.6 errors (Magic). Cause: for
+  L 0.35 and 0.5, the generator's metal1 gate straps are 0.31 x 0.23 um (0.071 um2), under
+  the 0.083 um2 minimum, wherever no stub or via enlarges them (each unit's lower strap, and
+  both straps of a dummy). Fix: every strap is widened to at least 0.5 um. It stays 0.16 um
+  clear of the source and drain strips, which end below it.
+- **Two via stacks of one net too close on a diode.** Run: the same drc. met1.2 and met2.2 at
+  MNG. Cause: the diode's gate and drain both land on the G track, 0.485 um apart, and their
+  0.4 um metal1 and metal2 pads left a 0.085 um gap. Fix: points of one track closer than
+  0.55 um get their metal1 and metal2 pads joined.
+- **The extracted first cut tripled the delay: offset 3.89 mV at tt, over one LSB.** Run:
+  the cmp bench on the extracted leaf at tt (signoff sim, first cut): offset_mv 3.89,
+  delay_ns 24.9. The schematic without wire loads gives 1.27 mV and 8.1 ns. Cause, from the
+  extracted capacitances: each stage's two outputs ran on neighbouring metal3 tracks (A1-B1
+  14.9 fF, A3-B3 16.5 fF, which count twice for a differential signal), and INP ran beside A1
+  (8.5 fF, multiplied by the Miller effect). Fix: a quiet line (a common source, VDD or a VSS
+  shield) between each stage's two outputs and between a stage's input and its output, on
+  the tracks and in the bus channel's row order. Tracks narrowed to 0.3 um, and the resistor
+  pads spread out (R1 as D A1 D D B1 D, R2/R3 as D A2 B3 D A3 B2 D). This gave 2.95 mV.
+- **E's few fF set most of the remaining delay.** Run: the extracted tt deck rerun with each
+  net's parasitic capacitors removed in turn. E's 4.6 fF cost 4.6 ns (about 1 ns per fF),
+  G's and F's about 1.5 ns each, and all of A1..B3 together 5.5 ns. Halving A2..B3's wiring
+  (S3 in a stack of its own beside S2, so that A3/B3 no longer run the height of S2) moved the
+  offset by less than 0.1 mV. Cause: E slews on a few uA, and any wire from F that couples to
+  E adds to M9's Miller capacitance, which M9's gain of about 100 multiplies. Fix: all of F's
+  connections moved to the far side of the misc stack (M9, MFU and XTL mirrored), E and G
+  made short metal2 lines 1.4 um apart, and MED placed next to the mirror. E now carries
+  3.3 fF. Result (signoff run on signoff/cmp.toml, extracted leaf): offset 2.73 / 2.83 /
+  2.73 mV and delay 17.3 / 17.9 / 17.2 ns at tt / ss_cold / ff_hot, against the schematic's
+  1.27 / 1.33 / 1.26 mV and 8.1 / 8.5 / 8.0 ns. Met, with 0.3 mV to spare.
+
+## Output stage layout, second pass (layout/lakra_out.tcl)
+
+- **IZ coupled 46.7 fF to RAMP.** Run: `signoff extract signoff/out.toml lakra_out` on the
+  first cut. Cause: IZ's and RAMP's drain tracks were neighbours (metal2, 0.4 um apart) over the
+  whole height of every column, and their lines in the bus band too. Fix: a VSS track between
+  them in each column and a VSS line between them in the bus band, joined to the left margin's
+  VSS line. The array grew 4.9 um wider (one 0.7 um track a column) and the band 0.7 um taller,
+  all still under the MIM blocks; the cell stays 164.3 x 97.8 um.
+- **The shield left 9.6 fF from IZ to RAMP.** Run: Magic's extraction (capacitance only) of a
+  scratch copy of the layout, with IZ's tracks labelled apart from its bus. Cause: the stubs
+  that carry the RAMP units' drains to their track crossed the IZ track on metal1, about 70 aF a
+  crossing, 13 crossings a column; narrowing the IZ track (0.14 um) and the stubs (0.14 um) left
+  6.8 fF. Fix: every drain other than IZ's (RAMP, G0..G5) reaches its track on li under the IZ
+  track and the shield, with an mcon under the track's via; IZ's track stays at 0.14 um.
+  IZ-RAMP 3.9 fF (the same `signoff extract`).
+- **VG carried 319 fF, against about 150 fF of wiring budgeted.** Run: the same extraction, and
+  Magic extractions of scratch copies with VG's lines cut apart from its bus and with the input
+  and bias units' gate vias left out. Cause: only about 120 fF of it is VG's wiring (the seven
+  metal2 gate lines, 57.5 fF of it to C_R's bottom plate, 31.7 fF to VGF, and the bus); about
+  200 fF is the 102 units' own gate electrodes (the poly and metal1 gate-contact strip along each
+  5 um gate: about 1.2 fF to the well a unit, and 0.43 fF to the gate of the unit above or below,
+  which in this placement is mostly an output unit on VGF; a single pair of units extracted
+  alone gives the same). Fix (wiring only; the units and their placement are unchanged): VG's
+  lines at metal2's minimum width (0.14 um), VG's and VGF's lines moved to the two ends of the
+  gate strips (4.1 um apart instead of 2.4), the top buses reordered VDD, VGF, VCAS, VG with VG
+  a 1.1 um step from VCAS, so no VG wiring runs beside VGF. VG's wiring 120 -> 104 fF (to VSS
+  57.5 -> 49.3, to VGF 31.7 -> 16.9, to VDD 13.8 -> 17.9, to VCAS 1.2 -> 5.7); VG in all
+  318.9 -> 306.5 fF. Not reached: the rest lies in the units' gate electrodes, which only a
+  different unit (a shorter gate contact) or a placement with fewer input units next to output
+  units in a column would reduce.
+- Sign-off: `signoff run signoff/out.toml -j 2`: SIGNOFF PASS; slope with the leaf extracted
+  0.1477 / 0.1300 / 0.1700 V/us at tt / ss_cold / ff_hot (was 0.1476 / 0.1299 / 0.1699); the
+  planted fault (trim group 5's unit on group 4's track) still caught by lvs.
+
+## Comparator, drawn leaf: the delay after extraction (layout/lakra_cmp.tcl)
+
+- **The extracted leaf's delay, 17.3 ns at tt against the schematic's 8.1 ns, is spread over
+  every signal net; no single net holds the missing 9 ns.** Run: the extracted tt deck of
+  signoff/cmp.toml (signoff run, drawn leaf as first signed off), rerun with one net's
+  parasitic capacitors removed at a time. Delay saved: E 3.0 ns (3.3 fF), A1/B1 2.1 ns
+  (35 + 34 fF), A2/B2 2.0 ns (18 + 18 fF), A3/B3 1.6 ns (16 + 15 fF), CS1..CSC together
+  1.5 ns, G 1.0 ns (4.0 fF), F 0.8 ns (6.4 fF), ENB 0.3 ns, INP/INN 0.2 ns, OUT 0.2 ns; all of
+  them 9.2 ns (8.1 ns left, the schematic's). Cause: E costs about 0.9 ns a fF, G 0.25, F 0.13,
+  but the preamplifiers' outputs only 0.03 to 0.05 ns a fF; their tracks are long because S1
+  and S2 are 57 um stacks (ten W 4 units each) with R1 above S1, and the pairs' outputs cross
+  the channel to R2/R3 and the SC pair. Fix, in the misc column (E, G, F): E's and G's tracks
+  0.5 um outside the small units' rings instead of outside F's load (the column's widest unit),
+  the SC pair without dummies (two units, each with one neighbour and the ring; MCE now 2 um of
+  well spacing from MED, M9 and MNE), G 2 um from E, ENB moved to the left beside B3, A3 and F
+  sharing the nearest left track (spans that never meet). E 3.3 to 2.3 fF, G 4.0 to 3.5 fF,
+  F 6.4 to 5.0 fF. Result (signoff run on signoff/cmp.toml, extracted leaf): offset 2.58 /
+  2.68 / 2.56 mV and delay 16.3 / 17.0 / 16.2 ns at tt / ss_cold / ff_hot (before 2.73 / 2.83
+  / 2.73 mV, 17.3 / 17.9 / 17.2 ns). Open: the ~12 ns aimed at needs about 100 fF off the
+  six preamplifier outputs (today about 135 fF), which a change of floorplan (S2 folded into
+  two short stacks on shared tracks, R1 beside S1 rather than above it) would have to bring.
+
+## Trim DAC bench under signoff's ngspice mode
+
+- **The trim DAC bench took nine CPU minutes a corner.** Run: CI3's trimdac at tt (560 s);
+  a copy of its deck run by hand with and without each line of signoff's ngspice start-up file.
+  Cause: under `ngbehavior=hsa` (the compatibility mode that signoff starts ngspice in), every
+  point of a DC sweep starts afresh: a sweep of an unrelated source (VIN, three points) took
+  gmin stepping at each point, and the whole channel's operating point needs gmin stepping from
+  scratch (about 7 s a point). Without that line the same 505-point sweep took 26 s with one
+  gmin stepping. Not a fault of the sweep's steps: smoothing the bits' changes (eighths of a
+  code) did not help. Fix: the bench steps the code in one transient, 8 us a code (Gear
+  integration, each code's current the mean over 2.5 us near the end of its hold): 74 s a
+  corner, every code's current within 1.2e-5 of one DC operating point a code (tt, schematic,
+  run by hand without the compatibility line). Holds of 4 us left 2.8e-5 after the steps of
+  bits 4 and 5 (VGF settles through R_F C_F, 7 us).
+- **The amplifier's loop bench and the headroom bench probed devices and nets by name.** Run:
+  `signoff sim signoff/lakra.toml headroom --corner tt` with the output stage drawn: "RHS
+  v(xdut.xout.s_o0) invalid". Cause: the extracted netlist names a net only where the layout
+  labels it, and renumbers devices. Fix: loopamp reads the amplifier's supply current through a
+  0 V source (above); s_o0, one base unit's source node, is labelled in the output stage's
+  layout.
