@@ -8,6 +8,9 @@ and supply, and 0 V and 0.78 V for the project's own rows; each conversion's tra
 conversion that has not ended by then fails the bench, never passes it). Two ngspice
 sessions. Prints code_mid (0.4 V), span_codes (code at 0.6 V minus code at 0.2 V), code_zero
 (0 V), code_top (0.78 V) and the trim code.
+
+With --mid-span (signoff/crossings.toml, whose rows judge code_mid and span_codes only) it
+converts 0.2, 0.4 and 0.6 V alone and prints neither code_zero nor code_top.
 """
 import sys
 
@@ -15,6 +18,7 @@ from lakra_bench import (SLOPE_SPARE, T_START_CTRL, BenchError, code_from_bits, 
                          print_figures, span_and_mid)
 
 VINS = (0.2, 0.4, 0.6, 0.0, 0.78)
+VINS_MID_SPAN = (0.2, 0.4, 0.6)
 BITS = ["c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0"]
 T_RESET = 10 * 20e-9    # s: start's synchronisation and the controller's 8 reset cycles, rounded up
 T_TAIL = 0.3e-6         # s: the crossing's synchronisation, the code and valid, and margin
@@ -38,7 +42,7 @@ def convert(ch, vin, tstop):
     return code
 
 
-def main():
+def main(vins=VINS):
     corner, ch = open_channel("conv_trim")
     try:
         trim, slopes = ch.trim()
@@ -48,19 +52,26 @@ def main():
     corner, ch = open_channel("conv", counter=True)
     try:
         ch.set(temp=corner["temp"], vdd=corner["vdd"], code=trim)
-        codes = {vin: convert(ch, vin, conversion_stop(vin, slopes[trim])) for vin in VINS}
+        codes = {vin: convert(ch, vin, conversion_stop(vin, slopes[trim])) for vin in vins}
     finally:
         ch.session.close()
     print("\n".join(log + ch.log), file=sys.stderr)
     mid, span = span_and_mid(codes)
-    print_figures({"code_mid": mid, "span_codes": span, "code_zero": codes[0.0],
-                   "code_top": codes[0.78], "code_low": codes[0.2], "code_high": codes[0.6],
-                   "trim_code": trim})
+    figures = {"code_mid": mid, "span_codes": span, "code_low": codes[0.2],
+               "code_high": codes[0.6], "trim_code": trim}
+    if 0.0 in codes:
+        figures.update(code_zero=codes[0.0], code_top=codes[0.78])
+    print_figures(figures)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["--mid-span"]:
+            main(VINS_MID_SPAN)
+        elif sys.argv[1:]:
+            raise BenchError(f"unknown arguments {sys.argv[1:]}")
+        else:
+            main()
     except BenchError as exc:
         print(f"conv: {exc}", file=sys.stderr)
         sys.exit(1)

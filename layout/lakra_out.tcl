@@ -11,15 +11,16 @@
 #   C_F  two generator blocks, 3 and 2 tiles (30 x 30) in columns on the right, bottom
 #        plate VDD. Their top plates (metal4) join on metal4 straps outside the blocks:
 #        RAMP below C_R, VGF above C_F; their bottom plates (metal3) join on metal3
-#        bridges in the gaps, and reach the rails below through via2 in a gap.
+#        bridges in the gaps (all of C_R's), and reach the rails below through via2 in a gap.
 #   Under them, bottom to top:
 #   - the digital band: under each of the seven array columns one slice: two inverters
 #     (nfet row, pfet row) and, above them, the group's steering switches MA (to RAMP) and
-#     MB (to VSS); the seventh slice holds the reset inverters and MRST. The trim and reset
-#     pins enter from the bottom edge and stay in this band; a VSS line closes it above.
+#     MB (to VSS), groups 0..3 under the centre column and its neighbours; the last slice
+#     holds the reset inverters and MRST. The trim and reset pins enter from the bottom
+#     edge and stay in this band; a VSS line closes it above.
 #   - the bus band: one metal1 line each for NB, G0..G5, RAMP and IZ, fed from above by
-#     the array's drain tracks and from below by the switches' terminals; a VSS line
-#     between RAMP's and IZ's.
+#     the array's drain tracks and from below by the switches' terminals; VSS lines
+#     between G5's and RAMP's and between RAMP's and IZ's; the trim groups' at minimum width.
 #   - the unit array: 7 x 37 units (100 input, 94 base, 63 trim, 2 bias) in a ring of
 #     dummy units. A unit is its source device MS (pfet_01v8 0.42/5) with its cascode MC
 #     (pfet_01v8_lvt 0.84/2) beside it in the same row; the array's rows are rows of units,
@@ -31,9 +32,10 @@
 #     centre column about the centre. One shared n-well with a tap strip (VDD) on the left
 #     of every column; each column carries on metal2 its gate lines (VG, VGF over the
 #     sources, near their two ends; VCAS over the cascodes) and, right of its cascodes, one
-#     drain track for each drain net in it, with a VSS track between IZ's and RAMP's. Gate
-#     lines leave upwards to the top buses, drain tracks downwards. The drains other than
-#     IZ's reach their tracks on li, under the IZ track and the shield.
+#     drain track for each drain net in it, with VSS tracks on both sides of RAMP's (from
+#     IZ's and from the trim groups'), the trim groups' at minimum width. Gate lines leave
+#     upwards to the top buses, drain tracks downwards. The drains other than IZ's reach
+#     their tracks on li, under the tracks and shields on their way.
 #   - the top band: VDD, VGF, VCAS and VG buses (metal1), then the diode MPD.
 #   Left of the array: the cascode-bias mirror MNB1/MNB2 and the vertical lines (VDD,
 #   VSS, NB, VCAS, RAMP). Right of it: R_F, 8 segments of res_high_po_0p35 (80 um) and a
@@ -162,6 +164,16 @@ foreach {what n} {IZ 100 RAMP 94 G0 1 G1 2 G2 4 G3 8 G4 16 G5 32 NB 2} {
     foreach rc [dict get $sum $what] { set sr [expr {$sr + [lindex $rc 0]}]; set sc [expr {$sc + [lindex $rc 1]}] }
     if {abs($sr / $n - $RC) > 1e-9 || abs($sc / $n - $CC) > 1e-9} { error "array: $what is off the centre" }
 }
+# the base unit nearest the centre (the first in raster order of the nearest) carries the label
+# s_o0 on its source node, the name the schematic gives one base unit's (benches probe it)
+set probe ""
+set dbest 1e9
+dict for {rc what} [lsort -stride 2 -dictionary [dict get [list x $role] x]] {
+    if {$what ne "RAMP"} continue
+    lassign [split $rc ,] r c
+    set d [expr {($r - $RC) ** 2 + ($c - $CC) ** 2}]
+    if {$d < $dbest} { set dbest $d; set probe "${r}_$c" }
+}
 proc gate_of {what} { return [expr {$what eq "IZ" || $what eq "NB" ? "VG" : "VGF"}] }
 proc drain_of {what} { return [expr {$what eq "IZ" ? "IZ" : ($what eq "RAMP" ? "RAMP" : $what)}] }
 
@@ -198,8 +210,8 @@ set yvb [expr {$yva + 0.6}]          ;# VDD rail B on the switch rings' lower ed
 set ysw [expr {$yvb + 1.04}]         ;# switches (ring +-1.04)
 set yrs [expr {$ysw + 0.3}]          ;# MRST (ring +-1.285), clear of the pfets' well
 set yshield [expr {$yrs + 1.285}]    ;# VSS line closing the digital band, on MRST's ring
-# bus band, bottom to top; a VSS line shields IZ from RAMP
-set busnets {NB G0 G1 G2 G3 G4 G5 RAMP VSS IZ}
+# bus band, bottom to top; VSS lines shield RAMP from G5 (VSSR) and IZ from RAMP
+set busnets {NB G0 G1 G2 G3 G4 G5 VSSR RAMP VSS IZ}
 set busy [dict create]
 set k 0
 foreach n $busnets { dict set busy $n [expr {$yshield + 0.9 + 0.7 * $k}]; incr k }
@@ -224,20 +236,32 @@ set xl_nb [expr {$xmnb - 1.0}]
 set xl_vcas [expr {$xmnb + 2.145}]
 set xl_ramp 6.4
 set ax 7.3
-# the drain nets of each active column, in a fixed order; a VSS track shields IZ from RAMP
-set order {IZ VSS RAMP G5 G4 G3 G2 G1 G0 NB}
+# the drain nets of each active column, in a fixed order; VSS tracks shield RAMP from IZ
+# (VSS) and from the trim groups' nodes (VSSR, whose steering would move their coupling on
+# and off RAMP)
+set order {IZ VSS RAMP VSSR G5 G4 G3 G2 G1 G0 NB}
 set X0 {}
 set tracks [dict create]
 set x $ax
 lappend X0 $x
 set x [expr {$x + 9.5}]
+# the gap between C_R's and C_F's bottom plates (1.2 wide, no metal3): a column whose RAMP
+# track would lie under it moves right until its IZ shield lies there, so that C_F's top
+# plate (VGF) does not see RAMP through the gap
+set gapx [expr {2 * 48.99 + 0.6}]
 for {set c 0} {$c < $NC} {incr c} {
-    lappend X0 $x
     set here {}
     for {set r 0} {$r < $NR} {incr r} { lappend here [drain_of [dict get $role $r,$c]] }
     if {[lsearch $here IZ] >= 0 && [lsearch $here RAMP] >= 0} { lappend here VSS }
+    if {[lsearch $here RAMP] >= 0 && [llength [lsearch -all -regexp $here {^(G[0-5]|NB)$}]] > 0} { lappend here VSSR }
     set nets {}
     foreach n $order { if {[lsearch $here $n] >= 0} { lappend nets $n } }
+    set kr [lsearch $nets RAMP]
+    set ks [lsearch $nets VSS]
+    if {$kr >= 0 && $ks >= 0 && abs($x + 9.6 + 0.7 * $kr - $gapx) < 1.05} {
+        set x [expr {max($x, $gapx - 9.6 - 0.7 * $ks)}]
+    }
+    lappend X0 $x
     set k 0
     foreach n $nets { dict set tracks $c $n [expr {$x + 9.6 + 0.7 * $k}]; incr k }
     set x [expr {$x + 9.6 + 0.7 * ([llength $nets] - 1) + 0.65}]
@@ -292,6 +316,10 @@ for {set gc 0} {$gc < $NC + 2} {incr gc} {
             rect metal1 [expr {$X + 6.00}] [expr {$Y - 0.30}] [expr {$xt + 0.16}] [expr {$Y - 0.06}] NB
         } else {
             rect metal1 [expr {$X + 6.00}] [expr {$Y - 0.30}] [expr {$X + 6.79}] [expr {$Y - 0.06}] s_$tag
+            if {$tag eq $probe} {
+                box values [g [expr {$X + 6.35}]] [g [expr {$Y - 0.23}]] [g [expr {$X + 6.45}]] [g [expr {$Y - 0.13}]]
+                label s_o0 c metal1
+            }
             via12 [expr {$X + 7.82}] [expr {$Y + 0.56}] VCAS
             if {![dict exists $lo "$c VCAS"] || [dict get $lo "$c VCAS"] > $Y + 0.56} { dict set lo "$c VCAS" [expr {$Y + 0.56}] }
             if {$dnet eq "IZ"} {
@@ -329,8 +357,9 @@ dict for {cn y} $lo {
 dict for {cn y} $hi {
     lassign $cn c n
     set x [dict get $tracks $c $n]
-    # IZ's tracks at metal2's minimum width: the other drains' stubs cross them
-    vwire metal2 $x [expr {[dict get $busy $n] - 0.16}] [expr {$y + 0.16}] [expr {$n eq "IZ" ? 0.14 : 0.30}] $n
+    # IZ's tracks at metal2's minimum width: the other drains' stubs cross them; the trim
+    # groups' too: their capacitance moves onto RAMP with the code
+    vwire metal2 $x [expr {[dict get $busy $n] - 0.16}] [expr {$y + 0.16}] [expr {$n eq "IZ" || [string match G* $n] ? 0.14 : 0.30}] $n
     via12 $x [dict get $busy $n] $n
 }
 # the VSS shield between each column's IZ and RAMP tracks, from its line in the bus band up
@@ -342,9 +371,20 @@ for {set c 0} {$c < $NC} {incr c} {
     vwire metal2 $x [expr {[dict get $busy VSS] - 0.16}] $y 0.30 VSS
     via12 $x [dict get $busy VSS] VSS
 }
+# the VSS shield right of each column's RAMP track, up past RAMP's and its neighbour's
+for {set c 0} {$c < $NC} {incr c} {
+    if {![dict exists $tracks $c VSSR]} continue
+    set x [dict get $tracks $c VSSR]
+    set y [dict get $hi "$c RAMP"]
+    foreach n {G5 G4 G3 G2 G1 G0 NB} {
+        if {[dict exists $hi "$c $n"]} { set y [expr {max($y, [dict get $hi "$c $n"])}]; break }
+    }
+    vwire metal2 $x [expr {[dict get $busy VSSR] - 0.16}] [expr {$y + 0.3}] 0.30 VSS
+    via12 $x [dict get $busy VSSR] VSS
+}
 
 # ---------------------------------------------------------------- digital band: slices
-# Slice b under active column b: inverter A (T -> TB) at xa, inverter B (TB -> TP) at xb,
+# Slice b (under the column given by slice_of): inverter A (T -> TB) at xa, inverter B (TB -> TP) at xb,
 # the switches above their inverters: MA (G_b to RAMP, gate TB) at xa + 0.32, MB (G_b to
 # VSS, gate TP) at xb + 0.32. Slice 6: RST -> RSTB -> RSTP and MRST.
 # Device pads (about the centre): S/D metal1 at x +-0.32; nfet gate strips y +-(0.37..0.60),
@@ -371,8 +411,12 @@ proc inverter {name x in out} {
 }
 set slice_x {}
 set stubs {}   ;# {net x}: lines from the band up to the bus band
-for {set b 0} {$b < $NC} {incr b} {
-    set sx [lindex $X0 [expr {$b + 1}]]
+# the slices' order under the columns: groups 0..3 (their units all in the centre column)
+# next to it, so their lines in the bus band stay short; the reset slice last
+set slice_of {5 4 2 0 1 3 6}
+for {set slot 0} {$slot < $NC} {incr slot} {
+    set b [lindex $slice_of $slot]
+    set sx [lindex $X0 [expr {$slot + 1}]]
     set xa [expr {$sx + 2.0}]
     set xb [expr {$sx + 5.0}]
     lappend slice_x $xa $xb
@@ -482,6 +526,7 @@ via12 $xl_vcas [dict get $topy VCAS] VCAS
 vwire metal2 $xl_vss $yvss [expr {[dict get $busy VSS] + 0.16}] 0.30 VSS
 via12 $xl_vss $yvss VSS
 via12 $xl_vss $yshield VSS
+via12 $xl_vss [dict get $busy VSSR] VSS
 via12 $xl_vss [dict get $busy VSS] VSS
 vwire metal2 $xl_vdd $yva $yvdd 0.30 VDD
 via12 $xl_vdd $yva VDD
@@ -489,18 +534,21 @@ via12 $xl_vdd $yvdd VDD
 
 # ---------------------------------------------------------------- bus band
 # each bus from its leftmost to its rightmost user (IZ from the left edge: its port)
-set busx [dict create IZ {0.0} NB [list $xl_nb] RAMP [list $xl_ramp] VSS [list $xl_vss]]
+set busx [dict create IZ {0.0} NB [list $xl_nb] RAMP [list $xl_ramp] VSS [list $xl_vss] VSSR [list $xl_vss]]
 dict for {cn y} $hi {
     lassign $cn c n
     dict lappend busx $n [dict get $tracks $c $n]
 }
 for {set c 0} {$c < $NC} {incr c} {
     if {[dict exists $tracks $c VSS]} { dict lappend busx VSS [dict get $tracks $c VSS] }
+    if {[dict exists $tracks $c VSSR]} { dict lappend busx VSSR [dict get $tracks $c VSSR] }
 }
 foreach s $stubs { lassign $s n x; if {$n ne "VSS"} { dict lappend busx $n $x } }
 foreach n $busnets {
     set xs [lsort -real [dict get $busx $n]]
-    hwire metal1 [dict get $busy $n] [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] 0.30 $n
+    # the trim groups' lines at metal1's minimum width (their capacitance moves onto RAMP)
+    hwire metal1 [dict get $busy $n] [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] \
+        [expr {[string match G* $n] ? 0.14 : 0.30}] [expr {$n eq "VSSR" ? "VSS" : $n}]
 }
 
 # ---------------------------------------------------------------- R_F (right of the array)
@@ -583,6 +631,12 @@ foreach gx {-16.53 16.53} {
     rect metal3 [expr {$x - 0.7}] [expr {$cry - 46.65}] [expr {$x + 0.7}] [expr {$cry + 46.65}]
     via23 $x $yvss
     via12 $x $yvss VSS
+}
+# and its rows of tiles joined on metal3 across the gaps between them, over the whole width:
+# the top plates' edges (RAMP) otherwise see the gate lines (VG, VGF) below the gaps
+foreach gy {-15.75 15.75} {
+    set y [expr {$cry + $gy}]
+    rect metal3 [expr {$crx - 48.99}] [expr {$y - 0.6}] [expr {$crx + 48.99}] [expr {$y + 0.6}]
 }
 set xgf [expr {$cf3x + 15.93 + 0.6}]
 rect metal3 [expr {$xgf - 0.7}] [expr {$cf2y - 31.0}] [expr {$xgf + 0.7}] [expr {$cf2y + 31.0}]

@@ -141,26 +141,47 @@ with the output units along the rows. Each column carries its gate lines on meta
 over the sources, near the two ends of their gate strips, VG's at metal2's minimum width; VCAS
 over the cascodes) and one drain track for each drain net in it.
 
-IZ is shielded from RAMP: in each column a VSS track runs between the IZ and RAMP tracks, and
-the other drains reach their tracks on li, passing under the IZ track and the shield; below
-the array, a band of metal1 lines gathers the drain tracks (NB, G0..G5, RAMP, then a VSS line,
-then IZ). The extracted layout carries 3.9 fF from IZ to RAMP (`signoff extract
-signoff/out.toml lakra_out`), about 0.6 nA into the mirror's input while the ramp rises. Below
-that band, one slice under each column holds a group's two inverters and its switch pair (the
-seventh, the reset inverters and MRST), with the trim and reset pins entering from the bottom
-edge. A VSS line closes the digital band, so no digital line comes near RAMP, VG, VGF or IZ.
-Above the array, the VDD, VGF, VCAS and VG buses (VCAS between VGF and VG) and the diode MPD0;
-left of it, MNB1 and MNB2; right of it, R_F.
+RAMP is shielded on both sides: in each column a VSS track runs between the IZ and RAMP tracks
+and another between RAMP's and the trim groups' tracks, and the other drains reach their tracks
+on li, passing under the tracks and shields on their way; below the array, a band of metal1
+lines gathers the drain tracks (NB, G0..G5, a VSS line, RAMP, a VSS line, IZ). The extracted
+layout carries 3.9 fF from IZ to RAMP (`signoff extract signoff/out.toml lakra_out`), about
+0.6 nA into the mirror's input while the ramp rises. Below that band, one slice under each
+column holds a group's two inverters and its switch pair, groups 0..3 under the centre column
+(where all their units are) and its neighbours, so their lines in the band stay short; the last
+slice holds the reset inverters and MRST. The trim and reset pins enter from the bottom edge.
+A VSS line closes the digital band, so no digital line comes near RAMP, VG, VGF or IZ. Above the
+array, the VDD, VGF, VCAS and VG buses (VCAS between VGF and VG) and the diode MPD0; left of it,
+MNB1 and MNB2; right of it, R_F.
+
+A trim group's node G_b carries its wiring capacitance onto RAMP while the group is steered
+there, and its coupling to RAMP while it is dumped, so C(RAMP) moves with the code; the trim
+groups' tracks and lines are therefore at minimum width and shielded from RAMP. On the same
+extraction, G0..G5 carry 12.9, 13.0, 17.7, 21.7, 80.0 and 109.0 fF, of which 0.5, 0.6, 0.8,
+0.9, 2.7 and 3.5 fF to RAMP; the wiring on RAMP is 10 fF larger at code 31 than at code 32,
+and the ramp at tt steps by 0.87 % from code 31 to 32, where the unit count steps it by 0.80 %
+(the ramp bench's deck of `signoff run signoff/out.toml` at tt, leaf extracted, with the trim
+pins set to codes 31 and 32). The source node of one base unit (the one nearest the centre) is
+labelled s_o0, the schematic's name for it, so benches that probe it find it in the extracted
+netlist.
 
 C_R (one 3 x 3 generator block, bottom plate VSS) and C_F (blocks of 3 and 2 tiles, bottom
 plate VDD) cover the cell: every device and wire lies under them on li, metal1 and metal2, none
 on metal3. Their top plates join on metal4 straps outside the blocks (RAMP below C_R, VGF above
-C_F); their bottom plates join on metal3 across the gaps and reach the rails through via2 there.
-The cell is 164.3 x 97.8 um, 16,056 um^2 (the drawn layout: `make layout-lakra_out`, and the
-lvs figure lakra_out.area_um2 of `signoff run signoff/out.toml`).
+C_F); their bottom plates join on metal3 across the gaps (C_R's across all of them) and reach
+the rails through via2 there. No RAMP track lies under the gap between the two blocks. The cell
+is 164.3 x 97.8 um, 16,056 um^2 (the drawn layout: `make layout-lakra_out`, and the lvs figure
+lakra_out.area_um2 of `signoff run signoff/out.toml`).
 
-VG carries 306.5 fF on the extracted layout (the same extraction: 134 fF to VDD, 78.5 fF to VGF,
-72 fF to VSS). About two thirds of it is the 102 input and bias units' own gate electrodes, about
+RAMP couples 2.1 fF to VGF on the same extraction, so each reset edge of RAMP kicks VGF by about
+0.2 mV, which R_F C_F lets decay. Nearly all of it is Magic's way of extracting a MIM top plate:
+it couples to the poly and diffusion below as if the bottom plate's metal3 were not there (a
+single tile over ten source devices extracts 28 aF to each gate, with or without a metal2 sheet
+between), and the output units' gates under C_R collect it. The bottom plate shields them in
+fact; the simulation of the extracted leaf carries the coupling all the same.
+
+VG carries 311.6 fF on the extracted layout (the same extraction: 139 fF to VDD, 78.4 fF to VGF,
+73 fF to VSS). About two thirds of it is the 102 input and bias units' own gate electrodes, about
 2 fF a unit: the poly and metal1 gate-contact strip along each 5 um gate, to the well, and about
 0.4 fF to the gate of the unit above or below, mostly an output unit on VGF. VG's own wiring, its
 seven metal2 lines under C_R's bottom plate and its bus, is about 104 fF of it (the same layout

@@ -530,6 +530,46 @@ R_X chains with the VREF tap, R1 as two strings, RG and the MIMs CA and CXF):
   0.1477 / 0.1300 / 0.1700 V/us at tt / ss_cold / ff_hot (was 0.1476 / 0.1299 / 0.1699); the
   planted fault (trim group 5's unit on group 4's track) still caught by lvs.
 
+## Output stage layout, third pass (layout/lakra_out.tcl)
+
+- **The trim groups' wiring moved C(RAMP) with the code.** Run: `signoff extract
+  signoff/out.toml lakra_out`, capacitances summed by net pair; a ramp at code 31 against code
+  32 (tt, the leaf extracted, the signoff ramp deck with the trim pins changed) stepped the slope
+  by 1.06 % where the unit count steps it by 0.80 %. Cause: G5's drain tracks ran beside RAMP's
+  in every column and G5's bus line beside RAMP's (34.5 fF G5 to RAMP, coupled while group 5 is
+  dumped, shorted while it is steered), and the lines of groups 0..2 crossed half the bus band
+  from their slices under columns 0..2 to the centre column. The wiring a group carries onto
+  RAMP when steered, less its coupling to RAMP, came to 67 fF more at code 31 than at code 32.
+  Fix: a VSS track right of RAMP's in each column and a VSS line between G5's and RAMP's in the
+  bus band; the trim groups' tracks and lines at minimum width; the slices reordered (groups 0,
+  1, 2, 3 under the centre column and its neighbours). G5 to RAMP 34.5 -> 3.5 fF; C(31) - C(32)
+  67 -> 10 fF; the step 1.06 -> 0.87 %. Each column with the shield is 0.7 um wider, all
+  still under the MIM blocks; the cell is unchanged (164.3 x 97.8 um).
+- **RAMP couples 2.1 fF to VGF, and not across the gap between C_R and C_F.** Run: the same
+  extraction, and Magic extractions (capacitance only) of scratch copies with C_R or C_F left
+  out, with each column's VG and VGF lines labelled apart, and with the output units' gate vias
+  left out; a scratch cell of one MIM tile over ten source devices. Cause: C_R's right edge
+  already carries the generator's VSS metal4 strip, so the two blocks' top plates do not face
+  each other. Of the 2.4 fF, about 0.3 fF was real fringe through unfilled metal3: across C_R's
+  two gaps between rows of tiles onto the VG and VGF lines, and from C_F's top plate onto the
+  RAMP track of column 5, which lay under the 1.2 um gap between the blocks. The rest, about 2.1
+  fF, is how Magic's rules extract a MIM top plate: it couples to the poly and diffusion below
+  with no shield counted, neither the bottom plate's metal3 nor a metal2 sheet drawn between
+  (scratch cell: 28 aF a source device's gate under a tile, the same with the sheet; the sheet
+  itself 0). Every output unit's gate under C_R adds its share. Fix: C_R's rows of tiles
+  joined on metal3 across their gaps, and column 5 moved right 0.63 um so that its IZ shield
+  lies under the gap and its RAMP track under C_F's bottom plate (C_R's plate may not reach
+  further into the gap: metal3 within 1.34 um of C_F's MIM, capm.11). RAMP to VGF 2.42 ->
+  2.14 fF, RAMP to VG 1.89 -> 1.26 fF. Not reached: well under 0.5 fF needs the output units
+  out from under C_R, which covers 57 % of the cell; a grounded metal4 strip between the blocks
+  would change nothing in this extraction.
+- Internal node s_o0 labelled (metal1, the source node of the base unit nearest the centre,
+  row 17, column 2), so the extracted netlist keeps the schematic's name for it.
+- Sign-off: `signoff run signoff/out.toml -j 2`: SIGNOFF PASS (drc, lvs, pex, spec, faults);
+  slope with the leaf extracted 0.1473 / 0.1297 / 0.1695 V/us at tt / ss_cold / ff_hot (was
+  0.1477 / 0.1300 / 0.1700), from the added shield and fill capacitance on RAMP (932 -> 943 fF)
+  and the larger G5 at code 32.
+
 ## Comparator, drawn leaf: the delay after extraction (layout/lakra_cmp.tcl)
 
 - **The extracted leaf's delay, 17.3 ns at tt against the schematic's 8.1 ns, is spread over
