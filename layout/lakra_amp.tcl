@@ -52,9 +52,10 @@ set amp [dict create \
 
 # ---------------------------------------------------------------- geometry helpers (um)
 # Coordinates are rounded to the 5 nm grid. In the dry run (::dry 1) shapes are only registered.
+# g and place: layout/leaf.tcl (shared by the leaves); rect and sq here register nets.
+source layout/leaf.tcl
 set dry 1
 set shapes [dict create]
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 # one rectangle of a net on a layer: registered (both passes), painted (second pass)
 proc rect {net layer x1 y1 x2 y2} {
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
@@ -87,21 +88,6 @@ proc v23 {net x y} {
 }
 proc v123 {net x y} { v12 $net $x $y; v23 $net $x $y }
 proc v34 {net x y} { sq $net metal3 $x $y 0.50; sq $net metal4 $x $y 0.50; sq $net via3 $x $y 0.32 }
-
-# Place a generated device with its cell origin at (cx, cy); fb is its FIXED_BBOX about the
-# origin as derived here, checked against the one the generator reports.
-proc place {gen inst params cx cy fb} {
-    if {$::dry} return
-    lassign $fb x1 y1
-    box values [g [expr {$cx + $x1}]] [g [expr {$cy + $y1}]] \
-               [g [expr {$cx + $x1}]] [g [expr {$cy + $y1}]]
-    magic::gencell sky130::$gen $inst {*}$params
-    if {[instance list exists $inst] eq ""} { error "$inst: the generator placed nothing" }
-    set got [cellname property [instance list celldef $inst] FIXED_BBOX]
-    foreach v $got w $fb {
-        if {abs($v - $w) > 0.003} { error "$inst: generator box $got differs from the derived $fb um" }
-    }
-}
 
 # ---------------------------------------------------------------- the MIM array
 # cap_mim_m3_1 w x l about its origin (checked: FIXED_BBOX): bottom plate metal3

@@ -61,25 +61,8 @@ set R23L 130.0
 
 # ---------------------------------------------------------------- geometry helpers (um)
 # All coordinates are rounded to the 5 nm grid.
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    paint $layer
-}
-proc sq {layer x y s} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc hwire {layer y x1 x2 w} {
-    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
-    set h [expr {$w / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 w} {
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
+# g, place and the plain rect, sq, hwire, vwire: layout/leaf.tcl (shared by the leaves)
+source layout/leaf.tcl
 # Metal1 that carries a net is registered with it ({net x1 y1 x2 y2}) and checked at the end:
 # shapes of two nets keep 0.14 um apart (m1.2).
 set m1 {}
@@ -122,21 +105,6 @@ proc pt {net x y} {
 # the net's bus like a track.
 proc shield {net x y1 y2} {
     lappend ::pts [list $net [g $x] [g $y1]] [list $net [g $x] [g $y2]]
-}
-
-# Place a generated device with its cell origin at (cx, cy); fb is the box {x1 y1 x2 y2} about
-# the origin that the caller derived from the device's parameters, checked here against the
-# box the generator reports.
-proc place {gen inst params cx cy fb} {
-    lassign $fb x1 y1
-    box values [g [expr {$cx + $x1}]] [g [expr {$cy + $y1}]] \
-               [g [expr {$cx + $x1}]] [g [expr {$cy + $y1}]]
-    magic::gencell sky130::$gen $inst {*}$params
-    if {[instance list exists $inst] eq ""} { error "$inst: the generator placed nothing" }
-    set got [cellname property [instance list celldef $inst] FIXED_BBOX]
-    foreach v $got w $fb {
-        if {abs($v - $w) > 0.003} { error "$inst: generator box $got differs from the derived $fb um" }
-    }
 }
 
 # ---------------------------------------------------------------- MOS units

@@ -63,27 +63,9 @@ if {[info exists ::env(LAKRA_CORE)]} {
 # ---------------------------------------------------------------- geometry helpers (um)
 # All coordinates are rounded to the 5 nm grid. In a dry run (::dry 1) nothing is painted or
 # placed: a block is drawn dry first to learn its drops, then for real where they fit.
+# g, place and the plain rect, sq, hwire, vwire: layout/leaf.tcl (shared by the leaves)
+source layout/leaf.tcl
 set dry 0
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    if {$::dry} return
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    paint $layer
-}
-proc sq {layer x y s} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc hwire {layer y x1 x2 w} {
-    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
-    set h [expr {$w / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 w} {
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
 # Contacts: metals first, the cut last (painting a metal over a cut would erase it).
 # Sizes: mcon 0.17, via1 0.26, via2 0.28, via3 0.32 at least, with their metal surrounds.
 proc mcon_at {x y} { sq metal1 $x $y 0.35; sq mcon $x $y 0.17 }
@@ -123,27 +105,7 @@ proc clashes {d dlist klist} {
     return ""
 }
 
-# Place a generated device with its cell origin at (cx, cy). The generators put the cell's
-# FIXED_BBOX lower left at the box; fb is the box {x1 y1 x2 y2} about the origin that the caller
-# derived from the device's parameters, checked here against the box the generator reports (a
-# fixed cell such as the PNP has none: its origin is its lower left, fb = {0 0 0 0}).
-proc place {gen inst params cx cy fb} {
-    if {$::dry} return
-    lassign $fb x1 y1
-    box values [g [expr {$cx + $x1}]] [g [expr {$cy + $y1}]] \
-               [g [expr {$cx + $x1}]] [g [expr {$cy + $y1}]]
-    magic::gencell sky130::$gen $inst {*}$params
-    if {[instance list exists $inst] eq ""} { error "$inst: the generator placed nothing" }
-    set got [cellname property [instance list celldef $inst] FIXED_BBOX]
-    if {$got ne ""} {
-        # (in microns: the script works in 'units microns')
-        foreach v $got w $fb {
-            if {abs($v - $w) > 0.003} {
-                error "$inst: generator box $got differs from the derived $fb um"
-            }
-        }
-    }
-}
+# a symmetric box about a device's origin, for place's fb
 proc sym {hx hy} { return [list [expr {-$hx}] [expr {-$hy}] $hx $hy] }
 
 # ---------------------------------------------------------------- resistor arrays

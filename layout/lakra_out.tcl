@@ -49,7 +49,8 @@
 # shorts before it writes the GDS, and stops with an error naming the two nets.
 
 # ---------------------------------------------------------------- geometry helpers (um)
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+# g: layout/leaf.tcl (shared by the leaves); rect, sq, hwire and vwire here register nets.
+source layout/leaf.tcl
 # every wire drawn on metal1/metal2 is registered with its net for the check at the end
 set wires {}
 proc rect {layer x1 y1 x2 y2 {net ""}} {
