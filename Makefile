@@ -78,11 +78,17 @@ plots-layout: layout
 	$(PYTHON_EXE) docs/plots/plot_layout.py build/layout/lakra_amp.gds docs/plots/amp_layout.png under
 	$(PYTHON_EXE) docs/plots/plot_layout.py build/layout/lakra_cmp.gds docs/plots/cmp_layout.png
 
-conv-tt: cosim venv layout
+# the main job and the clocked wake need the leaves' GDS: made when missing or older than their
+# scripts (make layout remakes them all, always)
+LAYOUT_GDS := $(LEAVES:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/leaf.tcl
+	$(MAKE) layout-$*
+
+conv-tt: cosim venv $(LAYOUT_GDS)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lakra.toml conv --corner tt
 
 WAKECLK_OUT ?= build/wakeclk
-wake-clocked: cosim venv layout
+wake-clocked: cosim venv $(LAYOUT_GDS)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/wakeclk.toml wakeclk --corner tt --out $(WAKECLK_OUT)
 
 signoff: cosim venv layout

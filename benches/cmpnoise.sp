@@ -49,6 +49,8 @@ Cl out 0 5f
 * above (docs/notes.md); the solution itself is Newton's, at every corner
 .nodeset v(vref)=0.88 v(vbp)=0.65 v(xcore.vg)=0.63
 
+* SPARSE, not the configurations' KLU: KLU breaks .noise
+.options sparse
 .control
 set num_threads=1
 set ok = 1
