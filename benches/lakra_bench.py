@@ -501,13 +501,14 @@ class Channel:
     def measure(self, meas_lines, names):
         return measure(self.session, meas_lines, names)
 
-    def transient(self, tstop=None):
+    def transient(self, tstop=None, tmax=10e-9):
         """One transient; returns RST's release time and the on-state checks before it.
-        tstop defaults to the PWL release time (parameter trel) plus T_STOP - T_REL."""
+        tstop defaults to the PWL release time (parameter trel) plus T_STOP - T_REL; tmax is the
+        largest internal step."""
         if tstop is None:
             tstop = self.trel + (T_STOP - T_REL)
         cmds = ["reset"] + ([f"option temp={self.temp}"] if self.temp is not None else [])
-        out = self.session.run(cmds + [f"tran 2n {tstop} 0 10n"])
+        out = self.session.run(cmds + [f"tran 2n {tstop} 0 {tmax:g}"])
         if self.temp is not None:
             check_analysis_temp(out, self.temp)
         search, window = (T_SEARCH_CTRL, WINDOW_CTRL) if self.counter else (T_SEARCH, WINDOW)
@@ -559,7 +560,9 @@ class Channel:
         tstop = None
         if expect is not None:
             tstop = self.trel + RAMP_TOP / (SLOPE_SPARE * expect * 1e6) + RAMP_TAIL
-        op = self.transient(tstop)
+        # a slope is read from RAMP's crossings of a straight ramp: steps of up to 20 ns (the
+        # comparator's timing, which wants 10 ns, is not read here)
+        op = self.transient(tstop, tmax=20e-9)
         s = self.ramp_slope(op["trel"])
         self.log.append(f"slope code={code} temp={temp} vdd={self.vdd} s={s:.6f} V/us")
         return s

@@ -44,7 +44,8 @@ save v(ramp) v(vref) v(xdut.iz) v(xdut.vhold) v(xdut.vg) v(vdd) v(xdut.xamp.n1) 
 + v(xdut.xcore.vbb)
 * to 6.5 us: a ramp that has not crossed 0.6 V by then (5 us after its release) is slower than
 * 0.12 V/us, below the slope row's 0.125, and prints nothing
-tran 2n 6.5u 0 10n
+* steps of up to 20 ns: the slope is read from RAMP's crossings of a straight ramp
+tran 2n 6.5u 0 20n
 * sentinels: a failed measure leaves its preset, which the checks below refuse
 let t02 = -1
 let t06 = -1

@@ -44,10 +44,15 @@ def main():
         node.visible = (node.source_layer, node.source_datatype) in shown
         it.next()
     view.zoom_fit()
-    # the image takes the cell's aspect (the leaf is tall and narrow), 1080 pixels high
+    # the image takes the cell's aspect, 1080 pixels high (a wide leaf at most 1200 across)
     box = view.active_cellview().layout().top_cell().dbbox()
     width = max(200, int(1080 * box.width() / box.height()) + 40)
-    view.save_image_with_options(PNG, width, 1080, 0, 0, 0, db.DBox(), False)
+    height = 1080
+    if width > 1200:
+        # a wide leaf: at most 1200 pixels across, the height in proportion
+        height = int(1080 * 1200 / width)
+        width = 1200
+    view.save_image_with_options(PNG, width, height, 0, 0, 0, db.DBox(), False)
     print(f"wrote {PNG} ({os.path.getsize(PNG)} bytes)")
 
 
