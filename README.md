@@ -33,18 +33,20 @@ down to a few nA; it wakes to a settled first conversion 200 us after enable ris
 
 ## Results
 
-Runs of 2026-12-25, with the reference core's matched array (lakra_core_array) **extracted**
-from its drawn layout and every other leaf from its **schematic** (signoff's tables call such
-a mixed run "schematic"; its logs name the extracted leaf):
-- **CI3**: `bash .ci/run` on a clean clone of commit a49f15e with an empty HOME: `make test`,
-  `make conv-tt`, then `signoff run` on signoff/core.toml, signoff/crossings.toml and
-  signoff/lakra.toml at the locked corners (tt 1.8 V 27 C; ss_cold ss, 1.62 V, 0 C, res and cap
-  high; ff_hot ff, 1.98 V, 85 C, res and cap low) and the crossings (ss_cold_hv, ff_hot_lv,
-  ss_cold_lv_rclow, ff_hot_lv_rchigh). Verdicts and time: below the tables.
-- **CI2**: the same on commit 91d8abe (the netlists of CI3; only the comparator's noise deck
-  differs): the source of the figures in these tables, which CI3 made again (its logs).
-- **S200** `make sigma200`: 200 mismatch samples at tt (schematic, the netlists before
-  power-down, commit aaa5610).
+Runs of 2026-12-25. Four leaves are **drawn** and **extracted** from their layouts in every
+bench: the reference core's matched array (lakra_core_array), the output stage (lakra_out),
+the amplifier (lakra_amp) and the comparator (lakra_cmp); the core's TIA and bias leaves are
+simulated from their **schematics** (signoff's tables call such a mixed run "schematic"; its
+logs name the extracted leaves).
+- **CI6**: `bash .ci/run` on a clean clone of commit 872c411 with an empty HOME: `make test`,
+  `make conv-tt`, then `signoff run` on every configuration in signoff/ at the locked corners
+  (tt 1.8 V 27 C; ss_cold ss, 1.62 V, 0 C, res and cap high; ff_hot ff, 1.98 V, 85 C, res and
+  cap low) and the crossings (ss_cold_hv, ff_hot_lv, ss_cold_lv_rclow, ff_hot_lv_rchigh).
+  The source of every figure below unless another run is named. Verdicts and time: below the
+  tables.
+- **CI2**: the same on commit 91d8abe, with only the core's array drawn: the figures before
+  the three leaves were drawn.
+- **S200** `make sigma200`: 200 mismatch samples at tt (schematic, commit aaa5610).
 
 The verdict of `signoff run`, not this table, is the sign-off.
 
@@ -52,66 +54,83 @@ Pins, operation, every figure with its source and the main curves: **docs/datash
 
 | row | limit | tt | ss_cold | ff_hot | bench | run | status |
 |---|---|---|---|---|---|---|---|
-| code_mid_tt: 0.4 V after trim | 124..132 | 128 | | | conv | CI2 | met |
-| code_mid_corners | 120..136 | 128 | 127 | 128 | conv | CI2 | met |
-| span_tt: code(0.6 V) - code(0.2 V) | 126..130 | 128 | | | conv | CI2 | met |
-| span_corners | 124..132 | 128 | 127 | 128 | conv | CI2 | met |
-| code_zero (own): 0 V | at most 8 | 0 | 0 | 0 | conv | CI2 | met |
-| code_top (own): 0.78 V | 241.6..257.6 | 250 | 248 | 249 | conv | CI2 | met |
-| slope_untrimmed, code 32 (V/us) | 0.125..0.1875 | 0.1546 | 0.1354 | 0.1793 | ramp | CI2 | met |
-| slope_sigma, 30 mismatch samples | sigma/mean at most 3 % | 1.27 % | | | ramp | CI2 | met |
-| slope sigma, 200 samples (budget; before power-down) | at most 2 % | 1.49 % | | | ramp | S200 | met |
-| slope_trimmed_drift, 0..85 C x 1.62..1.98 V | at most 2 % | 0.64 % | 0.68 % | 0.67 % | trim | CI2 | met |
-| trim_range | at least 25 % | 25.098 % | 25.097 % | 25.100 % | trimdac | CI2 | met |
-| trim_step (largest) | at most 0.8 % | 0.797 % | 0.797 % | 0.797 % | trimdac | CI2 | met |
-| trim_step_positive (smallest) | at least 0 | 0.796 % | 0.796 % | 0.796 % | trimdac | CI2 | met |
-| ripple_mid, 20 mV at 1 MHz on VDD | at most 1 LSB | 0.086 | 0.119 | 0.068 | ripple | CI2 | met |
-| ripple_at_trim (own): slope at the trimmed code | within 3 % | -0.25 % | +0.43 % | +0.22 % | ripple | CI2 | met |
-| supply_current | at most 140 uA | 69.0 uA | | | idd | CI2 | met |
-| psrr_dc (own): VREF over 1.62..1.98 V, a slow supply transient | at least 51 dB | 58.4 dB | 57.0 dB | 56.6 dB | psrr | CI2 | met |
-| psrr_min (own): lowest rejection, 10 Hz..1 MHz | at least 40 dB | 37.8 dB (63 kHz) | 36.7 dB (56 kHz) | 38.0 dB (71 kHz) | psrr | CI2 | **unmet** (pending) |
-| psrr_10k | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | psrr | CI2 | met |
-| psrr_1m (stretch) | at least 25 dB | 55.5 dB | 43.1 dB | 55.2 dB | psrr | CI2 | met |
-| psrr_10k_core (own): VREF of the drawn array with the core's leaves | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | corepsrr | CI2 | met |
-| pm_core: the core's TIA loop | at least 45 deg | 61.5 | 63.4 | 60.4 | loopcore | CI2 | met |
-| pm_core2 (own): the core's second loop | at least 45 deg | 54.7 | 56.5 | 54.6 | loopcore2 | CI2 | met |
-| pm_amp: the amplifier's loop | at least 45 deg | 63.4 | 64.1 | 61.0 | loopamp | CI2 | met |
-| startup_vref | within 1 % | 5e-5 % | 5e-5 % | 5e-5 % | startup | CI2 | met |
-| startup_time | at most 100 us | 45.7 us | 79.7 us | 38.3 us | startup | CI2 | met |
-| idd_pd (own): VDD current, EN low | at most 1 uA (target 0.1 at tt) | 0.0044 uA | 0.0042 uA | 0.0066 uA | pd | CI2 | met |
-| wake_time (own): EN's rise to ready | at most 200 us | 200 us | 200 us | 200 us | wake | CI2 | met |
-| wake_slope (own): first ramp after the wake against a settled one | within 0.4 % | 0.000 % | 0.000 % | 0.000 % | wake | CI2 | met |
-| wake_vref_shift (own): VREF after the wake against the EN-high operating point | within 0.3 mV | -0.0005 mV | -0.0005 mV | -0.0001 mV | wake | CI2 | met |
-| cmp_offset (reported) | - | 1.47 mV | 1.53 mV | 1.46 mV | cmp | CI2 | - |
-| cmp_offset_sigma, 30 samples (reported) | - | 2.90 mV | | | cmp | CI2 | - |
-| cmp_noise, .noise estimate (reported) | - | 51.8 uV | 37.5 uV | 71.6 uV | cmpnoise | CI3 | - |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | CI2 | met |
-| flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.48 ns, 0.086 ns | | | flow | CI2 | met |
-| flow_violations | 0 | 0 | | | flow | CI2 | met |
-| core array DRC, LVS | clean, match | clean, match | | | signoff | CI2 | met |
-| model_agreement: the model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | 0 | 1 | 1 | model | CI3 | met |
-| trip time, model minus transistors (reported) | - | -0.15 LSB | -0.13 LSB | -0.25 LSB | model | CI3 | - |
-| inl (stretch), over 256 codes at the trim code, from the model | at most 0.5 LSB | 0.061 | 0.053 | 0.140 | model | CI3 | met |
-| inl_model (own): the same, held as a bar | at most 0.5 LSB | 0.061 | 0.053 | 0.140 | model | CI3 | met |
-| noise of one conversion, an estimate (reported) | - | 0.042 LSB | 0.038 LSB | 0.048 LSB | model | CI3 | - |
+| code_mid_tt: 0.4 V after trim | 124..132 | 128 |  |  | conv | CI6 | met |
+| code_mid_corners | 120..136 | 128 | 128 | 127 | conv | CI6 | met |
+| span_tt: code(0.6 V) - code(0.2 V) | 126..130 | 128 |  |  | conv | CI6 | met |
+| span_corners | 124..132 | 128 | 128 | 127 | conv | CI6 | met |
+| code_zero (own): 0 V | at most 8 | 0 | 0 | 0 | conv | CI6 | met |
+| code_top (own): 0.78 V | 241.6..257.6 | 249 | 250 | 248 | conv | CI6 | met |
+| slope_untrimmed, code 32 (V/us) | 0.125..0.1875 | 0.1471 | 0.1296 | 0.1692 | ramp | CI6 | met |
+| slope_sigma, 30 mismatch samples | sigma/mean at most 3 % | 1.13 % |  |  | ramp | CI6 | met |
+| slope_trimmed_drift, 0..85 C x 1.62..1.98 V | at most 2 % | 0.69 % | 0.65 % | 0.75 % | trim | CI6 | met |
+| trim_range (mirror ratio) | at least 25 % | 25.099 % | 25.097 % | 25.099 % | trimdac | CI6 | met |
+| trim_step (largest; mirror ratio) | at most 0.8 % | 0.797 % | 0.798 % | 0.798 % | trimdac | CI6 | met |
+| trim_step_positive (smallest) | at least 0 | 0.795 % | 0.796 % | 0.795 % | trimdac | CI6 | met |
+| ripple_mid, 20 mV at 1 MHz on VDD | at most 1 LSB | 0.113 | 0.117 | 0.128 | ripple | CI6 | met |
+| ripple_at_trim (own): slope at the trimmed code | within 3 % | +0.08 % | +0.02 % | +0.48 % | ripple | CI6 | met |
+| supply_current | at most 140 uA | 69.0 uA |  |  | idd | CI6 | met |
+| psrr_dc (own): VREF over 1.62..1.98 V, a slow supply transient | at least 51 dB | 58.4 dB | 57.0 dB | 56.6 dB | psrr | CI6 | met |
+| psrr_min (own): lowest rejection, 10 Hz..1 MHz | at least 40 dB | 37.7 dB | 36.6 dB | 37.9 dB | psrr | CI6 | **unmet** (pending) |
+| psrr_10k | at least 40 dB | 50.8 dB | 47.7 dB | 52.2 dB | psrr | CI6 | met |
+| psrr_1m (stretch) | at least 25 dB | 55.4 dB | 43.1 dB | 55.2 dB | psrr | CI6 | met |
+| psrr_10k_core (own, core.toml): the drawn array with the core's other leaves as schematics | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | corepsrr | CI6 | met |
+| pm_core: the core's TIA loop | at least 45 deg | 61.2 | 63.3 | 60.0 | loopcore | CI6 | met |
+| pm_core2 (own): the core's second loop | at least 45 deg | 54.7 | 56.5 | 54.6 | loopcore2 | CI6 | met |
+| pm_amp: the amplifier's loop | at least 45 deg | 60.6 | 60.7 | 59.1 | loopamp | CI6 | met |
+| pm_amp_drawn (own, amp.toml): the drawn amplifier, other leaves schematic | at least 45 deg | 61.5 | 61.8 | 59.7 | loopamp | CI6 | met |
+| startup_vref | within 1 % | 6e-05 % | 6e-05 % | 1e-05 % | startup | CI6 | met |
+| startup_time | at most 100 us | 45.8 us | 80.0 us | 38.3 us | startup | CI6 | met |
+| idd_pd (own): VDD current, EN low | at most 1 uA (target 0.1 at tt) | 0.0046 uA | 0.0044 uA | 0.0067 uA | pd | CI6 | met |
+| wake_time (own): EN's rise to ready | at most 200 us | 200 us | 200 us | 200 us | wake | CI6 | met |
+| wake_slope (own): first ramp after the wake against a settled one | within 0.4 % | 0.000 % | -0.000 % | -0.000 % | wake | CI6 | met |
+| wake_vref_shift (own): VREF after the wake against the EN-high operating point | within 0.3 mV | -0.0005 mV | -0.0005 mV | -0.0001 mV | wake | CI6 | met |
+| cmp_offset (reported): trip error at the ramp's slope, delay in it | - | 2.58 mV | 2.68 mV | 2.56 mV | cmp | CI6 | - |
+| cmp_offset_drawn (own, cmp.toml): the drawn comparator, within 1 LSB | within 3.125 mV | 2.58 mV | 2.68 mV | 2.56 mV | cmp | CI6 | met |
+| cmp_offset_sigma, 30 samples (reported) | - | 2.68 mV |  |  | cmp | CI6 | - |
+| cmp_noise, .noise estimate (reported) | - | 17.1 uV | 13.8 uV | 26.2 uV | cmpnoise | CI6 | - |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | logic | CI6 | met |
+| flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.48 ns, 0.086 ns |  |  | flow | CI6 | met |
+| flow_violations | 0 | 0 |  |  | flow | CI6 | met |
+| slope_untrimmed_drawn (own, out.toml): the drawn output stage, other leaves schematic (V/us) | 0.125..0.1875 | 0.1473 | 0.1297 | 0.1695 | ramp | CI6 | met |
+| model_agreement: the model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | 0 | 0 | 0 | model | CI6 | met |
+| trip time, model minus transistors (reported) | - | -0.40 LSB | -0.35 LSB | -0.36 LSB | model | CI6 | - |
+| inl (stretch), over 256 codes at the trim code, from the model | at most 0.5 LSB | 0.294 | 0.192 | 0.260 | model | CI6 | met |
+| inl_model (own): the same, held as a bar | at most 0.5 LSB | 0.294 | 0.192 | 0.260 | model | CI6 | met |
+| noise of one conversion, an estimate (reported) | - | 0.039 LSB | 0.037 LSB | 0.043 LSB | model | CI6 | - |
+| DRC, LVS of the four drawn leaves (core, out, amp, cmp configurations) | clean, match | clean, match | | | signoff | CI6 | met |
 
-At the crossings (CI2; the project's rows of signoff/crossings.toml):
+What drawing the output stage, the amplifier and the comparator moved (CI2, only the core's
+array drawn, against CI6, four leaves drawn; tt / ss_cold / ff_hot):
+
+| figure | CI2 | CI6 | why |
+|---|---|---|---|
+| slope_untrimmed (V/us) | 0.1546 / 0.1354 / 0.1793 | 0.1471 / 0.1296 / 0.1692 | -4.3 to -5.6 %: RAMP's extracted 0.94 pF, most of it the MIM tiles' metal4-over-metal3 term of Magic's rules, 4.4 % of C_R (docs/review.md, D4) |
+| trim code found at 27 C, 1.8 V | 33 / 52 / 16 | 40 / 58 / 23 | the slower untrimmed ramp |
+| pm_amp (deg) | 63.4 / 64.1 / 61.0 | 60.6 / 60.7 / 59.1 | VG's wiring and gate electrodes (D5); VG's pole 7.8 / 5.7 / 10.0 MHz |
+| cmp_offset: trip error with the delay in it (mV) | 1.47 / 1.53 / 1.46 | 2.58 / 2.68 / 2.56 | the comparator's delay 8.1 to 16.3 ns at tt (D6) |
+| inl (LSB, model) | 0.061 / 0.053 / 0.140 | 0.294 / 0.192 / 0.260 | the ramp's measured bend, the model's shape term: at most 4.4 to 6.0 ns at mid-range, about 1 ns before (CI3 at tt; RAMP's coupling to VGF is one source, D8) |
+| ripple_mid (LSB) | 0.086 / 0.119 / 0.068 | 0.113 / 0.117 / 0.128 | |
+| cmp_noise, estimate (uV) | 51.8 / 37.5 / 71.6 (CI3) | 17.1 / 13.8 / 26.2 | not understood (D12) |
+
+Every other row moved by less than its last printed digit or a code.
+
+At the crossings (CI6; the project's rows of signoff/crossings.toml):
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_cold_lv_rclow | ff_hot_lv_rchigh | bench |
 |---|---|---|---|---|---|---|
-| slope_reach: code-32 slope (V/us) | 0.1254..0.2094 | 0.1524 | 0.1583 | 0.1718 | 0.1411 | ramp |
+| slope_reach: code-32 slope (V/us) | 0.1254..0.2094 | 0.1451 | 0.1502 | 0.1625 | 0.1347 | ramp |
 | code_mid_crossings: 0.4 V after trim | 120..136 | 127 | 128 | 127 | 128 | conv |
-| span_crossings | 124..132 | 127 | 127 | 127 | 128 | conv |
-| trim code found at 27 C, 1.8 V | - | 36 | 31 | 21 | 46 | conv |
-| pm_amp_crossings (deg) | at least 45 | 62.8 | 63.6 | 60.5 | 65.1 | loopamp |
-| pm_core_crossings (deg) | at least 45 | 61.4 | 63.0 | 59.9 | 64.8 | loopcore |
-| pm_core2_crossings (deg) | at least 45 | 57.2 | 53.9 | 59.3 | 53.6 | loopcore2 |
-| startup_vref_crossings | within 1 % | 2e-5 % | 6e-5 % | 5e-5 % | 1e-5 % | startup |
-| startup_time_crossings | at most 100 us | 37.5 us | 61.6 us | 74.5 us | 59.4 us | startup |
-| psrr_min_crossings: lowest rejection, 10 Hz..1 MHz | at least 40 dB | 38.5 dB | 35.4 dB | 34.7 dB | 36.5 dB | psrr (**unmet**, pending) |
-| idd_pd_crossings: VDD current, EN low | at most 1 uA | 0.0043 uA | 0.0065 uA | 0.0040 uA | 0.0067 uA | pd |
-| wake_slope_crossings | within 0.4 % | 0.000 % | 0.000 % | 0.000 % | 0.000 % | wake |
+| span_crossings | 124..132 | 126 | 128 | 127 | 128 | conv |
+| pm_amp_crossings (deg) | at least 45 | 59.8 | 61.2 | 58.1 | 62.3 | loopamp |
+| pm_core_crossings (deg) | at least 45 | 61.2 | 62.8 | 59.6 | 64.6 | loopcore |
+| pm_core2_crossings (deg) | at least 45 | 57.2 | 54.0 | 59.3 | 53.6 | loopcore2 |
+| startup_vref_crossings | within 1 % | 3e-05 % | 1e-05 % | 3e-05 % | 4e-05 % | startup |
+| startup_time_crossings | at most 100 us | 37.4 us | 61.9 us | 75.0 us | 59.1 us | startup |
+| psrr_min_crossings: lowest rejection, 10 Hz..1 MHz | at least 40 dB | 38.4 dB | 35.3 dB | 34.6 dB | 36.5 dB | psrr (**unmet**, pending) |
+| idd_pd_crossings: VDD current, EN low | at most 1 uA | 0.0044 uA | 0.0067 uA | 0.0042 uA | 0.0069 uA | pd |
+| wake_slope_crossings | within 0.4 % | -0.000 % | 0.000 % | 0.000 % | -0.003 % | wake |
 | wake_vref_shift_crossings | within 0.3 mV | -0.0003 mV | 0.0000 mV | 0.0003 mV | 0.0004 mV | wake |
+| trim code found at 27 C, 1.8 V | - | 43 | 37 | 28 | 53 | conv |
 
 The comparator's own bench at the crossings (`signoff sim signoff/crossings.toml cmp
 --schematic`, schematic, commit aaa5610, before power-down; no row judges it there): offset 1.39 / 1.50 / 1.42 /
@@ -120,16 +139,16 @@ The comparator's own bench at the crossings (`signoff sim signoff/crossings.toml
 
 Conversions of the whole channel, controller in the loop (lakra_ctrl in Verilator through
 ngspice's d_cosim, 50 MHz), after the 27 C, 1.8 V trim, at the corner's temperature and
-supply (conv bench, CI2):
+supply (conv bench, CI6):
 
 | VIN | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.2 V | 64 | 64 | 64 |
-| 0.4 V | 128 | 127 | 128 |
-| 0.6 V | 192 | 191 | 192 |
+| 0.4 V | 128 | 128 | 127 |
+| 0.6 V | 192 | 192 | 191 |
 | 0 V | 0 | 0 | 0 |
-| 0.78 V | 250 | 248 | 249 |
-| trim code found at 27 C, 1.8 V | 33 | 52 | 16 |
+| 0.78 V | 249 | 250 | 248 |
+| trim code found at 27 C, 1.8 V | 40 | 58 | 23 |
 
 The core (I(M4), the ramp's reference current) over 0..85 C at the three corners, from the
 coretemp bench (`signoff sim signoff/lakra.toml coretemp --corner C`, commit aaa5610, core
@@ -137,12 +156,33 @@ array extracted): spread 0.58 / 0.55 / 0.60 %.
 
 ![I(M4) against temperature](docs/plots/core_temp.png)
 
-The drawn array (layout/lakra_core_array.tcl; 86.6 x 331.7 um, 28,707 um2): the RC chains on
-the left, and beside them, bottom to top, the MOS row (M4 at the centre of M7/M8, with M8C,
-M4R and MVBP beside it, dummies at both ends), the 3x3 PNP array, R1, the R_X/R3 chains, RG and
-the MIM capacitors CXF and CA; metal4 buses with the ports below.
+The drawn leaves (`make layout`; areas from signoff's LVS check, CI6; in all 69,900 um2,
+0.070 mm2, of the macro's 0.15 mm2 limit, with the core's TIA and bias leaves still to draw):
+
+| leaf | script | size (um) | area (um2) | matching |
+|---|---|---|---|---|
+| lakra_core_array | layout/lakra_core_array.tcl | 86.6 x 331.7 | 28,707 | M4 at the centre of M7/M8 (ABBA), dummies; 3x3 PNP, Q1 central; interleaved resistor chains |
+| lakra_out | layout/lakra_out.tcl | 164.3 x 97.8 | 16,056 | 259 units in one array with a dummy ring, input and output units interleaved, each trim group point-symmetric about the centre; C_R and C_F as MIM blocks over the array |
+| lakra_amp | layout/lakra_amp.tcl | 159.3 x 99.9 | 15,914 | lvt pair ABBA in two mirrored rows, mirror ABBA, dummies; MD in one row; the 15 MIM tiles over the devices |
+| lakra_cmp | layout/lakra_cmp.tcl | 62.1 x 148.8 | 9,237 | input pair common-centroid in two stacks with dummies |
+
+The core's array: the RC chains on the left, and beside them, bottom to top, the MOS row (M4
+at the centre of M7/M8, with M8C, M4R and MVBP beside it, dummies at both ends), the 3x3 PNP
+array, R1, the R_X/R3 chains, RG and the MIM capacitors CXF and CA; metal4 buses with the
+ports below.
 
 ![layout of lakra_core_array](docs/plots/core_layout.png)
+
+The output stage (drawn without metal3 and metal4, so the unit array under C_R and C_F
+shows; R_F on the right, the trim and reset inverters below):
+
+![layout of lakra_out](docs/plots/out_layout.png)
+
+The amplifier (without metal3 and metal4: the MIM tiles' area is the cell's; RI on the left)
+and the comparator (its 130 um load resistors set its height):
+
+![layout of lakra_amp](docs/plots/amp_layout.png)
+![layout of lakra_cmp](docs/plots/cmp_layout.png)
 
 Operating point with RAMP held at 0.85 V, the top of the range (`signoff sim signoff/lakra.toml
 headroom --corner C`, commit aaa5610, before power-down, core array extracted; M4R's V_DS -
@@ -157,29 +197,38 @@ V_dsat on the netlists of 91d8abe: 0.126 / 0.119 / 0.138 V, docs/review.md, S4):
 | output unit V_SD, source / cascode (V) | 0.299 / 0.651 | 0.280 / 0.490 | 0.331 / 0.799 |
 | I(RAMP) at 0.85 V against 0.4 V | -0.016 % | -0.018 % | -0.014 % |
 
-CI2 (`bash .ci/run` on a clean clone of 91d8abe, empty HOME, 8 cores): `make test` and
-`make conv-tt` passed; SIGNOFF PASS on signoff/core.toml; SIGNOFF OPEN on
-signoff/crossings.toml (only psrr_min_crossings, listed in signoff/pending); signoff/lakra.toml
-failed on model_agreement and inl_model at ss_cold only, where the comparator's noise deck
-gave no figure (docs/notes.md), and was stopped in its fault run. Commit a49f15e mends that
-deck. CI3, the same on a clean clone of a49f15e: exit 0; SIGNOFF PASS on signoff/core.toml,
-SIGNOFF OPEN on signoff/crossings.toml and signoff/lakra.toml, each open only on psrr_min
-(listed in signoff/pending); 33 of 34 rows of lakra.toml met, five planted faults caught (the Z
-switch among them). 28.7 minutes wall, 141.6 CPU minutes (user plus sys), a configuration:
+CI6 (`bash .ci/run` on a clean clone of 872c411, empty HOME, 8 cores): exit 0. `make test`
+and `make conv-tt` passed; SIGNOFF PASS on signoff/core.toml, out.toml, amp.toml and
+cmp.toml (DRC, LVS, their rows, each planted layout fault caught by LVS); SIGNOFF OPEN on
+signoff/crossings.toml and signoff/lakra.toml, each open only on psrr_min (listed in
+signoff/pending); 33 of 34 rows of lakra.toml met; the five planted faults of lakra.toml
+caught. lakra.toml runs on every core, the other configurations and the main job beside it at
+a lower priority. 27 minutes wall; 186.7 CPU minutes (user plus sys) for everything CI ran,
+**over the 160 CPU minutes aimed at** (signoff/pending, ci:cpu_minutes):
 
-| configuration | wall (min) | CPU (min) |
+| run | wall (min) | CPU (min) |
 |---|---|---|
-| core | 0.6 | 1.5 |
-| crossings | 5.4 | 34.2 |
-| lakra | 17.9 | 101.1 |
+| lakra | 26.7 | 125.7 |
+| crossings | 7.8 | 43.3 |
+| conv-tt (the main job) | 18.0 | 8.4 |
+| amp | 11.6 | 3.5 |
+| core | 0.8 | 1.8 |
+| cmp | 2.8 | 1.6 |
+| out | 0.7 | 1.5 |
 
-Before power-down
-(commit b7200b0, 2026-12-24): 22.8 minutes wall, 128.0 CPU minutes, SIGNOFF PASS on all three.
+(Wall times overlap; the smaller configurations wait at a lower priority while lakra.toml
+fills the cores.) With only the core's array drawn, CI3 took 28.7 minutes and 141.6 CPU
+minutes. The extracted leaves make every whole-channel transient slower; the conversions with
+the controller most: the main job alone (conv at tt) took 7.6 CPU minutes, by hand on the
+netlists of 4f0e926.
+The same channel took 216 CPU minutes in a run on 9ec9538; KLU (ngspice's solver for large
+sparse circuits) and slopes read with 20 ns steps brought that to 186.7. The trim DAC bench as
+one transient had already saved about 20 (nine CPU minutes a corner before; docs/notes.md).
 
 Open items: **signoff/pending**, which CI prints: the lowest supply rejection between 10 Hz and
-1 MHz (psrr_min, S2 of the design review; docs/attempts/psrr_min.md). Design failures
-met on the way, with cause and fix: docs/notes.md. The design reviews' findings and the runs
-that show them handled: docs/review.md.
+1 MHz (psrr_min, S2 of the design review; docs/attempts/psrr_min.md) and CI's CPU time.
+Design failures met on the way, with cause and fix: docs/notes.md. The design reviews'
+findings and the runs that show them handled: docs/review.md.
 
 ## Two commands
 
@@ -202,39 +251,45 @@ every configuration in signoff/ and prints signoff/pending.
 
 The project needs the `signoff` command (this machine's sign-off tool): `signoff run
 signoff/lakra.toml` runs every bench at the three corners and holds each figure to the
-specification's locked limits (signoff/lakra.limits.toml); signoff/crossings.toml and
-signoff/core.toml hold the crossings and the drawn array. Its last line is the verdict, and
+specification's locked limits (signoff/lakra.limits.toml); signoff/crossings.toml holds the
+crossings, and signoff/core.toml, out.toml, amp.toml and cmp.toml each drawn leaf alone (DRC,
+LVS, a planted layout fault, one row on the extracted leaf). Its last line is the verdict, and
 only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is listed in
 signoff/pending, which CI prints.
 
 ## Layout of the project
 
 - spice/: one block a file and the channel lakra.spice. The reference core is three leaves,
-  joined in lakra_core.spice (whose header holds the core's derivation):
-  lakra_core_array, the **drawn** leaf (the PNP array, the matched resistor chains, the MOS
-  row with M4, M7/M8 and their copies, the caps CA and CXF), whose layout signoff extracts and
-  simulates in every bench; lakra_core_tia and lakra_core_bias, **schematic** leaves (the TIA's
-  cascodes, load and gain stage, the second loop's comparison and follower; the PMOS sources,
-  biases and start-up). lakra_amp, lakra_cmp and lakra_out are schematic leaves;
-  lakra_out.spice is typed out by spice/gen_lakra_out.py (the hand-written source); the others
-  are hand-written.
-- layout/: lakra_core_array.tcl, one Magic batch script that draws the array from the kit's
-  device generators at explicit coordinates (`make layout` writes build/layout/; no GDS is
-  committed).
+  joined in lakra_core.spice (whose header holds the core's derivation): lakra_core_array, a
+  **drawn** leaf (the PNP array, the matched resistor chains, the MOS row with M4, M7/M8 and
+  their copies, the caps CA and CXF); lakra_core_tia and lakra_core_bias, **schematic** leaves
+  (the TIA's cascodes, load and gain stage, the second loop's comparison and follower; the PMOS
+  sources, biases and start-up). lakra_out, lakra_amp and lakra_cmp are **drawn** leaves.
+  signoff extracts every drawn leaf's layout and simulates it in every bench of lakra.toml and
+  crossings.toml. lakra_out.spice is typed out by spice/gen_lakra_out.py (the hand-written
+  source); the others are hand-written. Each file keeps short reasons beside its devices; the
+  derivations of the output stage, the amplifier and the comparator are in docs/design.md.
+- layout/: one Magic batch script a drawn leaf (lakra_core_array.tcl, lakra_out.tcl,
+  lakra_amp.tcl, lakra_cmp.tcl), each drawing from the kit's device generators at explicit
+  coordinates, no router; leaf.tcl holds the helpers they share. `make layout` writes
+  build/layout/ (no GDS is committed); `make plots-layout` draws their plots.
 - model/: lakra.py, the channel's error model (one function an error term, numpy); its bench
   benches/model.py fits it from block runs at the corner and compares it with the transistors.
 - rtl/: the controller lakra_ctrl.sv, its d_cosim wrapper lakra_cosim.sv, and its benches.
 - benches/: ngspice decks and the command benches (trim, conv, ripple: Python driving one
   ngspice session; logic: Verilator and Icarus).
 - signoff/: lakra.toml (the channel at the locked corners), crossings.toml (the channel at the
-  crossings), core.toml (the drawn array alone: DRC, LVS, psrr_10k_core), the locked
-  lakra.limits.toml, pending.
+  crossings), one configuration a drawn leaf with DRC, LVS, a planted layout fault and one row
+  on that leaf extracted, the other leaves schematic: core.toml (the array: psrr_10k_core),
+  out.toml (the output stage: slope_untrimmed_drawn), amp.toml (the amplifier: pm_amp_drawn),
+  cmp.toml (the comparator: cmp_offset_drawn); the locked lakra.limits.toml, pending.
 - tests/: pytest of the measurement code; cases/ (project-written inputs), faults/ (planted
   faults, each a patch that signoff applies to a copy).
 - docs/: datasheet.md (pins, operation, every row at every corner and crossing with its run
-  and source, the model, the main curves), notes.md (design failures, cause and fix), review.md (the design reviews' findings
-  and the runs that show them handled), attempts/ (rows missed after attempts), plots/
-  (each PNG made by the plot_*.py beside it from bench run folders, named in its docstring;
-  core_layout.png from plot_layout.py, which reads the built GDS).
+  and source, the model, the main curves), design.md (the blocks' derivations), notes.md
+  (design failures, cause and fix), review.md (the design reviews' findings and the runs that
+  show them handled), attempts/ (rows missed after attempts), plots/ (each PNG made by the
+  plot_*.py beside it from bench run folders, named in its docstring; the leaves' layout
+  plots from plot_layout.py, which reads the built GDS).
 - flow/: the controller through the stock OpenROAD flow, timed at slow and fast corners.
 - `make sigma200`: the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI).

@@ -11,23 +11,26 @@ ramp-mirror ratio on static pins) holds the gain within 2 % from 0 to 85 C over 
 
 **Sources of the figures.** Each figure names the run that made it and says where it comes
 from:
-- **extracted**: the reference core's matched array (lakra_core_array) is extracted from its
-  drawn layout, and every other leaf is simulated from its schematic;
+- **extracted**: the drawn leaves (the reference core's matched array lakra_core_array, the
+  output stage lakra_out, the amplifier lakra_amp and the comparator lakra_cmp) are extracted
+  from their layouts (capacitance only), and the core's two other leaves (lakra_core_tia,
+  lakra_core_bias) are simulated from their schematics (signoff's own tables call such a mixed
+  run "schematic"; its logs name the extracted leaves);
+- **core extracted**: only the core's matched array is extracted, every other leaf simulated
+  from its schematic (the runs before the three leaves were drawn);
 - **schematic**: every leaf is simulated from its schematic;
 - **model**: the error model (model/lakra.py) is evaluated with parameters that its bench
   fitted at the corner.
 
-The runs, all of 2026-12-24:
+The runs:
 
 | run | command | commit | source |
 |---|---|---|---|
-| F1 | `signoff run signoff/lakra.toml` | aaa5610 | extracted |
-| X1 | `signoff run signoff/crossings.toml` | aaa5610 | extracted |
-| K1 | `signoff run signoff/core.toml` | aaa5610 | extracted (the array alone, with the core's other leaves) |
+| CI6 | `bash .ci/run` on a clean clone with an empty HOME (2026-12-25): `signoff run` on every configuration in signoff/ | 872c411 | extracted; signoff/amp.toml, cmp.toml, out.toml: that leaf extracted alone, the other leaves schematic; signoff/core.toml: the array alone extracted |
+| CI2 | the same (2026-12-25) | 91d8abe | core extracted |
 | S200 | `make sigma200` (200 mismatch samples at tt) | aaa5610 | schematic |
-| M3 | `signoff sim signoff/lakra.toml model --corner tt,ss_cold,ff_hot` | 6bb815b | **model**, fitted on extracted block runs; its agreement is the model against the extracted channel |
-| C2 | `bash .ci/run` on a clean clone (every configuration, SIGNOFF PASS); it made every figure of F1, X1, K1 and M3 again, equal | 945c6fe | as F1, X1, K1, M3 |
-| P1 | `signoff sim signoff/lakra.toml BENCH --corner tt,ss_cold,ff_hot` for the curves below (coretemp, trim, psrr, startup; trimdac) | bab76d0 (trimdac: 1546c02, same sources) | extracted |
+| M3 | `signoff sim signoff/lakra.toml model --corner tt,ss_cold,ff_hot` (2026-12-24) | 6bb815b | **model**, fitted on core-extracted block runs |
+| P1 | `signoff sim signoff/lakra.toml BENCH --corner tt,ss_cold,ff_hot` for the curves below (coretemp, trim, psrr, startup; trimdac) (2026-12-24) | bab76d0 (trimdac: 1546c02) | core extracted |
 
 Corners (the specification's): **tt** 1.8 V, 27 C, typical devices; **ss_cold** slow devices,
 1.62 V, 0 C, resistors and capacitors high; **ff_hot** fast devices, 1.98 V, 85 C, resistors
@@ -41,7 +44,7 @@ The analog channel (spice/lakra.spice, subcircuit lakra):
 
 | pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V; 69 uA at tt (F1) |
+| VDD, VSS | supply | 1.62 to 1.98 V; 69 uA at tt (CI6) |
 | EN | input | 1.8 V CMOS from lakra_ctrl's en: high on; low turns every branch off (power-down, below) |
 | VIN | input | the voltage converted, 0 to 0.8 V; drive it from at most 1 kohm (the benches' source) |
 | RST | input | high: the ramp capacitor is shorted; its fall starts a ramp (from lakra_ctrl's ramp_rst) |
@@ -94,50 +97,59 @@ time).
 
 Start-up: the core starts by itself from a supply ramp of 1 us to 1 ms; allow 100 us after the
 supply settles before the first conversion (longest start-up over corners and crossings:
-79.5 us, F1).
+80.0 us, CI6).
 
 ## Figures at the corners
 
-Every row of the specification, then the project's own rows (F1 unless named; extracted
-unless named).
+Every row of the specification, then the project's own rows (CI6, extracted, unless named).
 
 | row | limit | tt | ss_cold | ff_hot | run, source |
 |---|---|---|---|---|---|
-| slope_untrimmed: code-32 slope (V/us) | 0.125..0.1875 | 0.1546 | 0.1354 | 0.1793 | F1 |
-| slope_trimmed_drift: 0..85 C x 1.62..1.98 V | at most 2 % | 0.64 % | 0.68 % | 0.67 % | F1 |
-| slope_sigma: 30 mismatch samples, before trim | at most 3 % | 1.43 % | | | F1 |
-| slope sigma: 200 samples (design budget) | at most 2 % | 1.49 % | | | S200, schematic |
-| code_mid_tt: 0.4 V after trim | 124..132 | 128 | | | F1 |
-| code_mid_corners | 120..136 | 128 | 127 | 128 | F1 |
-| span_tt: code(0.6 V) - code(0.2 V) | 126..130 | 128 | | | F1 |
-| span_corners | 124..132 | 128 | 127 | 128 | F1 |
-| ripple_mid: 20 mV at 1 MHz on VDD through 1 ohm | at most 1 LSB | 0.129 | 0.080 | 0.066 | F1 |
-| supply_current | at most 140 uA | 69.0 uA | | | F1 |
-| psrr_10k: VREF's supply rejection at 10 kHz | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | F1 |
-| psrr_1m (stretch) | at least 25 dB | 55.5 dB | 43.1 dB | 55.1 dB | F1 |
-| pm_core: the core's TIA loop | at least 45 deg | 61.5 | 63.4 | 60.4 | F1 |
-| pm_amp: the amplifier's loop | at least 45 deg | 63.4 | 64.1 | 61.0 | F1 |
-| startup_vref: slow (1 ms) against fast start | within 1 % | 5e-5 % | 5e-5 % | 5e-5 % | F1 |
-| startup_time | at most 100 us | 45.7 us | 79.5 us | 37.9 us | F1 |
-| trim_range | at least 25 % | 25.099 % | 25.097 % | 25.100 % | F1 |
-| trim_step (largest) | at most 0.8 % | 0.797 % | 0.797 % | 0.797 % | F1 |
-| trim_step_positive (smallest) | at least 0 | 0.796 % | 0.796 % | 0.796 % | F1 |
-| cmp_offset: trip error at 0.15625 V/us, delay included (reported) | - | 1.42 mV | 1.48 mV | 1.42 mV | F1 |
-| cmp_offset_sigma, 30 samples (reported) | - | 2.86 mV | | | F1 |
-| cmp_noise: **an estimate** from .noise at the trip point (reported) | - | 52.2 uV | 37.6 uV | 72.2 uV | F1 |
-| model_agreement: model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | 0 | 1 | 1 | M3, model against extracted |
-| inl: over 256 codes at the trim code (stretch) | at most 0.5 LSB | 0.063 | 0.053 | 0.125 | M3, model |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | F1 (digital simulation) |
-| flow_setup, flow_hold (slow and fast cell corners, 5 % derate) | at least 0 | 13.57 ns, 0.087 ns | | | F1 (flow) |
-| flow_violations | 0 | 0 | | | F1 (flow) |
-| own: code_zero (0 V) | at most 8 | 0 | 0 | 0 | F1 |
-| own: code_top (0.78 V) | 241.6..257.6 | 250 | 248 | 249 | F1 |
-| own: psrr_dc, VREF over 1.62..1.98 V | at least 51 dB | 58.4 dB | 57.0 dB | 56.6 dB | F1 |
-| own: pm_core2, the core's second loop | at least 45 deg | 54.7 | 56.5 | 54.6 | F1 |
-| own: ripple_at_trim | within 3 % | -0.25 % | +0.43 % | +0.22 % | F1 |
-| own: inl_model, the model's INL held as a bar | at most 0.5 LSB | 0.063 | 0.053 | 0.125 | M3, model |
-| own: psrr_10k_core, the drawn array with the core's leaves | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | K1 |
-| own: DRC, LVS of the drawn array | clean, match | clean, match | | | K1 |
+| code_mid_tt: 0.4 V after trim | 124..132 | 128 |  |  | CI6 |
+| code_mid_corners | 120..136 | 128 | 128 | 127 | CI6 |
+| span_tt: code(0.6 V) - code(0.2 V) | 126..130 | 128 |  |  | CI6 |
+| span_corners | 124..132 | 128 | 128 | 127 | CI6 |
+| code_zero (own): 0 V | at most 8 | 0 | 0 | 0 | CI6 |
+| code_top (own): 0.78 V | 241.6..257.6 | 249 | 250 | 248 | CI6 |
+| slope_untrimmed, code 32 (V/us) | 0.125..0.1875 | 0.1471 | 0.1296 | 0.1692 | CI6 |
+| slope_sigma, 30 mismatch samples | sigma/mean at most 3 % | 1.13 % |  |  | CI6 |
+| slope_trimmed_drift, 0..85 C x 1.62..1.98 V | at most 2 % | 0.69 % | 0.65 % | 0.75 % | CI6 |
+| trim_range (mirror ratio) | at least 25 % | 25.099 % | 25.097 % | 25.099 % | CI6 |
+| trim_step (largest; mirror ratio) | at most 0.8 % | 0.797 % | 0.798 % | 0.798 % | CI6 |
+| trim_step_positive (smallest) | at least 0 | 0.795 % | 0.796 % | 0.795 % | CI6 |
+| ripple_mid, 20 mV at 1 MHz on VDD | at most 1 LSB | 0.113 | 0.117 | 0.128 | CI6 |
+| ripple_at_trim (own): slope at the trimmed code | within 3 % | +0.08 % | +0.02 % | +0.48 % | CI6 |
+| supply_current | at most 140 uA | 69.0 uA |  |  | CI6 |
+| psrr_dc (own): VREF over 1.62..1.98 V, a slow supply transient | at least 51 dB | 58.4 dB | 57.0 dB | 56.6 dB | CI6 |
+| psrr_min (own): lowest rejection, 10 Hz..1 MHz | at least 40 dB | 37.7 dB | 36.6 dB | 37.9 dB | CI6 |
+| psrr_10k | at least 40 dB | 50.8 dB | 47.7 dB | 52.2 dB | CI6 |
+| psrr_1m (stretch) | at least 25 dB | 55.4 dB | 43.1 dB | 55.2 dB | CI6 |
+| psrr_10k_core (own, core.toml): the drawn array with the core's other leaves as schematics | at least 40 dB | 50.8 dB | 47.8 dB | 52.2 dB | CI6 |
+| pm_core: the core's TIA loop | at least 45 deg | 61.2 | 63.3 | 60.0 | CI6 |
+| pm_core2 (own): the core's second loop | at least 45 deg | 54.7 | 56.5 | 54.6 | CI6 |
+| pm_amp: the amplifier's loop | at least 45 deg | 60.6 | 60.7 | 59.1 | CI6 |
+| pm_amp_drawn (own, amp.toml): the drawn amplifier, other leaves schematic | at least 45 deg | 61.5 | 61.8 | 59.7 | CI6 |
+| startup_vref | within 1 % | 6e-05 % | 6e-05 % | 1e-05 % | CI6 |
+| startup_time | at most 100 us | 45.8 us | 80.0 us | 38.3 us | CI6 |
+| idd_pd (own): VDD current, EN low | at most 1 uA (target 0.1 at tt) | 0.0046 uA | 0.0044 uA | 0.0067 uA | CI6 |
+| wake_time (own): EN's rise to ready | at most 200 us | 200 us | 200 us | 200 us | CI6 |
+| wake_slope (own): first ramp after the wake against a settled one | within 0.4 % | 0.000 % | -0.000 % | -0.000 % | CI6 |
+| wake_vref_shift (own): VREF after the wake against the EN-high operating point | within 0.3 mV | -0.0005 mV | -0.0005 mV | -0.0001 mV | CI6 |
+| cmp_offset (reported): trip error at the ramp's slope, delay in it | - | 2.58 mV | 2.68 mV | 2.56 mV | CI6 |
+| cmp_offset_drawn (own, cmp.toml): the drawn comparator, within 1 LSB | within 3.125 mV | 2.58 mV | 2.68 mV | 2.56 mV | CI6 |
+| cmp_offset_sigma, 30 samples (reported) | - | 2.68 mV |  |  | CI6 |
+| cmp_noise, .noise estimate (reported) | - | 17.1 uV | 13.8 uV | 26.2 uV | CI6 |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI6 (digital simulation) |
+| flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.48 ns, 0.086 ns |  |  | CI6 (flow) |
+| flow_violations | 0 | 0 |  |  | CI6 (flow) |
+| slope_untrimmed_drawn (own, out.toml): the drawn output stage, other leaves schematic (V/us) | 0.125..0.1875 | 0.1473 | 0.1297 | 0.1695 | CI6 |
+| model_agreement: the model's code of 0.4 V at code 32 against the transistors' | at most 1 LSB | 0 | 0 | 0 | CI6, model against extracted |
+| trip time, model minus transistors (reported) | - | -0.40 LSB | -0.35 LSB | -0.36 LSB | CI6, model against extracted |
+| inl (stretch), over 256 codes at the trim code, from the model | at most 0.5 LSB | 0.294 | 0.192 | 0.260 | CI6, model |
+| inl_model (own): the same, held as a bar | at most 0.5 LSB | 0.294 | 0.192 | 0.260 | CI6, model |
+| noise of one conversion, an estimate (reported) | - | 0.039 LSB | 0.037 LSB | 0.043 LSB | CI6, model |
+| DRC, LVS of the four drawn leaves (core, out, amp, cmp configurations) | clean, match | clean, match |  |  | CI6 |
+| DRC, LVS of the four drawn leaves (core, out, amp, cmp configurations) | clean, match | clean, match | | | CI6 |
 
 ## Power-down
 
@@ -174,7 +186,7 @@ start before ready is ignored; 2026-12-25, netlists of 91d8abe, core array extra
 of the same run 129 (row within 1: met). 35.8 CPU minutes. An earlier run of the same deck
 with 200 ns steps read 131 against 129, a step-size artefact (docs/notes.md).
 
-## Figures at the crossings (X1, extracted)
+## Figures at the crossings (CI6, extracted)
 
 At the crossings the project runs the conversion, the ramp, the three loops and the start-up
 (signoff/crossings.toml, its own rows); the specification's other rows are judged at the three
@@ -182,15 +194,19 @@ corners above only. The comparator's bench also ran there once (schematic; READM
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_cold_lv_rclow | ff_hot_lv_rchigh |
 |---|---|---|---|---|---|
-| code-32 slope inside the trim's reach (V/us) | 0.1254..0.2094 | 0.1524 | 0.1583 | 0.1718 | 0.1411 |
-| 0.4 V after trim | 120..136 | 127 | 128 | 127 | 128 |
-| span | 124..132 | 127 | 127 | 127 | 128 |
-| trim code (27 C, 1.8 V) | - | 36 | 31 | 21 | 46 |
-| amplifier's loop (deg) | at least 45 | 62.8 | 63.6 | 60.5 | 65.1 |
-| core's TIA loop (deg) | at least 45 | 61.4 | 63.0 | 59.9 | 64.8 |
-| core's second loop (deg) | at least 45 | 57.2 | 53.9 | 59.3 | 53.6 |
-| start-up, slow against fast | within 1 % | 2e-5 % | 6e-5 % | 5e-5 % | 1e-5 % |
-| start-up time | at most 100 us | 37.3 us | 61.5 us | 75.2 us | 59.2 us |
+| slope_reach: code-32 slope (V/us) | 0.1254..0.2094 | 0.1451 | 0.1502 | 0.1625 | 0.1347 |
+| code_mid_crossings: 0.4 V after trim | 120..136 | 127 | 128 | 127 | 128 |
+| span_crossings | 124..132 | 126 | 128 | 127 | 128 |
+| pm_amp_crossings (deg) | at least 45 | 59.8 | 61.2 | 58.1 | 62.3 |
+| pm_core_crossings (deg) | at least 45 | 61.2 | 62.8 | 59.6 | 64.6 |
+| pm_core2_crossings (deg) | at least 45 | 57.2 | 54.0 | 59.3 | 53.6 |
+| startup_vref_crossings | within 1 % | 3e-05 % | 1e-05 % | 3e-05 % | 4e-05 % |
+| startup_time_crossings | at most 100 us | 37.4 us | 61.9 us | 75.0 us | 59.1 us |
+| psrr_min_crossings: lowest rejection, 10 Hz..1 MHz | at least 40 dB | 38.4 dB | 35.3 dB | 34.6 dB | 36.5 dB |
+| idd_pd_crossings: VDD current, EN low | at most 1 uA | 0.0044 uA | 0.0067 uA | 0.0042 uA | 0.0069 uA |
+| wake_slope_crossings | within 0.4 % | -0.000 % | 0.000 % | 0.000 % | -0.003 % |
+| wake_vref_shift_crossings | within 0.3 mV | -0.0003 mV | 0.0000 mV | 0.0003 mV | 0.0004 mV |
+| trim code found at 27 C, 1.8 V | - | 43 | 37 | 28 | 53 |
 
 ## The error model
 
@@ -203,32 +219,33 @@ runs at the corner and compares its mid-scale code with the transistors'. The co
     C_R dv/dt = I_R(v) = m I_ZTC (94 + code) / 100 (1 - lam v),  v(0) = v_ped
 
 plus the ramp's measured bend (shape only), the trim's choice at 27 C, 1.8 V, the slope's
-drift from I_ZTC(T, V), and a noise estimate. Parameters and results at each corner (M3,
-model; the parameters come from the corner's block runs: the core alone, the channel with
+drift from I_ZTC(T, V), and a noise estimate. Parameters and results at each corner (CI6,
+model; the parameters come from the corner's extracted block runs: the core alone, the channel with
 RAMP held, the comparator alone, the ramp's transient, the controller's conversion):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | I_ZTC at the corner (nA; core alone) | 2032.7 | 1994.3 | 2090.0 |
-| capacitance on RAMP (pF; .ac with RAMP held) | 16.52 | 18.51 | 14.64 |
-| mirror ratio error m - 1 (%) | +0.010 | +0.008 | +0.010 |
-| lam, the current's fall per volt of RAMP (/V) | 3.2e-4 | 3.5e-4 | 2.8e-4 |
-| pedestal v_ped (mV) | -0.17 | +0.04 | -0.37 |
-| comparator static offset at 0.4 V (mV) | 0.149 | 0.129 | 0.143 |
-| comparator delay at 0.4 V (ns) | 7.77 | 8.83 | 7.81 |
+| capacitance on RAMP (pF; .ac with RAMP held) | 17.34 | 19.32 | 15.50 |
+| mirror ratio error m - 1 (%) | +0.010 | +0.009 | +0.009 |
+| lam, the current's fall per volt of RAMP (/V) | 3.2e-04 | 3.5e-04 | 2.8e-04 |
+| pedestal v_ped (mV) | -0.14 | +0.10 | -0.34 |
+| comparator static offset at 0.4 V (mV) | 0.219 | 0.259 | 0.205 |
+| comparator delay at 0.4 V (ns) | 15.04 | 15.31 | 14.94 |
 | RST's delay from its clock edge, d_rst (ns) | 2.15 | 2.15 | 2.15 |
-| code-32 slope (V/us) | 0.1550 | 0.1357 | 0.1799 |
-| code of 0.4 V at code 32: model / transistors | 129 / 129 | 147 / 148 | 111 / 112 |
-| model_agreement (LSB) | 0 | 1 | 1 |
-| trip time, model minus transistors (LSB) | -0.17 | -0.12 | -0.28 |
-| trim code at 27 C, 1.8 V: model / conv bench (F1) | 33 / 33 | 51 / 52 | 16 / 16 |
+| code-32 slope (V/us) | 0.1477 | 0.1300 | 0.1699 |
+| code of 0.4 V at code 32: model / transistors | 136 / 136 | 154 / 154 | 118 / 118 |
+| model_agreement (LSB) | 0 | 0 | 0 |
+| trip time, model minus transistors (LSB) | -0.40 | -0.35 | -0.36 |
+| trim code at 27 C, 1.8 V: model / conv bench | 39 / 40 | 58 / 58 | 22 / 23 |
 | trimmed slope's drift over 0..85 C x 1.62..1.98 V from I_ZTC (%) | 0.66 | 0.72 | 0.60 |
-| INL over 256 codes at the trim code (LSB) | 0.063 | 0.053 | 0.125 |
-| noise of one conversion, an estimate (LSB rms) | 0.042 | 0.038 | 0.048 |
+| INL over 256 codes at the trim code (LSB) | 0.294 | 0.192 | 0.260 |
+| noise of one conversion, an estimate (LSB rms) | 0.039 | 0.037 | 0.043 |
 
 The model's drift (I_ZTC alone) sits near the trim bench's, which measures the whole channel:
-0.64 / 0.68 / 0.67 % (F1). Where the model and the transistors differ by a code, the trip
-times differ by 0.12 and 0.28 LSB: the two codes straddle a clock edge.
+0.69 / 0.65 / 0.75 % (CI6). The model's trip time runs 0.35 to 0.40 LSB early against the
+transistors' at every corner (CI6), without changing a code there; it was 0.12 to 0.28 LSB
+with only the core's array drawn (M3).
 
 The noise figure is **an estimate**: the comparator's .noise at its trip point, C_R's kT/C and
 the output units' gate-line kT/C, added in quadrature (ngspice's transient devices are
@@ -263,16 +280,40 @@ about 1.2 % (tt) and 1.6 % (ff_hot) on the way up before it settles.
 
 ![start-up](plots/startup.png)
 
-The drawn reference-core array (layout/lakra_core_array.tcl; 86.6 x 331.7 um, 28,707 um2;
-DRC clean, LVS match, K1):
+## Layout
 
-![layout](plots/core_layout.png)
+Four leaves are drawn (Magic batch scripts in layout/, the kit's device generators, explicit
+coordinates); DRC clean and LVS match in each leaf's own configuration (CI6). Areas from
+signoff's LVS check:
+
+| leaf | size (um) | area (um2) |
+|---|---|---|
+| lakra_core_array (the core's matched devices) | 86.6 x 331.7 | 28,707 |
+| lakra_out (output stage) | 164.3 x 97.8 | 16,056 |
+| lakra_amp (amplifier) | 159.3 x 99.9 | 15,914 |
+| lakra_cmp (comparator) | 62.1 x 148.8 | 9,237 |
+| drawn so far | | 69,914 |
+
+The core's array; the output stage and the amplifier without metal3 and metal4 (their MIM
+tiles cover the devices); the comparator:
+
+![layout of lakra_core_array](plots/core_layout.png)
+![layout of lakra_out](plots/out_layout.png)
+![layout of lakra_amp](plots/amp_layout.png)
+![layout of lakra_cmp](plots/cmp_layout.png)
 
 ## What is not covered
 
-- The channel's other leaves (amplifier, output stage, comparator, the core's TIA and bias
-  leaves) are simulated from their schematics with estimated wire loads; only the core's
-  matched array is drawn.
-- Mismatch: 30 samples in CI (slope, comparator offset) and 200 outside it (slope, S200); the
-  model bench runs at nominal devices only.
-- Antenna and density rules are not run on the drawn array.
+- The core's TIA and bias leaves (lakra_core_tia, lakra_core_bias) are simulated from their
+  schematics; the leaves are not yet joined into one drawn macro, so the wiring between them
+  is the channel's wire-load estimates (spice/lakra.spice).
+- The trim's rows judge the mirror ratio (the plan's trim DAC bench, DC currents). With the
+  output stage extracted the capacitance on RAMP moves with the code, so the slope's own steps
+  differ: at tt the largest slope step is 0.86 % (31 to 32) and the slope's range 24.96 %
+  (by hand, docs/review.md, D7); no row judges them.
+- MIM capacitance: Magic's rules add about 4.4 % to every MIM tile (docs/review.md, D4); the
+  extracted figures carry it.
+- Mismatch: 30 samples in CI (slope, comparator offset) and 200 outside it (slope, S200,
+  schematic); the model bench runs at nominal devices only.
+- Antenna and density rules are not run on the drawn leaves.
+- CI's CPU time is over its aim (signoff/pending).

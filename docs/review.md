@@ -140,3 +140,36 @@ netlists of 91d8abe otherwise).
 | V2 | Without the switches the off current decays instead of being cut | Recorded: RV at ss_cold, mean 3.1 uA from 5 to 15 us after EN falls and 0.31 uA from 15 to 35 us (0.69 and 0.06 uA with the switches); 138 pC over 200 us against 45 pC, beside the wake's 14 nC | No row judges it; the datasheet states it |
 | V3 | The wake deck starts only from the DC floor; a real sleep leaves VG between | RV's short sleeps (W6) | W6's row |
 | V4 | The operating point at ss, 0 C stays marginal | The configurations give ngspice's fallback 300 us (optran), so a fallback ends on, not mid-start | CI2's trimdac at ss_cold needs true gmin stepping at each code, as before the switches; the comparator's noise bench at ss_cold fell back and gave no figure (its DC-only feedback cannot settle in a transient): a reported row with no limit, **not measured** at ss_cold |
+
+## Review of the drawn output stage, amplifier and comparator
+
+Findings met while drawing lakra_out, lakra_amp and lakra_cmp (D1 to D6, D11 to D13, from the
+extractions and runs of the drawing itself) and the finds of a fresh fault hunt on the three drawn leaves
+(D7 to D10: one reviewer with the specification, the plan, the scripts, the schematics and the
+extracted netlists; hand estimates from the extracted capacitances, no simulation). No limit
+was eased.
+
+**Runs.** CI6: `bash .ci/run` on a clean clone of commit 872c411 with an empty HOME
+(2026-12-25; every leaf but the core's TIA and bias leaves extracted). EX: `signoff extract
+signoff/out.toml lakra_out` (and amp, cmp) on the layouts of 9ec9538, capacitances summed by net
+pair. RS: the ramp deck of `signoff sim signoff/lakra.toml ramp --corner tt` run with the trim
+pins at codes 0, 31, 32 and 63 (output stage extracted; before the shields of 9ec9538 and
+after). HD: the headroom bench at tt by hand. DL: the comparator's extracted tt deck of
+signoff/cmp.toml run again with one net's parasitic capacitors removed at a time. MT: one cap_mim_m3_1 tile extracted alone with the kit's
+Magic rules.
+
+| # | finding (short) | handled by | run and result |
+|---|---|---|---|
+| D1 | The loop bench probed the output diode MD's sixteen fingers by device name; the extracted amplifier renumbers its devices, so every run was void | loopamp reads the amplifier's supply current through a 0 V source (i_amp_ua, MD plus the tail) | signoff/amp.toml in CI6: pm_amp_drawn met at the three corners (datasheet). **Handled** |
+| D2 | The headroom bench probed s_o0, an output unit's source node, by name; the extracted netlist keeps only labelled names | s_o0 labelled in the output stage's layout (one base unit, near the centre) | HD: `signoff sim signoff/lakra.toml headroom --corner tt` on the layouts of 86fa06c printed vsd_src_v 0.299 V, vsd_cas_v 0.651 V (no row judges the bench, so signoff run does not run it). **Handled** |
+| D3 | The trim DAC bench took nine CPU minutes a corner: under signoff's compatibility mode (ngbehavior hsa) every DC sweep point starts afresh and needs gmin stepping | The bench steps the code in one transient, 8 us a code, the current read as a mean near each hold's end (docs/notes.md) | By hand at tt: every code's current within 1.2e-5 of a DC operating point a code; CI6: trimdac at every corner, range_pct 25.099 / 25.097 / 25.099 %, step_max_pct 0.7974 / 0.7975 / 0.7980 %, within 0.0015 % of CI2's DC sweep. **Handled** |
+| D4 | Each MIM tile carries an extra 79 fF (4.4 %) in the extraction: Magic's rules count the top plate's metal4 over the bottom plate's metal3 beside the MIM device, which the kit's model already covers (MT); so C_R, C_F, CI, CC and CIN read about 4.4 % high | Recorded, not corrected: C_R is not re-centred on the extracted slope (silicon would then run fast); every row holds with the extra capacitance in | The untrimmed slope at code 32 fell 4.6 %, 0.1546 / 0.1354 / 0.1793 to 0.147 / 0.130 / 0.170 V/us at tt / ss_cold / ff_hot (CI2 against CI6), inside 0.125..0.1875; the trim codes rose by about 7 codes. **Recorded** |
+| D5 | IZ ran beside RAMP (46.7 fF): 7 nA into the amplifier's input at every ramp, with a settling at the ramp's start; VG carried 319 fF where about 150 fF of wiring was budgeted | A VSS track between IZ and RAMP in every column and in the bus band; VG's lines at minimum width, 4.1 um from VGF's | EX: IZ-RAMP 3.9 fF; VG 312 fF, of which 104 fF is wiring and about 200 fF the 102 units' own gate electrodes (a unit's gate contact strip, about 2 fF a unit); loopamp: VG's pole 7.7 MHz at tt, pm_amp 60.6 deg (CI6). **Handled** (VG's gate part stays: a shorter gate contact would need a new unit) |
+| D6 | The comparator's delay doubled when drawn, 8.1 to 17.3 ns at tt (offset 1.27 to 2.73 mV against the row's 3.125) | E's, G's and F's wiring shortened, the SC pair without dummies, ENB away from E (DL: E costs 0.9 ns a fF, the six preamplifier outputs 0.03 to 0.05 ns a fF on about 135 fF) | CI6: cmp_offset_drawn met at the three corners, delay about 16 ns. **Open**: about 12 ns needs S2 folded into two short stacks and R1 beside S1, a new floorplan |
+| D7 | The capacitance on RAMP moves with the trim code: a trim group's node wiring joins RAMP when the group is steered to it and leaves when dumped, so the slope's steps differ from the mirror ratio's | A VSS track beside RAMP's in every column and a VSS line between G5's and RAMP's in the bus band; the trim groups' lines at minimum width, groups 0..3 under the centre columns | RS at tt, the output stage extracted, before / after the shields: slope step 31 to 32 1.05 / 0.86 % of the centre slope, 47 to 48 0.84 % after, 15 to 16 0.78 % after; slope range (s63 - s0) / (s63 + s0) 25.08 / 24.96 %. The rows judge the mirror ratio (the specification's "ramp-mirror ratio", the plan's trimdac): trim_range 25.10 %, trim_step 0.797 % (CI6), met. **Open**: in slope terms the largest step is 0.86 % and the range 24.96 % at tt; a code-independent capacitance needs one steering pair a unit (each group's node then a unit's own drain), a change of the output stage's topology for the next review |
+| D8 | RAMP couples 2.4 fF to VGF: every reset edge (RAMP falls from the last input) kicks VGF by up to 0.2 mV, decaying over 7 us, so a conversion depends on the one before by up to about 0.2 LSB (estimate) | C_R's tile rows joined on metal3 across their gaps, the column under the blocks' gap moved | EX: 2.14 fF; of it about 2.1 fF is how Magic extracts a MIM top plate over the gates below (28 aF a gate under a tile, with or without a metal3 or metal2 sheet between: MT's scratch cell), which no layout change here removes. **Open**: no bench runs two conversions back to back |
+| D9 | The comparator's output couples 0.17 fF to A3 and 0.013 fF to B3: OUT's rise pushes A3 against the trip | The cmp bench fails a run where OUT makes more than one transition | CI6: cmp at every corner and its 30 samples, one transition each. **Handled** |
+| D10 | The reset switch MRST's charge may make a pedestal near 0.3 LSB at 1.98 V (estimate) | The ramp bench prints pedestal_mv | CI6: pedestal_mv 0.67 / 0.77 / 0.22 mV at tt / ss_cold / ff_hot (0.21 / 0.25 / 0.07 LSB); the conversion rows hold with it. **Recorded** |
+| D11 | The planted faults on the amplifier and the output stage patched their schematics only; with those leaves extracted, a schematic-only patch no longer reaches the simulation and breaks the layout's match | amp_ci_one_tile and out_cascode_bias change the schematic (and the generator) and the layout script alike, and rebuild the leaf | CI6: both caught (pm_amp, inl_model). **Handled** |
+| D12 | The comparator's noise estimate moved with its layout: 56.8 uV at tt on the first drawn comparator (signoff sim cmpnoise, tt, before the delay pass), 17.1 uV on the second, with the same schematic; 51.8 uV on the schematic (CI3) | Not understood: the estimate is .noise at the trip point, divided by a gain of about 129 dB there, and may hang on that operating point more than on the devices | CI6: cmp_noise 17.1 / 13.8 / 26.2 uV (reported, no limit); the model's noise of one conversion uses it. **Open** |
+| D13 | CI's CPU time: 216 CPU minutes with the three leaves extracted (a run on 9ec9538), against 141.6 before and the 160 aimed at; the conversions with the controller are the largest part (the main job alone 7.6 CPU minutes at tt) | KLU in every configuration (SPARSE kept for .noise), slopes read with steps of up to 20 ns (trim, conv's trim search, ramp deck), the ramp deck ends at 6.5 us, the crossings convert 0.2, 0.4 and 0.6 V only; lakra.toml runs beside the other configurations | CI6: 186.7 CPU minutes, 27 minutes wall. **Open** (signoff/pending, ci:cpu_minutes) |
