@@ -22,8 +22,8 @@ Each a `bash .ci/run` on a clean clone with an empty HOME, 2026-12-25, unless na
 1. **The trim DAC bench as one transient** (benches/trimdac.sp; docs/notes.md, "Trim DAC bench
    under signoff's ngspice mode"). Before: nine CPU minutes a corner (CI3, one DC sweep point
    a code, each in gmin stepping). After: about 1.5 to 2 a corner, the currents within 1.2e-5
-   of DC operating points. CI4 (9ec9538, the three leaves drawn): 216 CPU minutes for the configurations, which ran one
-   after another in 43 minutes.
+   of DC operating points. CI4 (9ec9538, the three leaves drawn): 216 CPU minutes for the
+   configurations, which ran one after another in 43 minutes.
 2. **KLU, 20 ns slope steps, a shorter ramp deck; the configurations side by side** (4f0e926,
    872c411): ngspice's KLU solver in every configuration (SPARSE kept in the noise deck: KLU
    breaks .noise), 13 to 35 % less CPU a deck (by hand, the same deck both ways: ramp 21 / 32 s,
