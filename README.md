@@ -217,7 +217,9 @@ a lower priority. 27 minutes wall; 186.7 CPU minutes (user plus sys) for everyth
 | out | 0.7 | 1.5 |
 
 (Wall times overlap; the smaller configurations wait at a lower priority while lakra.toml
-fills the cores.) With only the core's array drawn, CI3 took 28.7 minutes and 141.6 CPU
+fills the cores.) CI7, the same on a clean clone of bc76e9c (whose changes since 872c411 are
+documents and the open list only): exit 0, the same verdicts, 26 minutes wall, 183.5 CPU
+minutes. With only the core's array drawn, CI3 took 28.7 minutes and 141.6 CPU
 minutes. The extracted leaves make every whole-channel transient slower; the conversions with
 the controller most: the main job alone (conv at tt) took 7.6 CPU minutes, by hand on the
 netlists of 4f0e926.
