@@ -609,13 +609,7 @@ foreach {n at} [dict get $out labels] {
 }
 
 # ---------------------------------------------------------------- output
-select top cell
-set bb [box values]
-select clear
-set W [expr {[lindex $bb 2] - [lindex $bb 0]}]
-set H [expr {[lindex $bb 3] - [lindex $bb 1]}]
+lassign [leaf_size] W H
 puts [format "lakra_amp: %.2f x %.2f um (%.0f um2); MIM array %d x %d tiles, devices under it" \
     $W $H [expr {$W * $H}] $ncol $nrow]
-file mkdir build/layout
-gds write build/layout/lakra_amp.gds
-quit -noprompt
+write_leaf lakra_amp

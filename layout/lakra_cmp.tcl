@@ -560,13 +560,7 @@ foreach n {CS1 A1 B1 CS2 A2 B2 CS3 A3 B3 CSC E G F ENB} {
 }
 
 # ---------------------------------------------------------------- output
-select top cell
-set bb [box values]
-select clear
-set w [expr {[lindex $bb 2] - [lindex $bb 0]}]
-set h [expr {[lindex $bb 3] - [lindex $bb 1]}]
+lassign [leaf_size] w h
 puts [format "lakra_cmp: %.2f x %.2f um (%.0f um2); columns S1/R1, S2, S3, R2/R3, misc, tails; %d bus rows" \
     $w $h [expr {$w * $h}] [llength $rowend]]
-file mkdir build/layout
-gds write build/layout/lakra_cmp.gds
-quit -noprompt
+write_leaf lakra_cmp

@@ -562,12 +562,7 @@ foreach n $nets {
 }
 
 # ---------------------------------------------------------------- output
-select top cell
-set bb [box values]
-select clear
-puts [format "lakra_core_array: %.2f x %.2f um; MOS column, bottom to top: %s" \
-    [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}] $seq]
+lassign [leaf_size] W H
+puts [format "lakra_core_array: %.2f x %.2f um; MOS column, bottom to top: %s" $W $H $seq]
 puts "lakra_core_array: [join $floor {; }]"
-file mkdir build/layout
-gds write build/layout/lakra_core_array.gds
-quit -noprompt
+write_leaf lakra_core_array

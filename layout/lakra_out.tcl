@@ -722,11 +722,7 @@ for {set b 0} {$b < 6} {incr b} { port_at T$b metal2 [dict get $pins T$b] 0.3 }
 port_at RAMP metal2 $xl_ramp [expr {$ystrap + 0.8}]
 
 # ---------------------------------------------------------------- output
-select top cell
-set bb [box values]
-select clear
-set W [expr {[lindex $bb 2] - [lindex $bb 0]}]
-set H [expr {[lindex $bb 3] - [lindex $bb 1]}]
+lassign [leaf_size] W H
 puts [format "lakra_out: %.2f x %.2f um (%.0f um2); array %d x %d units with the dummy ring (%d placed), x %.2f..%.2f, y %.2f..%.2f" \
     $W $H [expr {$W * $H}] [expr {$NC + 2}] $NGR $nunits $ax $axr $ay $ytop]
 set rows {}
@@ -739,6 +735,4 @@ for {set r [expr {$NR - 1}]} {$r >= 0} {incr r -1} {
     lappend rows [join $line ""]
 }
 puts "lakra_out: array rows, top to bottom (i input, o base, 0..5 trim group, b bias): [join $rows { }]"
-file mkdir build/layout
-gds write build/layout/lakra_out.gds
-quit -noprompt
+write_leaf lakra_out

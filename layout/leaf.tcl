@@ -42,3 +42,17 @@ proc place {gen inst params cx cy fb} {
         if {abs($v - $w) > 0.003} { error "$inst: generator box $got differs from the derived $fb um" }
     }
 }
+
+# The top cell's width and height (um), from its bounding box.
+proc leaf_size {} {
+    select top cell
+    set bb [box values]
+    select clear
+    return [list [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+}
+# Write the leaf's GDS to build/layout/CELL.gds and leave Magic.
+proc write_leaf {cell} {
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
+    quit -noprompt
+}
