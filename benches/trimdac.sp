@@ -6,9 +6,11 @@ trimdac: lakra_out trim DAC, I(RAMP) at all 64 codes with RAMP held at 0.4 V, se
 * integration, so no trapezoidal ringing in the current). Against one DC operating point a
 * code (tt, schematic, without the compatibility mode), every code's current agrees within
 * 1.2e-5 of its value, at most 0.0012 of a step's 0.8 % (4 us holds left 2.8e-5 after the
-* steps of bit 4 and bit 5: the gate line VGF settles through R_F C_F, 7 us). (A DC sweep of the code would be the
-* plain way, but under the compatibility mode that signoff runs ngspice in (ngbehavior hsa)
-* every sweep point starts afresh and takes gmin stepping: nine CPU minutes a corner.) The
+* steps of bit 4 and bit 5: the gate line VGF settles through R_F C_F, 7 us). (A DC sweep of
+* the code would be the plain way, but under the compatibility mode that signoff runs ngspice
+* in (ngbehavior hsa) every sweep point starts afresh and takes gmin stepping: nine CPU
+* minutes a corner.) TH also sets the control section's tran length (64 TH) and read times
+* ((k + 1) TH), written there as numbers. The
 * deck prints each code's current; benches/trimdac_post.py (the bench's post script,
 * arithmetic in lakra_bench.dac_figures, tested by pytest) prints ratios only, so C_R and
 * I_ZTC cancel:
