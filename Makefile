@@ -8,6 +8,8 @@
 #                  about half an hour of one core; benches/wakeclk.toml)
 #   make layout    the drawn leaves: build/layout/CELL.gds (Magic, batch); make layout-CELL, one
 #   make plots-layout  the drawn leaves' plots in docs/plots
+#   make trimscan  the trim's 64 slopes at typical, each measured, against the trimdac bench's
+#                  superposition (outside CI: about 30 CPU minutes, one core)
 #   make signoff   every configuration in signoff/, whole
 #   make sigma200  the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI, about
 #                  15 CPU s a sample on 3 cores); prints the slope_sigma row
@@ -18,7 +20,7 @@ COSIM := build/cosim/lakra_cosim.so
 COSIM_CONV := build/cosim_conv/lakra_cosim.so
 RTL := rtl/lakra_cosim.sv rtl/lakra_ctrl.sv
 
-.PHONY: all cosim venv test conv-tt wake-clocked layout plots-layout signoff sigma200 clean
+.PHONY: all cosim venv test conv-tt wake-clocked trimscan layout plots-layout signoff sigma200 clean
 all: cosim venv layout
 
 # the Python packages the project imports, in a venv of its own
@@ -90,6 +92,10 @@ conv-tt: cosim venv $(LAYOUT_GDS)
 WAKECLK_OUT ?= build/wakeclk
 wake-clocked: cosim venv $(LAYOUT_GDS)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/wakeclk.toml wakeclk --corner tt --out $(WAKECLK_OUT)
+
+TRIMSCAN_OUT ?= build/trimscan
+trimscan: venv $(LAYOUT_GDS)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lakra.toml trimscan --corner tt --out $(TRIMSCAN_OUT)
 
 signoff: cosim venv layout
 	export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done

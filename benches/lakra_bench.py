@@ -148,42 +148,84 @@ def drift_pct(slopes, ref=(TRIM_TEMP, TRIM_VDD), temps=DRIFT_TEMPS, vdds=DRIFT_V
     return max(abs(slopes[p] / s_ref - 1.0) for p in points) * 100.0
 
 
-DAC_LINE = re.compile(r"^trimdac code (\S+) iramp (\S+)\s*$")
+# ---------------------------------------------------------------- the trim DAC, in slope terms
+#
+# The rows trim_range and trim_step judge the ramp's slope s(k) at each trim code k. The bench
+# measures code 0 and each bit alone (DAC_CODES) and gives the other 57 codes by superposition:
+# the units' currents add, so I(k) is affine in the bits; and the charge that one volt of ramp
+# takes, C(k) = I(k) / s(k) (C_R, the base units' drains, and whatever node a steered group
+# brings onto RAMP), is brought by each bit on its own, so C(k) is affine in the bits too. Then
+# s(k) = I(k) / C(k). A full scan of all 64 slopes at tt checks it (trimscan bench).
+
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
+def superpose(values, n=TRIM_CODES):
+    """Every code's value of a quantity affine in the trim bits, v(k) = v(0) + sum over the set
+    bits i of (v(2^i) - v(0)), from {code: value} at DAC_CODES (code 0 and each bit alone)."""
+    missing = [c for c in DAC_CODES if c not in values]
+    if missing:
+        raise BenchError(f"superposition: codes missing: {missing}")
+    for c in DAC_CODES:
+        if not math.isfinite(values[c]):
+            raise BenchError(f"superposition: code {c} is {values[c]!r}")
+    v0 = values[0]
+    return [v0 + sum(values[1 << i] - v0 for i in range(TRIM_BITS) if (k >> i) & 1)
+            for k in range(n)]
 
 
-def dac_currents(lines, n=TRIM_CODES):
-    """I(RAMP) of every trim code from the trimdac deck's lines "trimdac code K iramp I".
-    Each code 0..n-1 exactly once, each current finite and positive (the deck leaves -1 A
-    on a code whose operating point failed its checks), no two codes equal (a stale value)."""
-    cur = {}
+def dac_slopes(currents, slopes):
+    """s(k) for every code in V/us, with I(k) in A and C(k) = I(k) / s(k) in F, from I(RAMP)
+    (A) and the slope (V/us) at DAC_CODES ({code: value} each, all positive): I and C
+    superposed over the bits, s = I / C. Returns (s, I, C), lists over codes 0..63."""
+    for name, d in (("current", currents), ("slope", slopes)):
+        for c in DAC_CODES:
+            if c not in d:
+                raise BenchError(f"{name} of code {c} missing")
+            if not (math.isfinite(d[c]) and d[c] > 0):
+                raise BenchError(f"{name} of code {c} is {d[c]!r}")
+    cur = superpose(currents)
+    cap = superpose({c: currents[c] / (1e6 * slopes[c]) for c in DAC_CODES})
+    return [i / c / 1e6 for i, c in zip(cur, cap)], cur, cap
+
+
+DAC_TABLE_LINE = re.compile(r"^trimdac code (\S+) slope (\S+) iramp (\S+) cap (\S+) "
+                            r"(measured|superposed)( scan \S+)?\s*$")
+
+
+def dac_table(lines):
+    """The trimdac bench's per-code lines "trimdac code K slope S iramp I cap C HOW" (HOW
+    measured or superposed), as lists over codes 0..63: (slope V/us, current A, C pF, how).
+    Every code exactly once, every value finite and positive; DAC_CODES measured, no other."""
+    rows = {}
     for line in lines:
-        m = DAC_LINE.match(line.strip())
+        m = DAC_TABLE_LINE.match(line.strip())
         if not m:
+            if line.startswith("trimdac code"):
+                raise BenchError(f"garbled line: {line.strip()!r}")
             continue
         try:
-            k, i = float(m.group(1)), float(m.group(2))
+            k = int(m.group(1))
+            vals = [float(m.group(i)) for i in (2, 3, 4)]
         except ValueError as exc:
             raise BenchError(f"garbled line: {line.strip()!r}") from exc
-        if k != int(k) or not 0 <= k < n:
-            raise BenchError(f"no such code: {line.strip()!r}")
-        k = int(k)
-        if k in cur:
-            raise BenchError(f"code {k} given twice")
-        if not (math.isfinite(i) and i > 0):
-            raise BenchError(f"code {k}: no valid current ({i!r})")
-        cur[k] = i
-    missing = [k for k in range(n) if k not in cur]
+        if not 0 <= k < TRIM_CODES or k in rows:
+            raise BenchError(f"code {k} out of range or given twice")
+        if not all(math.isfinite(v) and v > 0 for v in vals):
+            raise BenchError(f"code {k}: {vals!r}")
+        if (m.group(5) == "measured") != (k in DAC_CODES):
+            raise BenchError(f"code {k} {m.group(5)}")
+        rows[k] = vals + [m.group(5)]
+    missing = [k for k in range(TRIM_CODES) if k not in rows]
     if missing:
         raise BenchError(f"codes missing: {missing}")
-    vals = [cur[k] for k in range(n)]
-    if len(set(vals)) != n:
-        raise BenchError("two codes gave the same current (a stale result)")
-    return vals
+    return [rows[k] for k in range(TRIM_CODES)]
 
 
 def dac_figures(s):
-    """Trim DAC figures from I(RAMP) per code, ratios only (architecture, trimdac):
-    range_pct = 100 (s63 - s0) / (s63 + s0); steps 100 (s(k+1) - s(k)) / sc, sc = (s0 + s63) / 2."""
+    """Trim figures from a value per code (slope, or I(RAMP)), ratios only (the rows trim_range,
+    trim_step): range_pct = 100 (s63 - s0) / (s63 + s0); steps 100 (s(k+1) - s(k)) / sc,
+    sc = (s0 + s63) / 2."""
+    if len(s) != TRIM_CODES:
+        raise BenchError(f"{len(s)} codes, not {TRIM_CODES}")
     sc = (s[0] + s[-1]) / 2.0
     steps = [100.0 * (b - a) / sc for a, b in zip(s, s[1:])]
     return {"range_pct": 100.0 * (s[-1] - s[0]) / (s[-1] + s[0]),
@@ -351,6 +393,26 @@ def measure(session, meas_lines, names):
     return v
 
 
+_PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
+
+
+def printed_value(session, expr, name):
+    """The value of an expression in the session, at print's precision (numdgt digits; echo
+    gives six): it is formed as the vector `name`, printed, and read back."""
+    out = session.run([f"let {name} = {expr}", f"print {name}"])
+    found = [m.group(2) for m in map(_PRINTED.match, (l.strip() for l in out))
+             if m and m.group(1) == name]
+    if len(found) != 1:
+        raise BenchError(f"{name} printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError as exc:
+        raise BenchError(f"{name} is not a number: {found[0]!r}") from exc
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite: {found[0]!r}")
+    return value
+
+
 # ---------------------------------------------------------------- the channel deck
 
 def env_corner():
@@ -369,6 +431,7 @@ def env_corner():
 
 
 T_REL = 1.5e-6      # s: RST released (PWL drive); the core and the loop settle before it
+T_HOLD_RST = 0.1e-6  # s: on the hold deck, RST falls here; RAMP is held at 0 V until T_REL
 T_SEARCH = 1.0e-6   # s: RST's release is looked for after this (it is high before, from the
                     #    operating point in PWL mode)
 T_STOP = 7.5e-6     # s: the slowest corner's ramp (0.125 V/us) passes 0.6 V by 6.3 us
@@ -387,12 +450,15 @@ T_SEARCH_CTRL = 0.2e-6
 WINDOW_CTRL = 0.2e-6
 
 
-def channel_deck(corner, root, counter=False, ripple=False):
+def channel_deck(corner, root, counter=False, ripple=False, hold=False):
     """The whole channel at the corner, with real source impedances and edges.
 
     Parameters the session alters: vdd, vin, b0..b5 (trim bits), and with ripple rip_a (V)
     and rip_ph (deg). RST comes from a PWL source with 0.2 ns edges through 2 kohm, released
-    at T_REL; with `counter`, from the controller (d_cosim) through a dac_bridge instead.
+    at T_REL; with `counter`, from the controller (d_cosim) through a dac_bridge instead. With
+    `hold` (the trimdac bench), RST falls at T_HOLD_RST and a bench switch holds RAMP at 0 V
+    until T_REL, so that the current into its source is I(RAMP); the ramp starts when the
+    switch opens.
     """
     vdd = corner["vdd"]
     lines = [
@@ -455,6 +521,18 @@ def channel_deck(corner, root, counter=False, ripple=False):
         ]
         for n in ("val", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0"):
             lines.append(f"Cl{n} {n} 0 5f")
+    elif hold:
+        lines += [
+            f"* RST: high, released at {T_HOLD_RST:g} s with a 0.2 ns edge, through 2 kohm",
+            f"Vrst rst_src 0 PULSE({{vdd}} 0 {T_HOLD_RST:g} 0.2n 0.2n 1 2)",
+            "Rrst rst_src rst 2k",
+            "* the bench's instrument, not the channel's: RAMP held at 0 V by a source through an",
+            "* ideal switch (1 ohm on, 1e15 ohm off, no capacitance) until trel; I(RAMP) = i(vhold)",
+            "Vhold ramp_h 0 DC 0",
+            "Shold ramp ramp_h hold_c 0 holdsw",
+            "Vholdc hold_c 0 PWL(0 1 {trel} 1 {trel+0.2n} 0)",
+            ".model holdsw sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+        ]
     else:
         lines += [
             "* RST: high, released at trel with a 0.2 ns edge, through 2 kohm; high again after",
@@ -472,6 +550,7 @@ class Channel:
     session: Ngspice
     vdd: float
     counter: bool = False
+    hold: bool = False
     temp: float = None
     trel: float = T_REL
     log: list = field(default_factory=list)
@@ -540,6 +619,12 @@ class Channel:
                           f"meas tran t06 when v(ramp)=0.6 rise=1 td={trel}"],
                          ["t02", "t06"])
         s = slope_vus(v["t02"] - trel, v["t06"] - trel)
+        # echo gives six digits, print all ten: the time between the crossings, formed in
+        # ngspice, at full precision (the trim's steps are read to 1e-5 of a slope)
+        dt = printed_value(self.session, "m_t06 - m_t02", "m_dt")
+        if not abs(dt - (v["t06"] - v["t02"])) <= 1e-5 * dt:
+            raise BenchError(f"ramp crossings read twice disagree: {dt!r}, {v['t06'] - v['t02']!r}")
+        s = slope_vus(v["t02"] - trel, v["t02"] - trel + dt)
         # meas max takes a vector, not an expression: the error is formed first
         self.session.run(["let hold_err = abs(v(xdut.iz) - v(xdut.vhold))"])
         h = self.measure([f"meas tran hold max hold_err from={trel} to={v['t06']}"],
@@ -566,6 +651,48 @@ class Channel:
         s = self.ramp_slope(op["trel"])
         self.log.append(f"slope code={code} temp={temp} vdd={self.vdd} s={s:.6f} V/us")
         return s
+
+    def held_ramp(self, code, expect=None):
+        """On the hold deck (trimdac): I(RAMP) in A with RAMP held at 0 V, the mean over the
+        WINDOW before the switch opens at T_REL, and the slope in V/us of the ramp that
+        follows, at a trim code, from one operating point. The channel must hold its on state
+        over the window (as Channel.transient checks it before RST's release) and RAMP sit
+        within RAMP_RESET_MAX of 0 V. With `expect` (V/us), the run ends once a ramp of
+        SLOPE_SPARE times that slope would have passed 0.6 V; without it, at T_STOP."""
+        if not self.hold:
+            raise BenchError("held ramps need the deck with the hold switch")
+        self.set(code=code)
+        tstop = T_STOP
+        if expect is not None:
+            tstop = T_REL + RAMP_TOP / (SLOPE_SPARE * expect * 1e6) + RAMP_TAIL
+        out = self.session.run(["reset"] + ([f"option temp={self.temp}"] if self.temp is not None
+                                            else []) + [f"tran 2n {tstop} 0 {20e-9:g}"])
+        if self.temp is not None:
+            check_analysis_temp(out, self.temp)
+        w = f"from={T_REL - WINDOW} to={T_REL - 20e-9}"
+        v = self.measure([
+            f"meas tran vref avg v(vref) {w}",
+            f"meas tran iz avg v(xdut.iz) {w}",
+            f"meas tran vhold avg v(xdut.vhold) {w}",
+            f"meas tran vg avg v(xdut.vg) {w}",
+            f"meas tran n1 avg v(xdut.xamp.n1) {w}",
+            f"meas tran nt avg v(xdut.xamp.nt) {w}",
+            f"meas tran vbb avg v(xdut.xcore.vbb) {w}",
+            f"meas tran ramp_reset max v(ramp) {w}",
+            f"meas tran vdd avg v(vdd) {w}",
+            f"meas tran rst max v(rst) {w}",
+            f"meas tran iramp avg i(vhold) {w}",
+        ], ["vref", "iz", "vhold", "vg", "n1", "nt", "vbb", "ramp_reset", "vdd", "rst", "iramp"])
+        check_on_state(v)
+        if v["rst"] > 0.1 * v["vdd"]:
+            raise BenchError(f"RST at {v['rst']:.3f} V while RAMP is held")
+        # at print's precision (echo's six digits would limit a step to about 1e-3 of itself)
+        i = printed_value(self.session, "m_iramp", "m_iramp_full")
+        if not (i > 0 and abs(i - v["iramp"]) <= 1e-5 * i):
+            raise BenchError(f"code {code}: I(RAMP) {i!r} (read twice: {v['iramp']!r})")
+        s = self.ramp_slope(T_REL)
+        self.log.append(f"held ramp code={code} iramp={i:.9g} A s={s:.9f} V/us")
+        return i, s
 
     def trim(self, target=NOMINAL_SLOPE):
         """The corner's trim code at 27 C, 1.8 V (its process, res and cap). The first slope
@@ -610,11 +737,11 @@ def wake_cycles_deck(text):
     return _one_match(text.splitlines(), _DECK_WAKE, "wake_cycles in the wake deck")
 
 
-def open_channel(name, counter=False, ripple=False):
+def open_channel(name, counter=False, ripple=False, hold=False):
     corner = env_corner()
-    deck = channel_deck(corner, root_dir(), counter=counter, ripple=ripple)
+    deck = channel_deck(corner, root_dir(), counter=counter, ripple=ripple, hold=hold)
     session = Ngspice(deck, corner["dir"], name)
-    return corner, Channel(session, corner["vdd"], counter=counter)
+    return corner, Channel(session, corner["vdd"], counter=counter, hold=hold)
 
 
 def print_figures(figures):

@@ -225,15 +225,11 @@ def test_analysis_temp_wrong_or_missing_fails(lines):
         lb.check_analysis_temp(lines, 85.0)
 
 
-# ---- trim DAC arithmetic (design review R6) on a DAC with known units
-
-def dac_lines(currents):
-    return [f"trimdac code {k} iramp {i!r}" for k, i in enumerate(currents)]
-
+# ---- trim DAC arithmetic (design review R6, G1) on a DAC with known units
 
 def test_dac_known_units():
     u = 20e-9
-    s = lb.dac_currents(["noise"] + dac_lines([u * (94 + k) for k in range(64)]))
+    s = [u * (94 + k) for k in range(64)]
     f = lb.dac_figures(s)
     assert f["range_pct"] == pytest.approx(100 * 63 / (2 * 94 + 63), rel=1e-9)   # 25.10 %
     assert f["step_max_pct"] == pytest.approx(100 / (94 + 31.5), rel=1e-9)        # 0.797 %
@@ -262,16 +258,151 @@ def test_dac_negative_step_shows():
     assert lb.dac_figures(s)["step_min_pct"] < 0
 
 
-@pytest.mark.parametrize("mutate", [
-    lambda L: L[:-1],                                            # code 63 missing
-    lambda L: L + [L[5]],                                        # code 5 twice
-    lambda L: L[:7] + ["trimdac code 7 iramp abc"] + L[8:],      # garbled
-    lambda L: L[:7] + ["trimdac code 7 iramp -1.0"] + L[8:],     # preset left (op failed)
-    lambda L: L[:7] + ["trimdac code 7 iramp " + L[6].split()[-1]] + L[8:],  # stale repeat
-    lambda L: L[:7] + ["trimdac code 7.5 iramp 2e-6"] + L[8:],   # not a code
-])
-def test_dac_bad_input_fails(mutate):
-    u = 20e-9
-    lines = dac_lines([u * (94 + k) for k in range(64)])
+def test_dac_figures_wrong_length_fails():
     with pytest.raises(lb.BenchError):
-        lb.dac_currents(mutate(lines))
+        lb.dac_figures([1.0 + k for k in range(63)])
+
+
+# ---- the trim in slope terms: superposition over the bits (design review G1)
+
+def affine(v0, w):
+    """A quantity v(k) = v0 + sum of w[i] over the set bits of k."""
+    return [v0 + sum(w[i] for i in range(6) if (k >> i) & 1) for k in range(64)]
+
+
+def test_superpose_reproduces_an_affine_quantity():
+    v = affine(3.0, [0.5, -1.25, 2.0, 7.0, 11.0, -13.0])
+    got = lb.superpose({c: v[c] for c in lb.DAC_CODES})
+    assert got == pytest.approx(v, rel=1e-12)
+    # and not a quantity that is not affine in the bits (here a product of two bits)
+    w = [x + (5.0 if (k & 3) == 3 else 0.0) for k, x in enumerate(v)]
+    got = lb.superpose({c: w[c] for c in lb.DAC_CODES})
+    assert got[3] != pytest.approx(w[3])
+
+
+@pytest.mark.parametrize("bad", [
+    lambda d: {k: v for k, v in d.items() if k != 16},          # a bit's code missing
+    lambda d: {**d, 4: float("nan")},                            # not a number
+])
+def test_superpose_bad_input_fails(bad):
+    d = {c: 1.0 + c for c in lb.DAC_CODES}
+    with pytest.raises(lb.BenchError):
+        lb.superpose(bad(d))
+
+
+def test_dac_slopes_constant_capacitance_is_the_mirror_ratio():
+    u, c = 20e-9, 16.3e-12
+    cur = [u * (94 + k) for k in range(64)]
+    slope = [i / c / 1e6 for i in cur]                           # V/us
+    s, i, cap = lb.dac_slopes({k: cur[k] for k in lb.DAC_CODES},
+                              {k: slope[k] for k in lb.DAC_CODES})
+    assert s == pytest.approx(slope, rel=1e-12)
+    assert cap == pytest.approx([c] * 64, rel=1e-12)             # farads: 16.3 pF
+    f = lb.dac_figures(s)
+    assert f["range_pct"] == pytest.approx(100 * 63 / 251, rel=1e-9)
+    assert f["step_max_pct"] == pytest.approx(100 / 125.5, rel=1e-9)
+
+
+def test_dac_slopes_capacitance_moving_with_the_code():
+    # each bit b brings its current and a capacitance onto RAMP: the step into code 32 (five
+    # bits leave, bit 5 joins) is larger than the mirror's when bit 5 brings less per unit
+    u, c0 = 20e-9, 16.3e-12
+    cb = [5e-15, 5e-15, 6e-15, 7e-15, 20e-15, 24e-15]
+    cur = [u * (94 + k) for k in range(64)]
+    cap = affine(c0, cb)
+    slope = [i / c / 1e6 for i, c in zip(cur, cap)]
+    s, _, got_cap = lb.dac_slopes({k: cur[k] for k in lb.DAC_CODES},
+                                  {k: slope[k] for k in lb.DAC_CODES})
+    assert s == pytest.approx(slope, rel=1e-12)
+    assert max(got_cap) - min(got_cap) == pytest.approx(sum(cb), rel=1e-9)   # 67 fF
+    sc = (slope[0] + slope[63]) / 2
+    steps = [100 * (b - a) / sc for a, b in zip(slope, slope[1:])]
+    f = lb.dac_figures(s)
+    assert f["step_max_pct"] == pytest.approx(max(steps), rel=1e-12)
+    assert f["step_max_pct"] == pytest.approx(steps[31], rel=1e-12)       # 31 to 32
+    assert f["step_max_pct"] > 100 / 125.5
+    assert f["range_pct"] < 100 * 63 / 251
+
+
+@pytest.mark.parametrize("bad", [
+    lambda c, s: ({k: v for k, v in c.items() if k != 2}, s),   # a current missing
+    lambda c, s: (c, {k: v for k, v in s.items() if k != 8}),   # a slope missing
+    lambda c, s: (c, {**s, 1: 0.0}),                            # a slope not positive
+    lambda c, s: ({**c, 32: -1.0}, s),                          # a preset current
+])
+def test_dac_slopes_bad_input_fails(bad):
+    cur = {k: 20e-9 * (94 + k) for k in lb.DAC_CODES}
+    slope = {k: 0.1 + 0.001 * k for k in lb.DAC_CODES}
+    with pytest.raises(lb.BenchError):
+        lb.dac_slopes(*bad(cur, slope))
+
+
+def test_hold_deck_holds_ramp_until_release():
+    corner = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = lb.channel_deck(corner, "/root", hold=True).splitlines()
+    # RST falls before RAMP's hold opens; the switch joins RAMP to a 0 V source while its
+    # control is high, from the start to trel
+    rst = [l for l in deck if l.startswith("Vrst ")]
+    assert len(rst) == 1 and f"PULSE({{vdd}} 0 {lb.T_HOLD_RST:g} " in rst[0]
+    assert lb.T_HOLD_RST < lb.T_REL - lb.WINDOW
+    assert "Vhold ramp_h 0 DC 0" in deck
+    assert "Shold ramp ramp_h hold_c 0 holdsw" in deck
+    assert "Vholdc hold_c 0 PWL(0 1 {trel} 1 {trel+0.2n} 0)" in deck
+    assert any(l.startswith(".model holdsw sw vt=0.5") for l in deck)
+    # and the ordinary deck has no switch on RAMP
+    plain = lb.channel_deck(corner, "/root")
+    assert "Shold" not in plain and "Vhold " not in plain
+
+
+class FakeSession:
+    def __init__(self, out):
+        self.out = out
+
+    def run(self, commands):
+        return self.out
+
+
+def test_printed_value_reads_all_digits():
+    got = lb.printed_value(FakeSession(["ngspice 3 -> print m_dt", "m_dt = 2.7191780123e-06"]),
+                           "a - b", "m_dt")
+    assert got == 2.7191780123e-06
+
+
+@pytest.mark.parametrize("out", [
+    [],                                               # not printed
+    ["m_dt = 1e-6", "m_dt = 1e-6"],                   # twice
+    ["m_dt = nan"],                                   # not finite
+    ["m_dt = abc"],                                   # garbled
+    ["m_dx = 1e-6"],                                  # another name
+])
+def test_printed_value_bad_fails(out):
+    with pytest.raises(lb.BenchError):
+        lb.printed_value(FakeSession(out), "a - b", "m_dt")
+
+
+def table_lines():
+    lines = []
+    for k in range(64):
+        how = "measured" if k in lb.DAC_CODES else "superposed"
+        lines.append(f"trimdac code {k} slope {0.11 + 0.001 * k!r} iramp {20e-9 * (94 + k)!r} "
+                     f"cap 17.4 {how}")
+    return lines
+
+
+def test_dac_table_reads_every_code():
+    rows = lb.dac_table(["range_pct = 25"] + table_lines())
+    assert len(rows) == 64
+    assert rows[5][0] == pytest.approx(0.115)
+    assert rows[32][3] == "measured" and rows[33][3] == "superposed"
+
+
+@pytest.mark.parametrize("mutate", [
+    lambda L: L[:-1],                                                    # code 63 missing
+    lambda L: L + [L[3]],                                                # code 3 twice
+    lambda L: L[:9] + [L[9].replace("slope 0.119", "slope x")] + L[10:],  # garbled
+    lambda L: L[:9] + [L[9].replace("superposed", "measured")] + L[10:],  # 9 is no bit code
+    lambda L: L[:9] + [L[9].replace("cap 17.4", "cap -17.4")] + L[10:],   # not positive
+])
+def test_dac_table_bad_input_fails(mutate):
+    with pytest.raises(lb.BenchError):
+        lb.dac_table(mutate(table_lines()))
