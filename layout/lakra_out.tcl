@@ -13,14 +13,18 @@
 #        RAMP below C_R, VGF above C_F; their bottom plates (metal3) join on metal3
 #        bridges in the gaps (all of C_R's), and reach the rails below through via2 in a gap.
 #   Under them, bottom to top:
-#   - the digital band: under each of the seven array columns one slice: two inverters
-#     (nfet row, pfet row) and, above them, the group's steering switches MA (to RAMP) and
-#     MB (to VSS), groups 0..3 under the centre column and its neighbours; the last slice
-#     holds the reset inverters and MRST. The trim and reset pins enter from the bottom
-#     edge and stay in this band; a VSS line closes it above.
-#   - the bus band: one metal1 line each for NB, G0..G5, RAMP and IZ, fed from above by
+#   - the digital band: under each of the seven array columns one slice: the first holds
+#     the reset inverters and MRST; the others a trim bit's inverter (nfet row, pfet row)
+#     and, beside it in the nfet row, the group's dump switch MB (Sb to VSS), groups 0..3
+#     under the centre column and its neighbours. The trim and reset pins enter from the
+#     bottom edge and stay in this band; a VSS line closes it above.
+#   - the bus band: one metal1 line each for NB, S0..S5, RAMP and IZ, fed from above by
 #     the array's drain tracks and from below by the switches' terminals; VSS lines
-#     between G5's and RAMP's and between RAMP's and IZ's; the trim groups' at minimum width.
+#     between S5's and RAMP's and between RAMP's and IZ's; the trim groups' at minimum
+#     width. RAMP's line lies above the trim groups' lines, and MRST's RAMP stubs rise
+#     left of them, so that no RAMP track or stub crosses a trim group's line; where the
+#     trim groups' tracks cross RAMP's line, RAMP passes under them on li with a metal1
+#     plate of the VSS line between.
 #   - the unit array: 7 x 37 units (100 input, 94 base, 63 trim, 2 bias) in a ring of
 #     dummy units. A unit is its source device MS (pfet_01v8 0.42/5) with its cascode MC
 #     (pfet_01v8_lvt 0.84/2) beside it in the same row; the array's rows are rows of units,
@@ -32,10 +36,15 @@
 #     centre column about the centre. One shared n-well with a tap strip (VDD) on the left
 #     of every column; each column carries on metal2 its gate lines (VG, VGF over the
 #     sources, near their two ends; VCAS over the cascodes) and, right of its cascodes, one
-#     drain track for each drain net in it, with VSS tracks on both sides of RAMP's (from
-#     IZ's and from the trim groups'), the trim groups' at minimum width. Gate lines leave
-#     upwards to the top buses, drain tracks downwards. The drains other than IZ's reach
-#     their tracks on li, under the tracks and shields on their way.
+#     drain track for each drain net in it and one for each trim group's source node Sb,
+#     with VSS tracks on both sides of RAMP's (from IZ's, and a wide one from the trim
+#     groups'), the trim groups' at minimum width, and a VSS track after the last of them
+#     (the next column's gate lines follow). Gate lines leave upwards to the top buses,
+#     drain tracks downwards. The drains other than IZ's reach their tracks on li, under
+#     the tracks and shields on their way. A trim unit's cascode drains into RAMP like a
+#     base unit's; its source node leaves on a metal1 strip below the cascode, then on li
+#     under the tracks, with a VSS plate over it where it passes RAMP's track and VSS li
+#     lines beside it, to its group's track.
 #   - the top band: VDD, VGF, VCAS and VG buses (metal1), then the diode MPD.
 #   Left of the array: the cascode-bias mirror MNB1/MNB2 and the vertical lines (VDD,
 #   VSS, NB, VCAS, RAMP). Right of it: R_F, 8 segments of res_high_po_0p35 (80 um) and a
@@ -105,8 +114,9 @@ proc put {def inst x y} {
 }
 
 # ---------------------------------------------------------------- the array's placement
-# Roles: IZ (input unit: gate VG, drain IZ), RAMP (base: VGF, RAMP), G0..G5 (trim group b:
-# VGF, node Gb), NB (bias: VG, drain NB, no cascode). Active grid NR x NC, centre (RC, CC).
+# Roles: IZ (input unit: gate VG, drain IZ), RAMP (base: VGF, RAMP), S0..S5 (trim group b:
+# VGF, drain RAMP, source node Sb), NB (bias: VG, drain NB, no cascode). Active grid NR x NC,
+# centre (RC, CC).
 set NR 37
 set NC 7
 set RC [expr {$NR / 2}]
@@ -117,16 +127,16 @@ proc setpair {r c what} {
     dict set role $r,$c $what
     dict set role [expr {$NR - 1 - $r}],[expr {$NC - 1 - $c}] $what
 }
-dict set role $RC,$CC G0
+dict set role $RC,$CC S0
 # the centre column about the centre: groups 1, 2, 3 and the bias units, in pairs
 set k 0
-foreach what {G1 G2 G3 G2 G3 NB G3 G3} {
+foreach what {S1 S2 S3 S2 S3 NB S3 S3} {
     incr k
     setpair [expr {$RC - $k}] $CC $what
 }
 # the rest of the lower half in raster order, each pair's kind by an even spread (the kind
 # furthest behind its share takes the slot)
-set need {IZ 50 RAMP 47 G5 16 G4 8}
+set need {IZ 50 RAMP 47 S5 16 S4 8}
 set free {}
 for {set r 0} {$r < $NR} {incr r} {
     for {set c 0} {$c < $NC} {incr c} {
@@ -159,7 +169,7 @@ dict for {rc what} $role {
     dict incr count $what
     dict lappend sum $what [list $r $c]
 }
-foreach {what n} {IZ 100 RAMP 94 G0 1 G1 2 G2 4 G3 8 G4 16 G5 32 NB 2} {
+foreach {what n} {IZ 100 RAMP 94 S0 1 S1 2 S2 4 S3 8 S4 16 S5 32 NB 2} {
     if {[dict get $count $what] != $n} { error "array: $what has [dict get $count $what] units, not $n" }
     set sr 0.0; set sc 0.0
     foreach rc [dict get $sum $what] { set sr [expr {$sr + [lindex $rc 0]}]; set sc [expr {$sc + [lindex $rc 1]}] }
@@ -176,7 +186,10 @@ dict for {rc what} [lsort -stride 2 -dictionary [dict get [list x $role] x]] {
     if {$d < $dbest} { set dbest $d; set probe "${r}_$c" }
 }
 proc gate_of {what} { return [expr {$what eq "IZ" || $what eq "NB" ? "VG" : "VGF"}] }
-proc drain_of {what} { return [expr {$what eq "IZ" ? "IZ" : ($what eq "RAMP" ? "RAMP" : $what)}] }
+proc drain_of {what} { return [expr {$what eq "IZ" || $what eq "NB" ? $what : "RAMP"}] }
+# the drain tracks a unit of this role reaches: a trim unit its drain's (RAMP) and its group's
+# source node's
+proc tracks_of {what} { return [expr {[string match S* $what] ? [list RAMP $what] : [list [drain_of $what]]}] }
 
 # ---------------------------------------------------------------- start
 drc off
@@ -186,8 +199,11 @@ load lakra_out
 # the array's devices: no guard ring (one shared well, tap strips), gate contact on top
 set MS [template sky130_fd_pr__pfet_01v8 {w 0.42 l 5 guard 0 botc 0}]
 set MC [template sky130_fd_pr__pfet_01v8_lvt {w 0.84 l 2 guard 0 botc 0}]
+# the trim units' cascode: its right-hand pad (the drain here; the generator calls it the
+# source) on li only, so that the unit's source strip (metal1) can pass below it
+set MCT [template sky130_fd_pr__pfet_01v8_lvt {w 0.84 l 2 guard 0 botc 0 viasrc 0}]
 # guarded devices (origin at the ring's centre)
-set SWD [template sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35}]
+set MBD [template sky130_fd_pr__nfet_01v8 {w 0.42 l 1}]
 set INVN [template sky130_fd_pr__nfet_01v8 {w 0.42 l 0.35}]
 set INVP [template sky130_fd_pr__pfet_01v8 {w 0.84 l 0.35}]
 set NBD [template sky130_fd_pr__nfet_01v8 {w 0.42 l 4}]
@@ -207,12 +223,12 @@ set yj1 [expr {$yn + 0.995 + 0.5}]   ;# trim pin onto inverter A's gates
 set yj2 [expr {$yn + 0.995 + 1.1}]   ;# inverter A's output onto inverter B's gates
 set yp [expr {$yn + 0.995 + 1.6 + 1.25}]  ;# inverter pfets (ring +-1.25)
 set yva [expr {$yp + 1.25}]          ;# VDD rail A on the pfet rings' upper edge
-set yvb [expr {$yva + 0.6}]          ;# VDD rail B on the switch rings' lower edge
-set ysw [expr {$yvb + 1.04}]         ;# switches (ring +-1.04)
-set yrs [expr {$ysw + 0.3}]          ;# MRST (ring +-1.285), clear of the pfets' well
+set yrs [expr {$yva + 1.94}]         ;# MRST (ring +-1.285), clear of the pfets' well
 set yshield [expr {$yrs + 1.285}]    ;# VSS line closing the digital band, on MRST's ring
-# bus band, bottom to top; VSS lines shield RAMP from G5 (VSSR) and IZ from RAMP
-set busnets {NB G0 G1 G2 G3 G4 G5 VSSR RAMP VSS IZ}
+# bus band, bottom to top; VSS lines shield RAMP from S5 (VSSR) and IZ from RAMP. RAMP's line
+# lies above the trim groups' lines, so that RAMP's tracks from the array do not cross them
+# (only the trim groups' tracks cross RAMP's line, once a column)
+set busnets {NB S0 S1 S2 S3 S4 S5 VSSR RAMP VSS IZ}
 set busy [dict create]
 set k 0
 foreach n $busnets { dict set busy $n [expr {$yshield + 0.9 + 0.7 * $k}]; incr k }
@@ -238,9 +254,11 @@ set xl_vcas [expr {$xmnb + 2.145}]
 set xl_ramp 6.4
 set ax 7.3
 # the drain nets of each active column, in a fixed order; VSS tracks shield RAMP from IZ
-# (VSS) and from the trim groups' nodes (VSSR, whose steering would move their coupling on
-# and off RAMP)
-set order {IZ VSS RAMP VSSR G5 G4 G3 G2 G1 G0 NB}
+# (VSS) and from the trim groups' source nodes (VSSR: a group's coupling to RAMP loads RAMP
+# only while the group is dumped, so it moves C(RAMP) with the code). The trim groups' tracks
+# lie right of RAMP's: a trim unit's source strip crosses RAMP's track once (the same for
+# every trim unit), and no other unit's drain crosses a trim group's track
+set order {IZ VSS RAMP VSSR S5 S4 S3 S2 S1 S0 NB VSSE}
 set X0 {}
 set tracks [dict create]
 set x $ax
@@ -252,9 +270,10 @@ set x [expr {$x + 9.5}]
 set gapx [expr {2 * 48.99 + 0.6}]
 for {set c 0} {$c < $NC} {incr c} {
     set here {}
-    for {set r 0} {$r < $NR} {incr r} { lappend here [drain_of [dict get $role $r,$c]] }
+    for {set r 0} {$r < $NR} {incr r} { lappend here {*}[tracks_of [dict get $role $r,$c]] }
     if {[lsearch $here IZ] >= 0 && [lsearch $here RAMP] >= 0} { lappend here VSS }
-    if {[lsearch $here RAMP] >= 0 && [llength [lsearch -all -regexp $here {^(G[0-5]|NB)$}]] > 0} { lappend here VSSR }
+    if {[lsearch $here RAMP] >= 0 && [llength [lsearch -all -regexp $here {^(S[0-5]|NB)$}]] > 0} { lappend here VSSR }
+    if {[llength [lsearch -all -regexp $here {^(S[0-5]|NB)$}]] > 0} { lappend here VSSE }
     set nets {}
     foreach n $order { if {[lsearch $here $n] >= 0} { lappend nets $n } }
     set kr [lsearch $nets RAMP]
@@ -263,9 +282,17 @@ for {set c 0} {$c < $NC} {incr c} {
         set x [expr {max($x, $gapx - 9.6 - 0.7 * $ks)}]
     }
     lappend X0 $x
+    # track k's place: 0.7 apart; VSSR is a wide shield (1.0) and takes two places
     set k 0
-    foreach n $nets { dict set tracks $c $n [expr {$x + 9.6 + 0.7 * $k}]; incr k }
-    set x [expr {$x + 9.6 + 0.7 * ([llength $nets] - 1) + 0.65}]
+    foreach n $nets {
+        set wide [expr {$n eq "VSSR"}]
+        dict set tracks $c $n [expr {$x + 9.6 + 0.7 * $k + 0.35 * $wide}]
+        incr k [expr {1 + $wide}]
+        if {[string match S* $n] && abs([dict get $tracks $c $n] - $gapx) < 0.7} {
+            error "lakra_out: S track of column $c under the gap between C_R and C_F"
+        }
+    }
+    set x [expr {$x + 9.6 + 0.7 * ($k - 1) + 0.65}]
 }
 lappend X0 $x
 set axr [expr {$x + 9.11 + 0.2}]
@@ -275,6 +302,14 @@ set axr [expr {$x + 9.11 + 0.2}]
 # MC at X + 7.82): tap strip 0..0.41; MS source pad 0.71..0.94, drain pad 6.00..6.23, gate
 # strip 0.99..5.95 at Y + 0.235..0.465; MC source pad 6.56..6.79, drain pad 8.85..9.08, pads
 # Y - 0.6..0.24, gate strip 6.84..8.80 at Y + 0.445..0.675. Stubs at Y - 0.30..-0.06.
+# Base and trim units' cascodes have no metal1 on their drain pads (the generator's viasrc 0:
+# its "source" is the right-hand pad), so that a trim unit's source strip can pass below the
+# pad. A trim unit's source node (its group's Sb) leaves on metal1 at Y - 0.80..-0.64, below
+# the cascode and between the rows' metal, then on li at Y - 0.805..-0.635 from just short of
+# RAMP's track to its group's; its drain leaves on li at Y + 0.07..0.24 (0.71 above) to RAMP's
+# track, so that the strip's only crossing of RAMP is RAMP's track, where a VSS plate
+# (metal1) lies between them. VSS li lines at Y - 0.40..-0.23 and Y - 1.245..-1.075 keep the
+# strip's li from the drains' li of its own row and of the row below.
 # the source devices' gate lines near the two ends of their gate strips, 4.1 apart (VG's
 # coupling to VGF); VG's at metal2's minimum width (its capacitance to C_R's bottom plate)
 set xg [dict create VG 1.60 VGF 5.70 VCAS 7.82]
@@ -291,7 +326,7 @@ for {set gc 0} {$gc < $NC + 2} {incr gc} {
         set what [expr {$dummy ? "D" : [dict get $role $r,$c]}]
         set tag [expr {$dummy ? "d${gr}_$gc" : "${r}_$c"}]
         put $MS XMS_$tag [expr {$X + 3.47}] $Y
-        if {$what ne "NB"} { put $MC XMC_$tag [expr {$X + 7.82}] $Y }
+        if {$what ne "NB"} { put [expr {$what eq "RAMP" || [string match S* $what] ? $MCT : $MC}] XMC_$tag [expr {$X + 7.82}] $Y }
         incr nunits
         set ys [expr {$Y - 0.18}]
         # source to the tap strip
@@ -316,7 +351,8 @@ for {set gc 0} {$gc < $NC + 2} {incr gc} {
             # bias unit: its source device's drain straight to the NB track
             rect metal1 [expr {$X + 6.00}] [expr {$Y - 0.30}] [expr {$xt + 0.16}] [expr {$Y - 0.06}] NB
         } else {
-            rect metal1 [expr {$X + 6.00}] [expr {$Y - 0.30}] [expr {$X + 6.79}] [expr {$Y - 0.06}] s_$tag
+            set snet [expr {[string match S* $what] ? $what : "s_$tag"}]
+            rect metal1 [expr {$X + 6.00}] [expr {$Y - 0.30}] [expr {$X + 6.79}] [expr {$Y - 0.06}] $snet
             if {$tag eq $probe} {
                 box values [g [expr {$X + 6.35}]] [g [expr {$Y - 0.23}]] [g [expr {$X + 6.45}]] [g [expr {$Y - 0.13}]]
                 label s_o0 c metal1
@@ -325,6 +361,37 @@ for {set gc 0} {$gc < $NC + 2} {incr gc} {
             if {![dict exists $lo "$c VCAS"] || [dict get $lo "$c VCAS"] > $Y + 0.56} { dict set lo "$c VCAS" [expr {$Y + 0.56}] }
             if {$dnet eq "IZ"} {
                 rect metal1 [expr {$X + 8.85}] [expr {$Y - 0.30}] [expr {$xt + 0.16}] [expr {$Y - 0.06}] $dnet
+            } elseif {[string match S* $what]} {
+                # trim unit: the source strip on metal1 from the cascode's left pad, below the
+                # cascode (whose drain pad has no metal1), to an mcon short of RAMP's track;
+                # on li from there, under RAMP's track and the wide shield beyond it, to the
+                # group's track. Over the li, a metal1 plate on the shield lies between it and
+                # RAMP's track
+                set xs [dict get $tracks $c $what]
+                set xv [dict get $tracks $c VSSR]
+                set yss [expr {$Y - 0.72}]
+                set xm [expr {$xt - 0.75}]
+                rect metal1 [expr {$X + 6.56}] [expr {$Y - 0.80}] [expr {$X + 6.79}] [expr {$Y - 0.55}] $what
+                rect metal1 [expr {$X + 6.56}] [expr {$yss - 0.08}] $xm [expr {$yss + 0.08}] $what
+                mcon_at $xm $yss $what
+                rect locali [expr {$xm - 0.165}] [expr {$yss - 0.085}] [expr {$xs + 0.165}] [expr {$yss + 0.085}]
+                sq mcon $xs $yss 0.17
+                via12 $xs $yss $what
+                if {![dict exists $hi "$c $what"] || [dict get $hi "$c $what"] < $yss} { dict set hi "$c $what" $yss }
+                rect metal1 [expr {$xm + 0.29}] [expr {$yss - 0.16}] [expr {$xv + 0.16}] [expr {$Y - 0.20}] VSS
+                via12 $xv $yss VSS
+                # VSS li lines above and below the source strip's li, from past the cascode's
+                # drain pad to the shield: the drains' li (this unit's above, the unit's below)
+                # would face it there
+                rect locali [expr {$X + 9.30}] [expr {$Y - 0.40}] [expr {$xv + 0.085}] [expr {$Y - 0.23}]
+                sq mcon $xv [expr {$Y - 0.315}] 0.17
+                rect locali [expr {$X + 9.30}] [expr {$Y - 1.245}] [expr {$xv + 0.085}] [expr {$Y - 1.075}]
+                rect metal1 [expr {$xv - 0.16}] [expr {$Y - 1.32}] [expr {$xv + 0.16}] [expr {$Y - 0.80}] VSS
+                sq mcon $xv [expr {$Y - 1.16}] 0.17
+                # the drain on li, above the strip, to RAMP's track
+                set ys [expr {$Y + 0.155}]
+                rect locali [expr {$X + 8.88}] [expr {$ys - 0.085}] [expr {$xt + 0.165}] [expr {$ys + 0.085}]
+                sq mcon $xt $ys 0.17
             } else {
                 # the other drains pass under the IZ track and the shield on li, which couples
                 # to IZ about a third as much as metal1 would; mcon onto the track's via
@@ -359,8 +426,8 @@ dict for {cn y} $hi {
     lassign $cn c n
     set x [dict get $tracks $c $n]
     # IZ's tracks at metal2's minimum width: the other drains' stubs cross them; the trim
-    # groups' too: their capacitance moves onto RAMP with the code
-    vwire metal2 $x [expr {[dict get $busy $n] - 0.16}] [expr {$y + 0.16}] [expr {$n eq "IZ" || [string match G* $n] ? 0.14 : 0.30}] $n
+    # groups' too: each cross RAMP's line in the bus band
+    vwire metal2 $x [expr {[dict get $busy $n] - 0.16}] [expr {$y + 0.16}] [expr {$n eq "IZ" || [string match S* $n] ? 0.14 : 0.30}] $n
     via12 $x [dict get $busy $n] $n
 }
 # the VSS shield between each column's IZ and RAMP tracks, from its line in the bus band up
@@ -377,19 +444,31 @@ for {set c 0} {$c < $NC} {incr c} {
     if {![dict exists $tracks $c VSSR]} continue
     set x [dict get $tracks $c VSSR]
     set y [dict get $hi "$c RAMP"]
-    foreach n {G5 G4 G3 G2 G1 G0 NB} {
+    foreach n {S5 S4 S3 S2 S1 S0 NB} {
         if {[dict exists $hi "$c $n"]} { set y [expr {max($y, [dict get $hi "$c $n"])}]; break }
     }
-    vwire metal2 $x [expr {[dict get $busy VSSR] - 0.16}] [expr {$y + 0.3}] 0.30 VSS
+    vwire metal2 $x [expr {[dict get $busy VSSR] - 0.16}] [expr {$y + 0.3}] 1.0 VSS
     via12 $x [dict get $busy VSSR] VSS
+}
+# the VSS shield right of each column's last trim-group (or NB) track, up past the highest of
+# them, down to the VSS line: the next column's gate lines (VG, VGF) lie right of it
+for {set c 0} {$c < $NC} {incr c} {
+    if {![dict exists $tracks $c VSSE]} continue
+    set x [dict get $tracks $c VSSE]
+    set y -1e9
+    foreach n {S5 S4 S3 S2 S1 S0 NB} {
+        if {[dict exists $hi "$c $n"]} { set y [expr {max($y, [dict get $hi "$c $n"])}] }
+    }
+    vwire metal2 $x [expr {[dict get $busy VSS] - 0.16}] [expr {$y + 0.3}] 0.30 VSS
+    via12 $x [dict get $busy VSS] VSS
 }
 
 # ---------------------------------------------------------------- digital band: slices
-# Slice b (under the column given by slice_of): inverter A (T -> TB) at xa, inverter B (TB -> TP) at xb,
-# the switches above their inverters: MA (G_b to RAMP, gate TB) at xa + 0.32, MB (G_b to
-# VSS, gate TP) at xb + 0.32. Slice 6: RST -> RSTB -> RSTP and MRST.
-# Device pads (about the centre): S/D metal1 at x +-0.32; nfet gate strips y +-(0.37..0.60),
-# pfet 0.84: +-(0.625..0.855), switch: +-(0.415..0.645).
+# Slice b (under the column given by slice_of): inverter A (T -> TB) at xa and, beside it in
+# the nfet row (outside the pfets' well), the group's dump switch MB (nfet 0.42 / 1, drain Sb,
+# gate TB, source VSS) at xb. Slice 6: RST -> RSTB -> RSTP (inverters A and B) and MRST.
+# Device pads (about the centre): inverters' S/D metal1 at x +-0.32, MB's at +-0.645; nfet
+# gate strips y +-(0.37..0.60), pfet 0.84: +-(0.625..0.855).
 proc inverter {name x in out} {
     global INVN INVP yn yp yvss yva yj1
     put $INVN XMN_$name $x $yn
@@ -412,9 +491,10 @@ proc inverter {name x in out} {
 }
 set slice_x {}
 set stubs {}   ;# {net x}: lines from the band up to the bus band
-# the slices' order under the columns: groups 0..3 (their units all in the centre column)
-# next to it, so their lines in the bus band stay short; the reset slice last
-set slice_of {5 4 2 0 1 3 6}
+# the slices' order under the columns: the reset slice first, under the leftmost column, so
+# that MRST's RAMP stubs rise where no trim group's line runs; groups 0..3 (their units all in
+# the centre column) under it and its neighbours, so their lines in the bus band stay short
+set slice_of {6 5 2 0 1 3 4}
 for {set slot 0} {$slot < $NC} {incr slot} {
     set b [lindex $slice_of $slot]
     set sx [lindex $X0 [expr {$slot + 1}]]
@@ -422,55 +502,49 @@ for {set slot 0} {$slot < $NC} {incr slot} {
     set xb [expr {$sx + 5.0}]
     lappend slice_x $xa $xb
     if {$b < 6} {
-        set pin T$b; set n1 TB$b; set n2 TP$b
-        set ia T${b}A; set ib T${b}B
+        set pin T$b; set n1 TB$b
+        set ia T${b}A
     } else {
         set pin RST; set n1 RSTB; set n2 RSTP
         set ia RSTA; set ib RSTB
     }
     inverter $ia $xa $pin $n1
-    inverter $ib $xb $n1 $n2
-    # one well over the slice's pfets and switches (nwells of one net may not stand apart)
+    if {$b == 6} { inverter $ib $xb $n1 $n2 }
+    # one well over the slice's pfets (nwells of one net may not stand apart)
     # (the generator's wells reach 1.515 above and below a pfet 0.84's centre)
-    set ywt [expr {$b < 6 ? $ysw + 1.305 : $yp + 1.6}]
-    rect nwell [expr {$xa - 1.155}] [expr {$yp - 1.6}] [expr {$xb + 0.32 + 1.155}] $ywt
+    set xwr [expr {$b < 6 ? $xa : $xb}]
+    rect nwell [expr {$xa - 1.155}] [expr {$yp - 1.6}] [expr {$xwr + 0.32 + 1.155}] [expr {$yp + 1.6}]
     # the pin from the bottom edge onto inverter A's gates
-    vwire metal2 [expr {$xa - 0.6}] 0.0 [expr {$yj1 + 0.16}] 0.30 $pin
-    via12 [expr {$xa - 0.6}] $yj1 $pin
-    hwire metal1 $yj1 [expr {$xa - 0.6}] $xa 0.23 $pin
-    dict set pins $pin [expr {$xa - 0.6}]
-    # inverter A's output onto inverter B's gates
-    hwire metal2 $yj2 [expr {$xa + 0.32}] [expr {$xb - 0.2}] 0.30 $n1
-    via12 [expr {$xb - 0.2}] $yj2 $n1
-    rect metal1 [expr {$xb - 0.36}] [expr {$yj2 - 0.16}] [expr {$xb + 0.15}] [expr {$yj2 + 0.16}] $n1
+    # (moved left of a via stack that joins C_R's bottom plate to the VSS rail, if it lies there)
+    set xpin [expr {$xa - 0.6}]
+    foreach gx {-16.53 16.53} {
+        set xg2 [expr {48.99 + $gx}]
+        if {abs($xpin - $xg2) < 0.5} { set xpin [expr {$xg2 - 0.5}] }
+    }
+    vwire metal2 $xpin 0.0 [expr {$yj1 + 0.16}] 0.30 $pin
+    via12 $xpin $yj1 $pin
+    hwire metal1 $yj1 $xpin $xa 0.23 $pin
+    dict set pins $pin $xpin
+    # inverter A's drains joined
+    vwire metal2 [expr {$xa + 0.32}] $yn [expr {$yp + 0.16}] 0.30 $n1
     if {$b < 6} {
-        set ma [expr {$xa + 0.32}]
-        set mb [expr {$xb + 0.32}]
-        put $SWD XMA_$b $ma $ysw
-        put $SWD XMB_$b $mb $ysw
-        # their unused upper gate strips grown to metal1's minimum area
-        rect metal1 [expr {$ma - 0.155}] [expr {$ysw + 0.415}] [expr {$ma + 0.155}] [expr {$ysw + 0.70}] $n1
-        rect metal1 [expr {$mb - 0.155}] [expr {$ysw + 0.415}] [expr {$mb + 0.155}] [expr {$ysw + 0.70}] $n2
-        foreach xm [list $ma $mb] {
-            foreach dx {-0.6 0.6} { mcon_at [expr {$xm + $dx}] $yvb VDD }
-        }
-        # gates from the inverters' output lines
-        vwire metal2 $ma $yn [expr {$ysw - 0.53}] 0.30 $n1
-        via12 $ma [expr {$ysw - 0.53}] $n1
-        vwire metal2 $mb $yn [expr {$ysw - 0.53}] 0.30 $n2
-        via12 $mb [expr {$ysw - 0.53}] $n2
-        # terminals: G_b (both), RAMP (MA), VSS (MB)
-        via12 [expr {$ma - 0.32}] $ysw G$b
-        lappend stubs [list G$b [expr {$ma - 0.32}] $ysw]
-        via12 [expr {$ma + 0.32}] $ysw RAMP
-        lappend stubs [list RAMP [expr {$ma + 0.32}] $ysw]
-        via12 [expr {$mb - 0.32}] $ysw G$b
-        lappend stubs [list G$b [expr {$mb - 0.32}] $ysw]
-        via12 [expr {$mb + 0.32}] $ysw VSS
-        lappend stubs [list VSS [expr {$mb + 0.32}] $ysw]
+        # TB onto MB's upper gate strip
+        hwire metal2 $yj2 [expr {$xa + 0.32}] $xb 0.30 $n1
+        via12 $xb $yj2 $n1
+        vwire metal1 $xb [expr {$yn + 0.37}] [expr {$yj2 + 0.16}] 0.30 $n1
+        put $MBD XMB_$b $xb $yn
+        # source to the ring (li), the ring to the VSS rail
+        hwire locali $yn [expr {$xb - 1.215}] [expr {$xb - 0.6}] 0.30 ""
+        foreach dx {-0.6 0.6} { mcon_at [expr {$xb + $dx}] $yvss VSS }
+        # drain: Sb, up to its line in the bus band
+        via12 [expr {$xb + 0.645}] $yn S$b
+        lappend stubs [list S$b [expr {$xb + 0.645}] $yn]
     } else {
+        # inverter A's output onto inverter B's gates
+        hwire metal2 $yj2 [expr {$xa + 0.32}] [expr {$xb - 0.2}] 0.30 $n1
+        via12 [expr {$xb - 0.2}] $yj2 $n1
+        rect metal1 [expr {$xb - 0.36}] [expr {$yj2 - 0.16}] [expr {$xb + 0.15}] [expr {$yj2 + 0.16}] $n1
         # MRST: six fingers, pads at -1.92..1.92 (pitch 0.64): even pads VSS, odd pads RAMP
-        vwire metal2 [expr {$xa + 0.32}] $yn [expr {$yp + 0.16}] 0.30 $n1
         set xr [expr {$xb + 0.32}]
         put $RSD XMRST $xr $yrs
         for {set f 0} {$f < 7} {incr f} {
@@ -502,8 +576,6 @@ set xs6 [lindex $X0 $NC]
 # rails: VSS (bottom), VDD A and B, the VSS line closing the band
 hwire metal1 $yvss $xl_vss [expr {$xs6 + 9.0}] 0.23 VSS
 hwire metal1 $yva $xl_vdd [expr {$xs6 + 6.5}] 0.23 VDD
-hwire metal1 $yvb [expr {$xs0 + 0.5}] [expr {[lindex $X0 6] + 6.5}] 0.23 VDD
-vwire metal1 [expr {$xs0 + 0.5}] $yva $yvb 0.23 VDD
 hwire metal1 $yshield $xl_vss [expr {$xs6 + 7.5}] 0.40 VSS
 
 # ---------------------------------------------------------------- cascode bias (left)
@@ -543,13 +615,52 @@ dict for {cn y} $hi {
 for {set c 0} {$c < $NC} {incr c} {
     if {[dict exists $tracks $c VSS]} { dict lappend busx VSS [dict get $tracks $c VSS] }
     if {[dict exists $tracks $c VSSR]} { dict lappend busx VSSR [dict get $tracks $c VSSR] }
+    if {[dict exists $tracks $c VSSE]} { dict lappend busx VSS [dict get $tracks $c VSSE] }
 }
 foreach s $stubs { lassign $s n x; if {$n ne "VSS"} { dict lappend busx $n $x } }
 foreach n $busnets {
     set xs [lsort -real [dict get $busx $n]]
-    # the trim groups' lines at metal1's minimum width (their capacitance moves onto RAMP)
+    dict set busext $n [list [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]]
+    if {$n eq "RAMP"} continue
+    # the trim groups' lines at metal1's minimum width
     hwire metal1 [dict get $busy $n] [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] \
-        [expr {[string match G* $n] ? 0.14 : 0.30}] [expr {$n eq "VSSR" ? "VSS" : $n}]
+        [expr {[string match S* $n] ? 0.14 : 0.30}] [expr {$n eq "VSSR" ? "VSS" : $n}]
+}
+# RAMP's line: where a column's trim-group tracks (and NB's) cross it on their way down, it
+# passes under them on li, and a metal1 plate of the VSSR line lies between (a crossing of
+# metal1 and metal2 would couple each group's source node to RAMP)
+lassign [dict get $busext RAMP] x1 x2
+set yr [dict get $busy RAMP]
+set segs {}
+for {set c 0} {$c < $NC} {incr c} {
+    set xa 1e9; set xb -1e9
+    foreach n {S5 S4 S3 S2 S1 S0 NB} {
+        if {[dict exists $hi "$c $n"]} {
+            set x [dict get $tracks $c $n]
+            set xa [expr {min($xa, $x)}]; set xb [expr {max($xb, $x)}]
+        }
+    }
+    if {$xb < $xa || $xa > $x2} continue
+    if {$xb > $x2} { error "lakra_out: column $c's trim tracks straddle the end of RAMP's line" }
+    set xm1 [expr {$xa - 1.2}]
+    set xm2 [expr {$xb + 1.2}]
+    lappend segs $x1 [expr {$xm1 + 0.145}]
+    set x1 [expr {$xm2 - 0.145}]
+    foreach xm [list $xm1 $xm2] { mcon_at $xm $yr RAMP }
+    rect locali [expr {$xm1 - 0.165}] [expr {$yr - 0.085}] [expr {$xm2 + 0.165}] [expr {$yr + 0.085}]
+    rect metal1 [expr {$xa - 0.91}] [expr {[dict get $busy VSSR] - 0.15}] [expr {$xb + 0.91}] [expr {$yr + 0.16}] VSS
+}
+lappend segs $x1 $x2
+foreach {xa xb} $segs { hwire metal1 $yr $xa $xb 0.30 RAMP }
+# no RAMP stub from below (MRST's) may cross a trim group's line: a group's coupling to RAMP
+# loads RAMP only while the group is dumped
+foreach s $stubs {
+    lassign $s n x
+    if {$n ne "RAMP"} continue
+    foreach b {0 1 2 3 4 5} {
+        lassign [dict get $busext S$b] x1 x2
+        if {$x + 0.15 > $x1 - 0.14 && $x - 0.15 < $x2 + 0.14} { error "lakra_out: a RAMP stub at x $x crosses S$b's line" }
+    }
 }
 
 # ---------------------------------------------------------------- R_F (right of the array)
@@ -557,6 +668,21 @@ foreach n $busnets {
 # chain enters segment 1 at the top (VG) and zigzags to segment 8, which ends at the top
 # (VGF). Pads: metal1 over the end contacts, centred 41.0 above and below the centre.
 set rfx [expr {$axr + 1.0 + 4.475}]
+# VG's end (segment 1) and VGF's (segment 8) rise past the via that joins C_F's bottom plates to
+# the VDD bus and past MPD's VDD line (x below, from the MIM blocks' and MPD's places): R_F
+# moves right until neither end lies at either
+set xgf [expr {2 * 48.99 + 1.2 + 2 * 15.93 + 0.6}]
+set xpv [expr {2 * 48.99 + 1.2 + 15.93 + 31.86 + 1.2 - 2.0 - 9.0}]
+for {set k 0} {$k < 10} {incr k} {
+    set moved 0
+    foreach s {1 8} {
+        foreach xf [list $xgf $xpv] {
+            set xe [expr {$rfx + ($s - 4.5) * 0.83}]
+            if {abs($xe - $xf) < 0.6} { set rfx [expr {$rfx + $xf + 0.6 - $xe}]; set moved 1 }
+        }
+    }
+    if {!$moved} break
+}
 set rfy [expr {$yvdd - 0.5 - 42.645}]
 put $RFD XRF $rfx $rfy
 set segx {}
@@ -650,7 +776,7 @@ set xmpd [expr {$cf2x - 2.0}]
 put $PDD XMPD $xmpd $ympd
 hwire locali $ympd [expr {$xmpd - 10.8}] [expr {$xmpd - 10.06}] 0.30 ""
 rect metal1 [expr {$xmpd + 9.9}] [expr {$ympd - 0.21}] [expr {$xmpd + 10.26}] [expr {$ympd + 0.645}] VCAS
-set xpv [expr {$xmpd - 9.0}]
+if {abs($xpv - ($xmpd - 9.0)) > 1e-6} { error "lakra_out: MPD's VDD line is not where R_F's place assumed it" }
 mcon_at $xpv [expr {$ympd - 1.04}] VDD
 via12 $xpv [expr {$ympd - 1.04}] VDD
 vwire metal2 $xpv $yvdd [expr {$ympd - 1.04}] 0.30 VDD
@@ -730,7 +856,7 @@ for {set r [expr {$NR - 1}]} {$r >= 0} {incr r -1} {
     set line {}
     for {set c 0} {$c < $NC} {incr c} {
         set w [dict get $role $r,$c]
-        lappend line [dict get {IZ i RAMP o G0 0 G1 1 G2 2 G3 3 G4 4 G5 5 NB b} $w]
+        lappend line [dict get {IZ i RAMP o S0 0 S1 1 S2 2 S3 3 S4 4 S5 5 NB b} $w]
     }
     lappend rows [join $line ""]
 }

@@ -6,9 +6,13 @@ A PMOS cascode mirror from the gate line VG (driven by lakra_amp, which holds IZ
 with a 94 + 6-bit binary steered trim DAC, the ramp capacitor C_R and its reset switch:
     I_RAMP = I_ZTC * (94 + code) / 100,  code = T5..T0
 Every unit is a source device MS (gate VG or VGF, source VDD) and a cascode MC (gate VCAS),
-each its own instance. Input units end on IZ, base units on RAMP, trim group b's units on
-node Gb, which a switch pair steers to RAMP (T_b high) or to VSS. The output units' gates
-sit on VGF, VG through the ripple filter R_F / C_F referred to VDD.
+each its own instance. Input units end on IZ; base and trim units alike end on RAMP. Trim
+group b's units share one source node Sb (their source devices' drains, their cascodes'
+sources), which the dump switch MB_b pulls to VSS when T_b is low: the group's cascodes are
+then off and its units' current flows to VSS; T_b high leaves the group working as base
+units into RAMP. No switch sits between a cascode and RAMP, so no group's wiring joins RAMP
+with the code. The output units' gates sit on VGF, VG through the ripple filter R_F /
+C_F referred to VDD.
 
 Ports: VDD VSS; EN (unused inside); IZ; VG (in, from lakra_amp); RST (high shorts C_R);
 T0..T5 (trim code, static); RAMP (top of C_R).
@@ -29,13 +33,16 @@ SRC = dict(model="sky130_fd_pr__pfet_01v8", w=0.42, l=5.0)
 # Cascode: _lvt, wide and short for a small V_SG (headroom for RAMP up to 0.85 V at ss, 0 C,
 # 1.62 V); L = 2 keeps the unit's output resistance far above 10 Gohm.
 CAS = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.84, l=2.0)
-# Steering switches: _lvt at the minimum size; a few mV across at 32 x 20 nA, no leakage off.
-SW = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=0.35)
+# Dump switch, one a trim group, from its source node Sb to VSS: an NMOS, held off with V_GS = 0
+# (2.6..8.2 pA at 85 C with 1.5 V across, tt ff ss fs sf), where a PMOS would be held off only
+# by VDD - Sb, about 0.3 V. On (gate at VDD) it carries at most 32 x 20 nA at a few mV, so Sb
+# sits near 0 V and the group's cascodes are off: RAMP, their source now, rises at most about
+# 0.12 V above VCAS (0.734 V at ss, 0 C, 1.62 V), far below the LVT threshold. W at the
+# minimum; L = 1 keeps it off the short-channel roll-off.
+SW = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=1.0)
 # Cascode bias: N_BIAS source units on VG (the bias tracks I_ZTC) into the NMOS mirror
 # MNB1 -> MNB2, which draws it out of the diode MPD: VCAS = VDD - V_SG(MPD).
 N_BIAS = 2
-# Dump node: VSS; the off units' MB switch holds their cascode drains where the on units sit.
-DUMP = "VSS"
 NB = dict(model="sky130_fd_pr__nfet_01v8", w=0.42, l=4.0)
 # MPD: long and narrow, so V_SG(MPD) is the cascode's V_SG plus ~0.25 V of source headroom.
 PD = dict(model="sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=20.0)
@@ -68,9 +75,10 @@ def mos(name, d, g, s, b, dev):
             f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
 
 
-def unit(tag, drain, gate="VG"):
-    """One unit: source (gate on gate) and cascode, the cascode's drain on drain."""
-    s = f"s_{tag}"
+def unit(tag, drain, gate="VG", s=None):
+    """One unit: source (gate on gate) and cascode, the cascode's drain on drain; the node
+    between them is the unit's own s_tag, or s (a trim group's shared source node)."""
+    s = s or f"s_{tag}"
     return [mos(f"MS_{tag}", s, gate, "VDD", "VDD", SRC),
             mos(f"MC_{tag}", drain, "VCAS", s, "VDD", CAS)]
 
@@ -92,22 +100,20 @@ def netlist():
     L.append("* script's docstring); IZ: the mirror input branch delivers I_ZTC into IZ (core's M4 sinks it);")
     L.append("* VG: gate line of the input and bias units, driven by lakra_amp (IZ up -> VG up); the")
     L.append("* output units' gates are on VGF, VG through a low-pass referred to VDD (ripple filter);")
-    L.append("* RST: high shorts C_R; T0..T5: trim code (T high steers the group to RAMP);")
+    L.append("* RST: high shorts C_R; T0..T5: trim code (T high: the group feeds RAMP; low: VSS);")
     L.append("* RAMP: top of C_R.  I_RAMP = I_ZTC * (94 + code) / %d." % N_IN)
     L.append("* Units: %d input, %d base, %d trim (groups 1,2,4,8,16,32), %d bias; every unit its own"
              % (N_IN, N_BASE, 2 ** BITS - 1, N_BIAS))
     L.append("* instances. Source %s W=%g L=%g; cascode %s W=%g L=%g;"
              % (SRC["model"], SRC["w"], SRC["l"], CAS["model"], CAS["w"], CAS["l"]))
-    L.append("* switches %s W=%g L=%g. C_R = %d x cap_mim_m3_1 %g x %g um."
+    L.append("* dump switches %s W=%g L=%g. C_R = %d x cap_mim_m3_1 %g x %g um."
              % (SW["model"], SW["w"], SW["l"], N_CAP, CAP["w"], CAP["l"]))
     L.append("")
     L.append(".subckt lakra_out VDD VSS EN IZ VG RST T0 T1 T2 T3 T4 T5 RAMP")
     L.append("")
-    L.append("* ---- trim pins: TB = not T (gates the switches to RAMP), TP = T (gates the switches")
-    L.append("* to DUMP); static CMOS inverters")
+    L.append("* ---- trim pins: TB = not T gates the group's dump switch; static CMOS inverters")
     for b in range(BITS):
         L += inverter(f"T{b}A", f"TB{b}", f"T{b}")
-        L += inverter(f"T{b}B", f"TP{b}", f"TB{b}")
     L.append("")
     L.append("* ---- reset: RST -> RSTB -> RSTP, two inverters, so RST high turns MRST on (review R11)")
     L += inverter("RSTA", "RSTB", "RST")
@@ -144,12 +150,11 @@ def netlist():
         L += unit(f"o{i}", "RAMP", "VGF")
     for b in range(BITS):
         L.append("")
-        L.append(f"* ---- trim group {b}: {2 ** b} unit(s) on node G{b}, steered to RAMP when T{b} is high,")
-        L.append(f"* else to DUMP")
+        L.append(f"* ---- trim group {b}: {2 ** b} unit(s) into RAMP, their source nodes joined on S{b};")
+        L.append(f"* T{b} low turns MB_{b} on, which pulls S{b} to VSS and the group's cascodes off")
         for i in range(2 ** b):
-            L += unit(f"t{b}_{i}", f"G{b}", "VGF")
-        L.append(mos(f"MA_{b}", "RAMP", f"TB{b}", f"G{b}", "VDD", SW))
-        L.append(mos(f"MB_{b}", DUMP, f"TP{b}", f"G{b}", "VDD", SW))
+            L += unit(f"t{b}_{i}", "RAMP", "VGF", f"S{b}")
+        L.append(mos(f"MB_{b}", f"S{b}", f"TB{b}", "VSS", "VSS", SW))
     L.append("")
     L.append(".ends lakra_out")
     return "\n".join(L) + "\n"

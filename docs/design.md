@@ -58,21 +58,33 @@ temperature:
 
     VCAS = VDD - V_SG(MPD0).
 
-### Steering switches and the dump node
+### Trim steering: dump switches at the cascodes' sources
 
-Each trim group's cascodes end on its node G_b; a pair of pfet_01v8_lvt switches at the minimum
-size (0.42 / 0.35) steers it: MA_b to RAMP when T_b is high, MB_b to the dump node when it is
-low. A unit never switches off; its bit only steers it. One switch pair a group rather than a
-unit keeps 402 devices out of the channel's transients, which halves their simulation time. A
-group's switch passes at most 32 x 20 nA with its gate at 0 V: on at RAMP = 0 it works saturated
-and holds the cascode drain at its V_SG (0.3..0.75 V); at RAMP = 0.85 V it is in triode and drops
-a few mV, across a cascode, so the unit currents do not see it. Off, its gate is 0.7 V or more
-above its source, and it leaks nothing measurable even at ff, 85 C.
+Every trim unit is a base unit in form, its cascode's drain on RAMP. The source nodes (source
+device's drain, cascode's source) of group b's 2^b units are joined into one node S_b, and one
+dump switch a group, MB_b (nfet_01v8, 0.42 / 1), ties S_b to VSS; its gate is TB_b = not T_b,
+from one inverter a bit. With T_b high MB_b is off and the group works as base units into RAMP;
+with T_b low MB_b pulls S_b to about 0 V (6.9 mV for group 5 at tt, operating point of the whole
+channel with the drawn leaf extracted, code 0), the group's cascodes turn off and its units'
+current flows to VSS. A unit never switches off. The cascodes stay off while dumped: RAMP, their
+source then, rises at most 0.12 V above their gate (VCAS 0.734 V at ss, 0 C, 1.62 V, RAMP at
+0.85 V: headroom bench, drawn leaf). No switch lies between a cascode and RAMP, so the wiring on
+RAMP no longer changes with the code; what still does is each group's coupling from S_b to RAMP,
+which loads RAMP only while the group is dumped (while it is on, the coupled current returns
+through its cascode), and is kept small in the layout (below).
 
-The dump node is VSS itself. A steered-off group's MB switch then works saturated and holds that
-group's cascode drains at the switch's V_SG, 0.3..0.75 V, where the units on RAMP sit while RAMP
-is below about 0.5 V: the off units' cascodes stay saturated, and a bit flip moves no cascode far
-from its operating point.
+The switch is an NMOS because its off state is then held by V_GS = 0: 2.6..8.2 pA at 85 C with
+1.5 V across (tt, ff, ss, fs, sf; the device alone in ngspice), where a PMOS dump switch would be
+held off only by VDD - S_b, about 0.3 V. On, it carries at most 32 x 20 nA at a few mV. One
+switch a group rather than a unit keeps the device count (and the channel's transients) small.
+
+A code change swings S_b by about 1.5 V (0 V dumped, 1.497 V on at tt). That kicks VGF through
+the source devices' drain-gate capacitance and the S_b-VGF wiring, and VCAS through the
+cascodes' gates: turning group 5 on raises VGF by 0.58 mV and VCAS by 22 mV, and I(RAMP) then
+settles with R_F C_F: 0.05 % short 18 us after the step, 0.013 % after 28 us, 0.002 % after 43 us (a
+transient of the whole channel at tt, drawn leaf extracted, code 0 to 32). The trim code is
+static; a tester stepping it must wait about 50 us before reading a slope, and so does the
+trimdac bench's DC staircase (each code held 48 us).
 
 ### Trim DAC
 
@@ -139,29 +151,53 @@ input units and the base units have their centroid at the centre. The small grou
 units) and the bias units sit in the centre column about the centre; the input units alternate
 with the output units along the rows. Each column carries its gate lines on metal2 (VG and VGF
 over the sources, near the two ends of their gate strips, VG's at metal2's minimum width; VCAS
-over the cascodes) and one drain track for each drain net in it.
+over the cascodes) and one drain track for each drain net in it, and one for each trim group's
+source node S_b. The base and trim units' cascodes are drawn without metal1 on their drain pads
+(the kit generator's viasrc 0), so that a trim unit's source strip can pass below the pad.
 
 RAMP is shielded on both sides: in each column a VSS track runs between the IZ and RAMP tracks
-and another between RAMP's and the trim groups' tracks, and the other drains reach their tracks
-on li, passing under the tracks and shields on their way; below the array, a band of metal1
-lines gathers the drain tracks (NB, G0..G5, a VSS line, RAMP, a VSS line, IZ). The extracted
-layout carries 3.9 fF from IZ to RAMP (`signoff extract signoff/out.toml lakra_out`), about
-0.6 nA into the mirror's input while the ramp rises. Below that band, one slice under each
-column holds a group's two inverters and its switch pair, groups 0..3 under the centre column
-(where all their units are) and its neighbours, so their lines in the band stay short; the last
-slice holds the reset inverters and MRST. The trim and reset pins enter from the bottom edge.
+and a wide one (1 um) between RAMP's and the trim groups' tracks, and a third VSS track follows
+the column's last trim-group track, so that the next column's VG and VGF lines do not face it;
+the other drains reach their tracks on li, passing under the tracks and shields on their way.
+Below the array, a band of metal1 lines gathers the tracks (NB, S0..S5, a VSS line, RAMP, a VSS
+line, IZ). The extracted layout carries 3.6 fF from IZ to RAMP (`signoff extract
+signoff/out.toml lakra_out`), about 0.6 nA into the mirror's input while the ramp rises. Below
+that band, one slice under each column: the first, under the leftmost column, holds the reset
+inverters and MRST; each of the others a bit's inverter and, beside it in the nfet row, its
+group's dump switch, groups 0..3 under the centre column (where all their units are) and its
+neighbours, so their lines in the band stay short. The trim and reset pins enter from the
+bottom edge.
 A VSS line closes the digital band, so no digital line comes near RAMP, VG, VGF or IZ. Above the
 array, the VDD, VGF, VCAS and VG buses (VCAS between VGF and VG) and the diode MPD0; left of it,
 MNB1 and MNB2; right of it, R_F.
 
-A trim group's node G_b carries its wiring capacitance onto RAMP while the group is steered
-there, and its coupling to RAMP while it is dumped, so C(RAMP) moves with the code; the trim
-groups' tracks and lines are therefore at minimum width and shielded from RAMP. On the same
-extraction, G0..G5 carry 12.9, 13.0, 17.7, 21.7, 80.0 and 109.0 fF, of which 0.5, 0.6, 0.8,
-0.9, 2.7 and 3.5 fF to RAMP; the wiring on RAMP is 10 fF larger at code 31 than at code 32,
-and the ramp at tt steps by 0.87 % from code 31 to 32, where the unit count steps it by 0.80 %
-(the ramp bench's deck of `signoff run signoff/out.toml` at tt, leaf extracted, with the trim
-pins set to codes 31 and 32). The source node of one base unit (the one nearest the centre) is
+A group's coupling from S_b to RAMP loads RAMP while the group is dumped, so the layout keeps it
+small. A trim unit's drain reaches RAMP's track on li as a base unit's does; its source node
+leaves on a metal1 strip below its cascode and then on li under the tracks to its group's
+track, so that it crosses RAMP only at RAMP's own track, where a metal1 plate on the VSS shield
+lies between them, and VSS li lines run beside it where the drains' li of its row and the row
+below would face it. The trim groups' tracks lie right of the wide shield, so no other unit's
+drain crosses them. In the bus band RAMP's line lies above the trim groups' lines and MRST's
+RAMP stubs rise left of them, so no RAMP track or stub crosses a trim group's line (the script
+checks it); where the groups' tracks cross RAMP's line on their way down, RAMP passes under them
+on li with a metal1 plate of the VSS line between. On the same extraction, S0..S5 couple 0.050,
+0.093, 0.182, 0.328, 0.700 and 1.377 fF to RAMP (of 13.6, 15.3, 21.5, 29.5, 98.1 and 139.9 fF in
+all): about 0.04 fF a unit, the same for each unit (the cascode's own source-drain fringe and
+its strip; 0.031..0.045 fF by its neighbours), and at most 0.073 fF a group in its tracks,
+line, stub and switch (Magic's extraction of a scratch copy with each unit's strip cut short of
+its group's track). The couplings change C(RAMP) by at most 0.05 fF between neighbouring codes.
+S_b also couples about 0.084 fF a unit to VGF (the source device's drain pad beside its VGF gate
+strip) and 0.44 fF a unit to VCAS (its strip over the cascode's gate), which the code-change
+kicks above include, and nothing to VG (0.014 fF, S5).
+
+The trimdac bench at tt on this layout, each code held 48 us: range 25.078 %, largest step
+0.7995 %, smallest 0.7952 %, C(RAMP) span over the codes 7.0 fF (the mirror ratio alone:
+25.097 % and 0.7970 %). The C(RAMP) span follows the number of units on, about 0.1 fF a unit
+(the bench's C(k) at the codes it measures), the same for every unit, so it hardly shows in the
+steps. With each code held 12 us (the bench
+before this change) the same layout read 25.102 %, 0.8019 %, 0.7830 % and 26.7 fF: the currents
+were read before VGF had settled from the code steps.
+The source node of one base unit (the one nearest the centre) is
 labelled s_o0, the schematic's name for it, so benches that probe it find it in the extracted
 netlist.
 
@@ -171,21 +207,23 @@ on metal3. Their top plates join on metal4 straps outside the blocks (RAMP below
 C_F); their bottom plates join on metal3 across the gaps (C_R's across all of them) and reach
 the rails through via2 there. No RAMP track lies under the gap between the two blocks. The cell
 is 164.3 x 97.8 um, 16,056 um^2 (the drawn layout: `make layout-lakra_out`, and the lvs figure
-lakra_out.area_um2 of `signoff run signoff/out.toml`).
+lakra_out.area_um2 of `signoff run signoff/out.toml`); the dump switches' steering and its
+shields widened the array from 117.8 to 127.0 um, still under the blocks.
 
-RAMP couples 2.1 fF to VGF on the same extraction, so each reset edge of RAMP kicks VGF by about
-0.2 mV, which R_F C_F lets decay. Nearly all of it is Magic's way of extracting a MIM top plate:
+RAMP couples 1.8 fF to VGF on the same extraction, so each reset edge of RAMP kicks VGF by about
+0.15 mV, which R_F C_F lets decay. Nearly all of it is Magic's way of extracting a MIM top plate:
 it couples to the poly and diffusion below as if the bottom plate's metal3 were not there (a
 single tile over ten source devices extracts 28 aF to each gate, with or without a metal2 sheet
 between), and the output units' gates under C_R collect it. The bottom plate shields them in
 fact; the simulation of the extracted leaf carries the coupling all the same.
 
-VG carries 311.6 fF on the extracted layout (the same extraction: 139 fF to VDD, 78.4 fF to VGF,
-73 fF to VSS). About two thirds of it is the 102 input and bias units' own gate electrodes, about
+VG carries 312.4 fF on the extracted layout (the same extraction: 140.6 fF to VDD, 78.5 fF to
+VGF, 78.4 fF to VSS). About two thirds of it is the 102 input and bias units' own gate electrodes, about
 2 fF a unit: the poly and metal1 gate-contact strip along each 5 um gate, to the well, and about
 0.4 fF to the gate of the unit above or below, mostly an output unit on VGF. VG's own wiring, its
-seven metal2 lines under C_R's bottom plate and its bus, is about 104 fF of it (the same layout
-extracted by Magic with those units' gate vias left out).
+seven metal2 lines under C_R's bottom plate and its bus, was about 104 fF of it on the layout
+before the dump switches (extracted by Magic with those units' gate vias left out); the lines
+are unchanged.
 
 ## lakra_amp: two-stage amplifier
 

@@ -612,3 +612,68 @@ R_X chains with the VREF tap, R1 as two strings, RG and the MIMs CA and CXF):
   labels it, and renumbers devices. Fix: loopamp reads the amplifier's supply current through a
   0 V source (above); s_o0, one base unit's source node, is labelled in the output stage's
   layout.
+
+## Output stage: trim steered at the cascodes' sources
+
+The trim groups now end on RAMP like base units; each group's source nodes are joined on S_b
+and a dump switch MB_b (nfet_01v8 0.42 / 1, gate TB_b) pulls S_b to VSS when T_b is low. The
+switch pairs MA/MB (pfet_01v8_lvt) and the second inverter of each bit are gone.
+
+- **A trim unit's source strip crossing RAMP's track coupled 0.12 fF to RAMP a unit.** Run:
+  `signoff extract signoff/out.toml lakra_out`, capacitances summed by net pair, and Magic
+  extractions (capacitance only) of scratch copies with each unit's strip cut short of its
+  group's track and labelled apart. Cause: the strip (metal1) passed under RAMP's track
+  (metal2, 0.3 um): 72 aF a crossing in Magic's rules (area and both fringes), on top of about
+  0.03 fF of the unit's own (the cascode's source-drain fringe, the strip beside the drain
+  pad). S5 to RAMP came to 4.0 fF. Fix: below.
+- **On li under the track the crossing got worse: 0.156 fF a unit.** Run: the same scratch
+  extractions. Cause: the li strip ran parallel to the drains' li, its own row's (0.7 um above)
+  and the row below's, which Magic couples over its 8 um side halo (about 30 aF a um); a metal1
+  VSS plate over the crossing took only 8 aF off. Fix: the strip stays metal1 to 0.75 um short
+  of RAMP's track and goes to li there; a metal1 plate on the VSS shield lies over it under
+  RAMP's track; VSS li lines run above and below it from past the cascode's pad to the shield.
+  0.031..0.056 fF a unit, crossing included.
+- **Units with a base unit beside them kept up to 0.056 fF.** Cause: the base units' cascodes
+  had metal1 on their drain pads (RAMP), 0.66 um from the strip. Fix: base units use the same
+  cascode as trim units, without drain-pad metal1 (their drain leaves on li anyway).
+  0.031..0.045 fF a unit.
+- **S4 coupled 3.6 fF to VG, S5 1.7 fF (the old G4 and G5 the same).** Run: the same, with each
+  column's tracks cut from the bus band and labelled apart. Cause: a column's last trim-group
+  track faced the next column's VG line (metal2, 2.25 um away, nothing between on metal2). Fix:
+  a VSS track after each column's last trim-group track, down to the VSS line. S4 to VG 0.010 fF.
+- **The trim groups' tracks crossing RAMP's bus line added 0.03 fF each (S4 0.26 fF, S5 0.27 fF
+  in their tracks, line and switch).** Cause: metal2 over metal1, as in the array. Fix: RAMP's
+  line passes under each column's group tracks on li with a metal1 plate of the VSSR line
+  between (0.9 um margins), and the shield right of RAMP's track is 1 um wide, taking two track
+  places, so the groups' tracks lie 1.4 um further from RAMP. Group parts (tracks, line, stub,
+  switch) 0.005, 0.006, 0.008, 0.010, 0.066, 0.073 fF for S0..S5.
+- **LVS: 92 pfet_01v8_lvt more in the layout.** Cause: the dummy units took the cascode without
+  drain-pad metal1 too, so their drains, which the dummies tie to VDD on metal1, floated. Fix:
+  that cascode only for base and trim units.
+- **DRC: 189 m1.4 and 63 m1.5 (mcon enclosure).** Cause: the upper VSS li line's mcon reached
+  0.005 um past the plate's edge, and the lower one's metal1 piece had 0.06 um on two adjacent
+  sides at the grid's rounding. Fix: the mcon 0.035 um lower, the piece 0.015 um wider.
+- **The wider columns put a trim pin onto C_R's bottom-plate via (T5, metal2) and R_F's VG end
+  onto C_F's bottom-plate via and MPD's VDD line.** Cause: fixed x positions of the MIM
+  blocks' vias against positions that follow the columns. Fix: a pin that would lie within
+  0.5 um of such a via moves left of it; R_F moves right until neither end lies within 0.6 um
+  of either (the script computes both positions from the MIM blocks and MPD, and checks MPD's).
+- **The trimdac bench read the steps 0.8019 % at tt (limit 0.8), C(RAMP) span 26.7 fF.** Run:
+  `signoff sim signoff/lakra.toml trimdac --corner tt --out build/w_td`; an operating point of
+  the whole channel (tt, the leaf extracted) at codes 0, 1 and 2; a transient of it stepping
+  T5 at 2 us. Cause: a code change swings S_b by 1.5 V, which kicks VGF through the source
+  devices' drain-gate capacitance and the S_b-VGF wiring (group 5: +0.58 mV) and VCAS through
+  the cascodes' gates (+22 mV); I(RAMP) settles with R_F C_F, and after the bench's 12 us hold
+  it was still about 0.1 % short after group 5's step (0.05 % after 18 us, 0.002 % after
+  43 us). The operating points give each bit 20.32 nA a unit, equal to the base units'
+  20.33 nA. Fix: the bench holds
+  each code 48 us (benches/lakra_bench.py, DAC_HOLD). Same layout, same corner: range 25.078 %,
+  steps 0.7952..0.7995 %, C(RAMP) span 7.0 fF (the mirror ratio alone: 25.097 % and 0.7970 %).
+  Not reached: the slope's largest step (31 to 32) keeps 0.0005 points of margin; C(31) -
+  C(32) is 0.4 fF on the bench's C(k), which is near the bench's resolution (C = I / s, each
+  read to about 1e-5).
+- Sign-off: `signoff run signoff/out.toml`: SIGNOFF PASS (drc, lvs, pex, spec, faults); slope
+  with the leaf extracted 0.1472 / 0.1295 / 0.1697 V/us at tt / ss_cold / ff_hot (was 0.1473 /
+  0.1297 / 0.1695); RAMP 958 fF in all on the extraction (was 943). The planted faults:
+  layout_out_trim_group (a group-5 unit's strip on S4's track) fails LVS; out_cascode_bias
+  applied to a copy keeps the generator, the netlist and the layout in agreement and matches LVS.
