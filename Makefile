@@ -8,8 +8,9 @@
 #                  about half an hour of one core; benches/wakeclk.toml)
 #   make layout    the drawn leaves: build/layout/CELL.gds (Magic, batch); make layout-CELL, one
 #   make plots-layout  the drawn leaves' plots in docs/plots
-#   make trimscan  the trim's 64 slopes at typical, each measured, against the trimdac bench's
-#                  superposition (outside CI: about 30 CPU minutes, one core)
+#   make trimscan  the trim's 64 slopes, each measured, against the trimdac bench's superposition,
+#                  at typical (TRIMSCAN_CORNER=ss_cold or ff_hot for the others; outside CI:
+#                  about 15 CPU minutes, one core)
 #   make signoff   every configuration in signoff/, whole
 #   make sigma200  the untrimmed slope's sigma from 200 mismatch samples at tt (outside CI, about
 #                  15 CPU s a sample on 3 cores); prints the slope_sigma row
@@ -93,9 +94,10 @@ WAKECLK_OUT ?= build/wakeclk
 wake-clocked: cosim venv $(LAYOUT_GDS)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/wakeclk.toml wakeclk --corner tt --out $(WAKECLK_OUT)
 
-TRIMSCAN_OUT ?= build/trimscan
+TRIMSCAN_CORNER ?= tt
+TRIMSCAN_OUT ?= build/trimscan_$(TRIMSCAN_CORNER)
 trimscan: venv $(LAYOUT_GDS)
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lakra.toml trimscan --corner tt --out $(TRIMSCAN_OUT)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lakra.toml trimscan --corner $(TRIMSCAN_CORNER) --out $(TRIMSCAN_OUT)
 
 signoff: cosim venv layout
 	export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done

@@ -151,16 +151,24 @@ def drift_pct(slopes, ref=(TRIM_TEMP, TRIM_VDD), temps=DRIFT_TEMPS, vdds=DRIFT_V
 # ---------------------------------------------------------------- the trim DAC, in slope terms
 #
 # The rows trim_range and trim_step judge the ramp's slope s(k) at each trim code k. The bench
-# measures code 0 and each bit alone (DAC_CODES) and gives the other 57 codes by superposition:
-# the units' currents add, so I(k) is affine in the bits; and the charge that one volt of ramp
-# takes, C(k) = I(k) / s(k) (C_R, the base units' drains, and whatever node a steered group
-# brings onto RAMP), is brought by each bit on its own, so C(k) is affine in the bits too. Then
-# s(k) = I(k) / C(k). A full scan of all 64 slopes at tt checks it (trimscan bench).
+# measures the current I(k) and the slope at DAC_CODES and gives the other codes by
+# superposition. The units' currents add, so I(k) is affine in the bits. The charge that one
+# volt of ramp takes, C(k) = I(k) / s(k), is C_R and the drains on RAMP, plus what each group
+# that is on brings: its source node S_b follows RAMP by about 1/(g_m r_o) of its cascodes, so
+# its capacitance loads the ramp a little. Neighbouring groups' source tracks run side by side
+# in the array, and when both are on the coupling between them moves at both ends and loads
+# nothing, so C(k) carries a term for each pair of neighbouring bits that are both set. Codes:
+# 0, each bit alone, and each pair of neighbouring bits (3, 6, 12, 24, 48). A full scan of all
+# 64 codes at tt checks it (trimscan bench), and every run measures code 63 against it.
 
-DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 3, 6, 12, 24, 48)
+
+
 def superpose(values, n=TRIM_CODES):
-    """Every code's value of a quantity affine in the trim bits, v(k) = v(0) + sum over the set
-    bits i of (v(2^i) - v(0)), from {code: value} at DAC_CODES (code 0 and each bit alone)."""
+    """Every code's value of a quantity made of a term for each set bit and a term for each
+    pair of neighbouring set bits, v(k) = v(0) + sum over set bits i of a_i + sum over set
+    neighbouring pairs (i, i+1) of p_i, from {code: value} at DAC_CODES:
+    a_i = v(2^i) - v(0), p_i = v(3 2^i) - v(2^i) - v(2^(i+1)) + v(0)."""
     missing = [c for c in DAC_CODES if c not in values]
     if missing:
         raise BenchError(f"superposition: codes missing: {missing}")
@@ -168,14 +176,17 @@ def superpose(values, n=TRIM_CODES):
         if not math.isfinite(values[c]):
             raise BenchError(f"superposition: code {c} is {values[c]!r}")
     v0 = values[0]
-    return [v0 + sum(values[1 << i] - v0 for i in range(TRIM_BITS) if (k >> i) & 1)
+    a = [values[1 << i] - v0 for i in range(TRIM_BITS)]
+    p = [values[3 << i] - values[1 << i] - values[2 << i] + v0 for i in range(TRIM_BITS - 1)]
+    return [v0 + sum(a[i] for i in range(TRIM_BITS) if (k >> i) & 1)
+            + sum(p[i] for i in range(TRIM_BITS - 1) if (k >> i) & 3 == 3)
             for k in range(n)]
 
 
 def dac_slopes(currents, slopes):
     """s(k) for every code in V/us, with I(k) in A and C(k) = I(k) / s(k) in F, from I(RAMP)
-    (A) and the slope (V/us) at DAC_CODES ({code: value} each, all positive): I and C
-    superposed over the bits, s = I / C. Returns (s, I, C), lists over codes 0..63."""
+    (A) and the slope (V/us) at DAC_CODES ({code: value} each, all positive): I and C each
+    superposed (superpose), s = I / C. Returns (s, I, C), lists over codes 0..63."""
     for name, d in (("current", currents), ("slope", slopes)):
         for c in DAC_CODES:
             if c not in d:

@@ -2,13 +2,14 @@
 
 The rows trim_range and trim_step judge the ramp's slope s(k) at each code k (architecture,
 "Trim"; design review G1). One ngspice session on the whole channel at the corner's process,
-temperature and supply (lakra_bench.channel_deck with its hold switch). For each of code 0, each
-bit alone (lakra_bench.DAC_CODES) and code 63, one transient from the code's own operating point
-(Channel.held_ramp): RST falls at 0.1 us while a bench switch holds RAMP at 0 V, and I(RAMP) is
-the mean current into that source over the 1.02 us before the switch opens at 1.5 us; then the
-ramp runs free, and its slope comes from RAMP's 0.2 V and 0.6 V crossings. VIN sits at 0.9 V,
-above the measuring window, so that the comparator does not trip in it. The other codes follow
-by superposition (lakra_bench.dac_slopes): I(k) and C(k) = I(k)/s(k) are each affine in the
+temperature and supply (lakra_bench.channel_deck with its hold switch). For code 0, each bit
+alone, each pair of neighbouring bits (lakra_bench.DAC_CODES) and code 63, one transient from the
+code's own operating point (Channel.held_ramp): RST falls at 0.1 us while a bench switch holds
+RAMP at 0 V, and I(RAMP) is the mean current into that source over the 1.02 us before the switch
+opens at 1.5 us; then the ramp runs free, and its slope comes from RAMP's 0.2 V and 0.6 V
+crossings. VIN sits at 0.9 V, above the measuring window, so that the comparator does not trip
+in it. The other codes follow by superposition (lakra_bench.superpose, dac_slopes): I(k) and
+C(k) = I(k)/s(k) each a sum of a term for each set bit and one for each pair of neighbouring set
 bits. Prints
   range_pct, step_max_pct, step_min_pct  the slopes' (s63 - s0) / (s63 + s0), and the largest
                                          and smallest step between neighbouring codes as a
@@ -16,10 +17,9 @@ bits. Prints
   ratio_range_pct, ratio_step_max_pct, ratio_step_min_pct  the same of I(RAMP): the mirror ratio
   cap_span_ff                            C(k)'s largest minus smallest over the 64 codes, in fF
   superposition_63_pct                   100 (s63 superposed / s63 measured - 1): the
-                                         superposition checked at the code furthest from its
-                                         measured codes
+                                         superposition checked at the code with every bit set
 and, on standard error, each code's slope (V/us), current (A) and C(k) (pF), measured or
-superposed. With --scan (the trimscan bench, tt, outside CI) it also measures the other 56 codes
+superposed. With --scan (the trimscan bench, outside CI) it also measures the other 51 codes
 and prints scan_range_pct, scan_step_max_pct, scan_step_min_pct from the 64 measured slopes,
 superposition_err_pct, the largest |s_superposed / s_measured - 1| in %, and
 superposition_step_err_pct, the largest difference of a step between the two, in points of %.

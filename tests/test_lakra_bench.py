@@ -265,19 +265,21 @@ def test_dac_figures_wrong_length_fails():
 
 # ---- the trim in slope terms: superposition over the bits (design review G1)
 
-def affine(v0, w):
-    """A quantity v(k) = v0 + sum of w[i] over the set bits of k."""
-    return [v0 + sum(w[i] for i in range(6) if (k >> i) & 1) for k in range(64)]
+def affine(v0, w, pairs=(0.0,) * 5):
+    """v(k) = v0 + the sum of w[i] over the set bits of k + the sum of pairs[i] over the set
+    neighbouring pairs (i, i + 1)."""
+    return [v0 + sum(w[i] for i in range(6) if (k >> i) & 1)
+            + sum(pairs[i] for i in range(5) if (k >> i) & 3 == 3) for k in range(64)]
 
 
-def test_superpose_reproduces_an_affine_quantity():
-    v = affine(3.0, [0.5, -1.25, 2.0, 7.0, 11.0, -13.0])
+def test_superpose_reproduces_bits_and_neighbouring_pairs():
+    v = affine(3.0, [0.5, -1.25, 2.0, 7.0, 11.0, -13.0], [0.1, -0.2, 0.3, -0.4, -0.5])
     got = lb.superpose({c: v[c] for c in lb.DAC_CODES})
     assert got == pytest.approx(v, rel=1e-12)
-    # and not a quantity that is not affine in the bits (here a product of two bits)
-    w = [x + (5.0 if (k & 3) == 3 else 0.0) for k, x in enumerate(v)]
+    # and not a term of two bits that are not neighbours (bits 0 and 2 here)
+    w = [x + (5.0 if (k & 5) == 5 else 0.0) for k, x in enumerate(v)]
     got = lb.superpose({c: w[c] for c in lb.DAC_CODES})
-    assert got[3] != pytest.approx(w[3])
+    assert got[5] != pytest.approx(w[5])
 
 
 @pytest.mark.parametrize("bad", [
@@ -304,17 +306,19 @@ def test_dac_slopes_constant_capacitance_is_the_mirror_ratio():
 
 
 def test_dac_slopes_capacitance_moving_with_the_code():
-    # each bit b brings its current and a capacitance onto RAMP: the step into code 32 (five
-    # bits leave, bit 5 joins) is larger than the mirror's when bit 5 brings less per unit
+    # each bit b brings its current and a capacitance onto RAMP, and neighbouring bits a term
+    # of their own: the step into code 32 (five bits leave, bit 5 joins) is larger than the
+    # mirror's when bit 5 brings less per unit
     u, c0 = 20e-9, 16.3e-12
     cb = [5e-15, 5e-15, 6e-15, 7e-15, 20e-15, 24e-15]
+    cp = [-0.1e-15, -0.1e-15, -0.1e-15, -0.1e-15, -0.5e-15]
     cur = [u * (94 + k) for k in range(64)]
-    cap = affine(c0, cb)
+    cap = affine(c0, cb, cp)
     slope = [i / c / 1e6 for i, c in zip(cur, cap)]
     s, _, got_cap = lb.dac_slopes({k: cur[k] for k in lb.DAC_CODES},
                                   {k: slope[k] for k in lb.DAC_CODES})
     assert s == pytest.approx(slope, rel=1e-12)
-    assert max(got_cap) - min(got_cap) == pytest.approx(sum(cb), rel=1e-9)   # 67 fF
+    assert max(got_cap) - min(got_cap) == pytest.approx(sum(cb) + sum(cp), rel=1e-9)   # 66 fF
     sc = (slope[0] + slope[63]) / 2
     steps = [100 * (b - a) / sc for a, b in zip(slope, slope[1:])]
     f = lb.dac_figures(s)
