@@ -607,20 +607,21 @@ class Channel:
         if not (trel > search and trel > window):
             raise BenchError(f"RST never released after {search:g} s, or released before "
                              f"{window:g} s of on-state")
-        w = f"from={trel - window} to={trel - 20e-9}"
-        v = self.measure([
-            f"meas tran vref avg v(vref) {w}",
-            f"meas tran iz avg v(xdut.iz) {w}",
-            f"meas tran vhold avg v(xdut.vhold) {w}",
-            f"meas tran vg avg v(xdut.vg) {w}",
-            f"meas tran n1 avg v(xdut.xamp.n1) {w}",
-            f"meas tran nt avg v(xdut.xamp.nt) {w}",
-            f"meas tran vbb avg v(xdut.xcore.vbb) {w}",
-            f"meas tran ramp_reset max v(ramp) {w}",
-            f"meas tran vdd avg v(vdd) {w}",
-        ], ["vref", "iz", "vhold", "vg", "n1", "nt", "vbb", "ramp_reset", "vdd"])
-        check_on_state(v)
+        v = self.on_state(trel - window, trel - 20e-9)
         v["trel"] = trel
+        return v
+
+    def on_state(self, t0, t1, extra=()):
+        """The channel's state averaged over t0..t1 (RAMP's largest value there), checked by
+        check_on_state; `extra` adds (name, measure) pairs, a measure such as "avg v(rst)" read
+        over the same span."""
+        w = f"from={t0} to={t1}"
+        meas = [("vref", "avg v(vref)"), ("iz", "avg v(xdut.iz)"), ("vhold", "avg v(xdut.vhold)"),
+                ("vg", "avg v(xdut.vg)"), ("n1", "avg v(xdut.xamp.n1)"),
+                ("nt", "avg v(xdut.xamp.nt)"), ("vbb", "avg v(xdut.xcore.vbb)"),
+                ("ramp_reset", "max v(ramp)"), ("vdd", "avg v(vdd)")] + list(extra)
+        v = self.measure([f"meas tran {n} {m} {w}" for n, m in meas], [n for n, _ in meas])
+        check_on_state(v)
         return v
 
     def ramp_slope(self, trel):
@@ -680,21 +681,8 @@ class Channel:
                                             else []) + [f"tran 2n {tstop} 0 {20e-9:g}"])
         if self.temp is not None:
             check_analysis_temp(out, self.temp)
-        w = f"from={T_REL - WINDOW} to={T_REL - 20e-9}"
-        v = self.measure([
-            f"meas tran vref avg v(vref) {w}",
-            f"meas tran iz avg v(xdut.iz) {w}",
-            f"meas tran vhold avg v(xdut.vhold) {w}",
-            f"meas tran vg avg v(xdut.vg) {w}",
-            f"meas tran n1 avg v(xdut.xamp.n1) {w}",
-            f"meas tran nt avg v(xdut.xamp.nt) {w}",
-            f"meas tran vbb avg v(xdut.xcore.vbb) {w}",
-            f"meas tran ramp_reset max v(ramp) {w}",
-            f"meas tran vdd avg v(vdd) {w}",
-            f"meas tran rst max v(rst) {w}",
-            f"meas tran iramp avg i(vhold) {w}",
-        ], ["vref", "iz", "vhold", "vg", "n1", "nt", "vbb", "ramp_reset", "vdd", "rst", "iramp"])
-        check_on_state(v)
+        v = self.on_state(T_REL - WINDOW, T_REL - 20e-9,
+                          [("rst", "max v(rst)"), ("iramp", "avg i(vhold)")])
         if v["rst"] > 0.1 * v["vdd"]:
             raise BenchError(f"RST at {v['rst']:.3f} V while RAMP is held")
         # at print's precision (echo's six digits would limit a step to about 1e-3 of itself)
