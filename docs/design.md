@@ -80,11 +80,9 @@ switch a group rather than a unit keeps the device count (and the channel's tran
 
 A code change swings S_b by about 1.5 V (0 V dumped, 1.497 V on at tt). That kicks VGF through
 the source devices' drain-gate capacitance and the S_b-VGF wiring, and VCAS through the
-cascodes' gates: turning group 5 on raises VGF by 0.58 mV and VCAS by 22 mV, and I(RAMP) then
-settles with R_F C_F: 0.05 % short 18 us after the step, 0.013 % after 28 us, 0.002 % after 43 us (a
-transient of the whole channel at tt, drawn leaf extracted, code 0 to 32). The trim code is
-static; a tester stepping it must wait about 50 us before reading a slope, and so does the
-trimdac bench's DC staircase (each code held 48 us).
+cascodes' gates, and I(RAMP) then settles with R_F C_F. The trim code is static; after a change
+from 0 to 63 or back, I(RAMP) is within 0.01 % of its settled value after 35 us at tt and 41 us
+at ss_cold (trimsettle bench, TS in the datasheet).
 
 ### Trim DAC
 
@@ -190,13 +188,15 @@ S_b also couples about 0.084 fF a unit to VGF (the source device's drain pad bes
 strip) and 0.44 fF a unit to VCAS (its strip over the cascode's gate), which the code-change
 kicks above include, and nothing to VG (0.014 fF, S5).
 
-The trimdac bench at tt on this layout, each code held 48 us: range 25.078 %, largest step
-0.7995 %, smallest 0.7952 %, C(RAMP) span over the codes 7.0 fF (the mirror ratio alone:
-25.097 % and 0.7970 %). The C(RAMP) span follows the number of units on, about 0.1 fF a unit
-(the bench's C(k) at the codes it measures), the same for every unit, so it hardly shows in the
-steps. With each code held 12 us (the bench
-before this change) the same layout read 25.102 %, 0.8019 %, 0.7830 % and 26.7 fF: the currents
-were read before VGF had settled from the code steps.
+What still moves C(RAMP) with the code is each group's source node: while the group is on,
+S_b follows RAMP by about 1/(g_m r_o) of its cascodes (1/126 for one unit at tt: the device alone
+in ngspice), so its capacitance (the cascodes' gates and the wiring above, 14..140 fF) loads the
+ramp by about a hundredth of itself; and neighbouring groups' tracks, side by side in the
+columns, couple to each other, which loads nothing while both are on. The trimdac bench reads
+C(k) = I(k) / s(k) at the codes it measures (CI10 in the datasheet): the groups bring 0.19 to
+3.2 fF, about 0.1 fF a unit, and groups 4 and 5 together 0.5 fF less than apart; C(RAMP) spans
+6.2 fF over the 64 codes at tt, so the largest slope step is 0.798 % (the mirror ratio alone:
+0.797 %).
 The source node of one base unit (the one nearest the centre) is
 labelled s_o0, the schematic's name for it, so benches that probe it find it in the extracted
 netlist.

@@ -658,22 +658,53 @@ switch pairs MA/MB (pfet_01v8_lvt) and the second inverter of each bit are gone.
   blocks' vias against positions that follow the columns. Fix: a pin that would lie within
   0.5 um of such a via moves left of it; R_F moves right until neither end lies within 0.6 um
   of either (the script computes both positions from the MIM blocks and MPD, and checks MPD's).
-- **The trimdac bench read the steps 0.8019 % at tt (limit 0.8), C(RAMP) span 26.7 fF.** Run:
-  `signoff sim signoff/lakra.toml trimdac --corner tt --out build/w_td`; an operating point of
-  the whole channel (tt, the leaf extracted) at codes 0, 1 and 2; a transient of it stepping
-  T5 at 2 us. Cause: a code change swings S_b by 1.5 V, which kicks VGF through the source
-  devices' drain-gate capacitance and the S_b-VGF wiring (group 5: +0.58 mV) and VCAS through
-  the cascodes' gates (+22 mV); I(RAMP) settles with R_F C_F, and after the bench's 12 us hold
-  it was still about 0.1 % short after group 5's step (0.05 % after 18 us, 0.002 % after
-  43 us). The operating points give each bit 20.32 nA a unit, equal to the base units'
-  20.33 nA. Fix: the bench holds
-  each code 48 us (benches/lakra_bench.py, DAC_HOLD). Same layout, same corner: range 25.078 %,
-  steps 0.7952..0.7995 %, C(RAMP) span 7.0 fF (the mirror ratio alone: 25.097 % and 0.7970 %).
-  Not reached: the slope's largest step (31 to 32) keeps 0.0005 points of margin; C(31) -
-  C(32) is 0.4 fF on the bench's C(k), which is near the bench's resolution (C = I / s, each
-  read to about 1e-5).
+- **The trimdac bench's first form read the steps 0.8019 % at tt (limit 0.8), C(RAMP) span
+  26.7 fF.** Run: `signoff sim signoff/lakra.toml trimdac --corner tt` on this layout, the
+  bench then reading I(RAMP) in a DC staircase (RAMP held at 0.4 V, each code held 12 us);
+  operating points of the whole channel at codes 0, 1 and 2; a transient stepping T5. Cause: a
+  code change swings S_b by 1.5 V, which kicks VGF through the source devices' drain-gate
+  capacitance and the S_b-VGF wiring (group 5: +0.58 mV) and VCAS through the cascodes' gates
+  (+22 mV); I(RAMP) settles with R_F C_F and was still about 0.1 % short 12 us after group 5's
+  step. The operating points give each bit 20.32 nA a unit, equal to the base units'
+  20.33 nA. Fix: the bench reads each code's current in the same transient as its slope, from
+  the code's own operating point, with no code step (the trimdac bench section below).
 - Sign-off: `signoff run signoff/out.toml`: SIGNOFF PASS (drc, lvs, pex, spec, faults); slope
   with the leaf extracted 0.1472 / 0.1295 / 0.1697 V/us at tt / ss_cold / ff_hot (was 0.1473 /
   0.1297 / 0.1695); RAMP 958 fF in all on the extraction (was 943). The planted faults:
-  layout_out_trim_group (a group-5 unit's strip on S4's track) fails LVS; out_cascode_bias
-  applied to a copy keeps the generator, the netlist and the layout in agreement and matches LVS.
+  layout_out_trim_group (a group-5 unit's strip on S4's track) fails LVS.
+- **The planted fault out_cascode_bias no longer gave a model figure.** Run: CI9 (`bash .ci/run`
+  on a clean clone of a0cbbf7): "no item of spec:inl_model went from pass to fail", the model
+  bench giving no value at two corners (a RAMP crossing never reached). Cause: the fault drew
+  MNB2's gate to VDD, which pulls VCAS to VSS; with every trim cascode's drain now on RAMP, a
+  dumped group's cascodes (source S_b at VSS, gate at VSS) turn on once RAMP passes their
+  threshold and drain the ramp, which stops near 0.6 V instead of bending. Fix: the fault is now
+  a slip that bends the ramp without stopping it: the base units' cascodes drawn with their
+  gates on their own drains (RAMP), in the generator, the netlist and the layout alike. The
+  model bench with it applied (`signoff sim signoff/lakra.toml model --corner C` in a patched
+  copy, the drawn leaves extracted): INL 0.64 / 0.77 / 0.46 LSB at tt / ss_cold / ff_hot (row
+  at most 0.5). The same slip on the trim units' cascodes too gave 0.86 / 1.03 LSB at tt /
+  ss_cold, but at ff_hot the bench stopped on a singular-matrix warning in an operating point
+  that gmin stepping then resolved (the bench treats any such line as fatal).
+
+## The trim's range and steps read on slopes (benches/trimdac.py)
+
+- **The trim's rows passed on the mirror ratio while the slope missed.** Run: the ramp deck at
+  every code (RS, docs/review.md) and the trimdac bench read on slopes (commit 2992df1). Cause:
+  the bench held RAMP at 0.4 V and read I(RAMP), where the capacitance on RAMP never enters;
+  the rows define the trim on the slope. Fix: the bench reads the slope at the codes it measures
+  and the current in the same transient (RAMP held at 0 V by a bench switch until the ramp
+  starts); the mirror ratio stays as own rows. The output stage then missed (24.91 % and
+  0.909 % at tt): docs/attempts/trim_slope.md.
+- **The superposition over single bits did not hold.** Run: trimscan (all 64 codes) at tt. On
+  the old output stage the superposed slopes were up to 0.10 % low: the groups' nodes, which
+  joined RAMP, coupled to each other, so two groups moving together loaded RAMP less than
+  apart. On the new one, 0.005 % at code 63 and 0.0018 points on the largest step (0.7995 %
+  superposed, 0.7977 % measured): the groups' source nodes follow RAMP by 1/(g_m r_o) of their
+  cascodes and neighbouring groups' tracks couple. Fix: a term for each pair of neighbouring
+  bits (five more codes measured); code 63 checked in every run (row trim_superposition).
+  Full scans at three corners: within 0.0006 % of every slope, 0.0005 points of every step.
+- **echo gives six digits.** A step of the trim is 0.8 % of the slope and the rows' margin 0.003
+  points, so each slope and current must be read to about 1e-6; ngspice's echo prints six
+  significant digits. Fix: the bench forms the time between the crossings in ngspice and reads
+  it, and the current, with print (ten digits).
+

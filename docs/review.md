@@ -166,10 +166,32 @@ Magic rules.
 | D4 | Each MIM tile carries an extra 79 fF (4.4 %) in the extraction: Magic's rules count the top plate's metal4 over the bottom plate's metal3 beside the MIM device, which the kit's model already covers (MT); so C_R, C_F, CI, CC and CIN read about 4.4 % high | Recorded, not corrected: C_R is not re-centred on the extracted slope (silicon would then run fast); every row holds with the extra capacitance in | The untrimmed slope at code 32 fell 4.6 %, 0.1546 / 0.1354 / 0.1793 to 0.147 / 0.130 / 0.170 V/us at tt / ss_cold / ff_hot (CI2 against CI6), inside 0.125..0.1875; the trim codes rose by about 7 codes. **Recorded** |
 | D5 | IZ ran beside RAMP (46.7 fF): 7 nA into the amplifier's input at every ramp, with a settling at the ramp's start; VG carried 319 fF where about 150 fF of wiring was budgeted | A VSS track between IZ and RAMP in every column and in the bus band; VG's lines at minimum width, 4.1 um from VGF's | EX: IZ-RAMP 3.9 fF; VG 312 fF, of which 104 fF is wiring and about 200 fF the 102 units' own gate electrodes (a unit's gate contact strip, about 2 fF a unit); loopamp: VG's pole 7.7 MHz at tt, pm_amp 60.6 deg (CI6). **Handled** (VG's gate part stays: a shorter gate contact would need a new unit) |
 | D6 | The comparator's delay doubled when drawn, 8.1 to 17.3 ns at tt (offset 1.27 to 2.73 mV against the row's 3.125) | E's, G's and F's wiring shortened, the SC pair without dummies, ENB away from E (DL: E costs 0.9 ns a fF, the six preamplifier outputs 0.03 to 0.05 ns a fF on about 135 fF) | CI6: cmp_offset_drawn met at the three corners, delay about 16 ns. **Open**: about 12 ns needs S2 folded into two short stacks and R1 beside S1, a new floorplan |
-| D7 | The capacitance on RAMP moves with the trim code: a trim group's node wiring joins RAMP when the group is steered to it and leaves when dumped, so the slope's steps differ from the mirror ratio's | A VSS track beside RAMP's in every column and a VSS line between G5's and RAMP's in the bus band; the trim groups' lines at minimum width, groups 0..3 under the centre columns | RS at tt, the output stage extracted, before / after the shields: slope step 31 to 32 1.05 / 0.86 % of the centre slope, 47 to 48 0.84 % after, 15 to 16 0.78 % after; slope range (s63 - s0) / (s63 + s0) 25.08 / 24.96 %. The rows judge the mirror ratio (the specification's "ramp-mirror ratio", the plan's trimdac): trim_range 25.10 %, trim_step 0.797 % (CI6), met. **Open**: in slope terms the largest step is 0.86 % and the range 24.96 % at tt; a code-independent capacitance needs one steering pair a unit (each group's node then a unit's own drain), a change of the output stage's topology for the next review |
+| D7 | C(RAMP) moved with the trim code (design review G1): a steered group's node joined RAMP; slope steps reached 0.909 % | Trim steered at the cascodes' sources (docs/attempts/trim_slope.md) | CI10: slope steps at most 0.799 %, range 25.08 %. **Handled** |
 | D8 | RAMP couples 2.4 fF to VGF: every reset edge (RAMP falls from the last input) kicks VGF by up to 0.2 mV, decaying over 7 us, so a conversion depends on the one before by up to about 0.2 LSB (estimate) | C_R's tile rows joined on metal3 across their gaps, the column under the blocks' gap moved | EX: 2.14 fF; of it about 2.1 fF is how Magic extracts a MIM top plate over the gates below (28 aF a gate under a tile, with or without a metal3 or metal2 sheet between: MT's scratch cell), which no layout change here removes. **Open**: no bench runs two conversions back to back |
 | D9 | The comparator's output couples 0.17 fF to A3 and 0.013 fF to B3: OUT's rise pushes A3 against the trip | The cmp bench fails a run where OUT makes more than one transition | CI6: cmp at every corner and its 30 samples, one transition each. **Handled** |
 | D10 | The reset switch MRST's charge may make a pedestal near 0.3 LSB at 1.98 V (estimate) | The ramp bench prints pedestal_mv | CI6: pedestal_mv 0.67 / 0.77 / 0.22 mV at tt / ss_cold / ff_hot (0.21 / 0.25 / 0.07 LSB); the conversion rows hold with it. **Recorded** |
 | D11 | The planted faults on the amplifier and the output stage patched their schematics only; with those leaves extracted, a schematic-only patch no longer reaches the simulation and breaks the layout's match | amp_ci_one_tile and out_cascode_bias change the schematic (and the generator) and the layout script alike, and rebuild the leaf | CI6: both caught (pm_amp, inl_model). **Handled** |
 | D12 | The comparator's noise estimate moved with its layout: 56.8 uV at tt on the first drawn comparator (signoff sim cmpnoise, tt, before the delay pass), 17.1 uV on the second, with the same schematic; 51.8 uV on the schematic (CI3) | Not understood: the estimate is .noise at the trip point, divided by a gain of about 129 dB there, and may hang on that operating point more than on the devices | CI6: cmp_noise 17.1 / 13.8 / 26.2 uV (reported, no limit); the model's noise of one conversion uses it. **Open** |
 | D13 | CI's CPU time: 216 CPU minutes with the three leaves extracted (a run on 9ec9538), against 141.6 before and the 160 aimed at; the conversions with the controller are the largest part (the main job alone 7.6 CPU minutes at tt) | KLU in every configuration (SPARSE kept for .noise), slopes read with steps of up to 20 ns (trim, conv's trim search, ramp deck), the ramp deck ends at 6.5 us, the crossings convert 0.2, 0.4 and 0.6 V only; lakra.toml runs beside the other configurations | CI6: 186.7 CPU minutes, 27 minutes wall. **Open** (signoff/pending, ci:cpu_minutes) |
+
+## Fault hunt on the trim steered at the cascodes' sources
+
+Held before the output stage's new steering (each trim group's source nodes joined on S_b and
+dumped to VSS, the cascodes always on RAMP) was built, by one reviewer who had the
+specification, the plan and the change; small ngspice decks of one 32-unit group with the kit's
+models at tt, ss_cold, ff_hot and a few crossings, and hand estimates; no whole-channel run.
+No limit was eased.
+
+**Runs.** CI10: `bash .ci/run` on a clean clone (README). EX2: `signoff extract
+signoff/out.toml lakra_out` on the layout of commit 694fc5c, capacitances summed by net pair.
+SC: `make trimscan TRIMSCAN_CORNER=C` (all 64 codes measured), commit c0ed8c6. TS:
+`signoff sim signoff/lakra.toml trimsettle --corner C`, commit c0ed8c6.
+
+| # | finding (short) | handled by | run and result |
+|---|---|---|---|
+| H1 | A pfet dump switch, held off by only VDD - S_b (about 0.3 V), leaks out of a group that is on: 0.24 nA at ff, 85 C, 1.3 nA at fs, 85 C; the steps would follow the number of bits set (about 0.84 % into code 32 at ff_hot) | The dump switch is an nfet_01v8 0.42 / 1, gate TB = not T: off at V_GS = 0, 2.6..8.2 pA at 85 C (the device alone) | CI10: trim_ratio_step, the mirror ratio's largest step, at most 0.798 % at every corner. **Handled** |
+| H2 | A coupling from S_b to RAMP loads RAMP only while the group is dumped, so C(RAMP) moves with the code again; about 0.4 fF is the whole margin | S_b's strips cross RAMP only at RAMP's track, under a VSS plate with VSS li lines beside them; wide shields; no RAMP stub crosses an S line | EX2: S0..S5 to RAMP 0.050, 0.093, 0.182, 0.328, 0.700, 1.377 fF (the old G0..G5: 0.51..3.49 fF); CI10: trim_step met. **Handled** |
+| H3 | A code change swings S_b by about 1.5 V and kicks VGF, which settles through R_F C_F: about 0.4 % of I(RAMP) for 0 to 63, left for tens of us | The trim pins are static; the datasheet asks for 50 us after a change | TS: 0.01 % reached 35 / 41 / 28 us after the step at tt / ss_cold / ff_hot (kick 2.1 / 1.9 / 2.2 %). **Recorded** |
+| H4 | A superposition from transient slopes may not resolve the rows' margin (0.003 points) | Slopes and currents read at ten digits, each code from its own operating point; a term for each pair of neighbouring bits; code 63 measured against it in every run (own row trim_superposition) | SC at tt / ss_cold / ff_hot: every code within 0.0006 / 0.0005 / 0.0005 % of its superposed slope, every step within 0.0004 / 0.0005 / 0.0003 points (the superposition reads the largest step 0.0003 high). **Handled** |
+| H5 | The 6-bit window itself leaves only about 0.4 fF or 0.6 nA of code-dependent error | Recorded | CI10: largest slope step 0.799 % at worst. **Recorded** |
+
