@@ -33,7 +33,7 @@ down to a few nA; it wakes to a settled first conversion 200 us after enable ris
 
 ## Results
 
-Runs of 2026-12-25. Four leaves are **drawn** and **extracted** from their layouts in every
+Runs of 2026-12-25 and 26. Four leaves are **drawn** and **extracted** from their layouts in every
 bench: the reference core's matched array (lakra_core_array), the output stage (lakra_out),
 the amplifier (lakra_amp) and the comparator (lakra_cmp); the core's TIA and bias leaves are
 simulated from their **schematics** (signoff's tables call such a mixed run "schematic"; its
@@ -218,35 +218,35 @@ V_dsat on the netlists of 91d8abe: 0.126 / 0.119 / 0.138 V, docs/review.md, S4):
 | output unit V_SD, source / cascode (V) | 0.299 / 0.651 | 0.280 / 0.490 | 0.331 / 0.799 |
 | I(RAMP) at 0.85 V against 0.4 V | -0.016 % | -0.018 % | -0.014 % |
 
-CI6 (`bash .ci/run` on a clean clone of 872c411, empty HOME, 8 cores): exit 0. `make test`
-and `make conv-tt` passed; SIGNOFF PASS on signoff/core.toml, out.toml, amp.toml and
-cmp.toml (DRC, LVS, their rows, each planted layout fault caught by LVS); SIGNOFF OPEN on
+CI11 (`bash .ci/run` on a clean clone of 090b2ed, whose changes since CI10's 0920a03 are
+documents and a plot; empty HOME, 8 cores): exit 0, every figure equal to CI10's. `make test`
+and `make conv-tt` passed; SIGNOFF PASS on signoff/core.toml, out.toml, amp.toml and cmp.toml
+(DRC, LVS, their rows, each planted layout fault caught by LVS); SIGNOFF OPEN on
 signoff/crossings.toml and signoff/lakra.toml, each open only on psrr_min (listed in
-signoff/pending); 33 of 34 rows of lakra.toml met; the five planted faults of lakra.toml
+signoff/pending); 37 of 38 rows of lakra.toml met; the five planted faults of lakra.toml
 caught. lakra.toml runs on every core, the other configurations and the main job beside it at
-a lower priority. 27 minutes wall; 186.7 CPU minutes (user plus sys) for everything CI ran,
-**over the 160 CPU minutes aimed at** (signoff/pending, ci:cpu_minutes):
+a lower priority. 29.6 minutes wall; 202.8 CPU minutes (user plus sys) for everything CI ran,
+**over the 160 CPU minutes aimed at and over the 200 that is the limit** (signoff/pending,
+ci:cpu_minutes):
 
 | run | wall (min) | CPU (min) |
 |---|---|---|
-| lakra | 26.7 | 125.7 |
-| crossings | 7.8 | 43.3 |
-| conv-tt (the main job) | 18.0 | 8.4 |
-| amp | 11.6 | 3.5 |
-| core | 0.8 | 1.8 |
-| cmp | 2.8 | 1.6 |
-| out | 0.7 | 1.5 |
+| lakra | 28.5 | 141.8 |
+| crossings | 7.5 | 41.6 |
+| conv-tt (the main job) | 20.0 | 8.6 |
+| amp | 13.1 | 4.3 |
+| core | 0.9 | 1.9 |
+| cmp | 3.7 | 1.6 |
+| out | 0.8 | 1.9 |
 
 (Wall times overlap; the smaller configurations wait at a lower priority while lakra.toml
-fills the cores.) CI7, the same on a clean clone of bc76e9c (whose changes since 872c411 are
-documents and the open list only): exit 0, the same verdicts, 26 minutes wall, 183.5 CPU
-minutes. With only the core's array drawn, CI3 took 28.7 minutes and 141.6 CPU
-minutes. The extracted leaves make every whole-channel transient slower; the conversions with
-the controller most: the main job alone (conv at tt) took 7.6 CPU minutes, by hand on the
-netlists of 4f0e926.
-The same channel took 216 CPU minutes in a run on 9ec9538; KLU (ngspice's solver for large
-sparse circuits) and slopes read with 20 ns steps brought that to 186.7. The trim DAC bench as
-one transient had already saved about 20 (nine CPU minutes a corner before; docs/notes.md).
+fills the cores.) The same work takes more or less CPU with the machine's load: crossings.toml,
+whose benches and leaves other than the output stage have not changed since CI6, took 43.3
+(CI6), 34.4 (CI9, on a0cbbf7), 49.1 (CI10) and 41.6 (CI11) CPU minutes, and the whole of CI
+147.8 (CI9, where one planted fault's runs ended early), 215.7 (CI10, 31.5 minutes wall) and
+202.8 (CI11). The trimdac bench now runs thirteen transients a corner, each from its own
+operating point, where it ran one: at tt by hand 233 CPU seconds (the ramp bench took 38 s in
+the same hour) against 108 s for the earlier bench (the ramp bench then 31 s).
 
 Open items: **signoff/pending**, which CI prints: the lowest supply rejection between 10 Hz and
 1 MHz (psrr_min, S2 of the design review; docs/attempts/psrr_min.md) and CI's CPU time.

@@ -1,9 +1,10 @@
 # CI's CPU time: attempts
 
 Aim (the plan, "The macro", CI budget; the developers' guide): CI at most 30 minutes wall on
-8 cores and 160 CPU minutes (user plus sys) on a clean clone. Status: wall **met** (27
-minutes), CPU **unmet** (186.7 minutes), listed in signoff/pending as ci:cpu_minutes. Nothing
-below eases a row, a corner, a sample count or a check.
+8 cores and 160 CPU minutes (user plus sys) on a clean clone, 200 the limit. Status: wall
+**met** (29.6 minutes, CI11), CPU **unmet** (202.8 minutes, CI11; 186.7 in CI6), listed in
+signoff/pending as ci:cpu_minutes. Nothing below eases a row, a corner, a sample count or a
+check.
 
 ## Cause
 
@@ -41,3 +42,15 @@ Each a `bash .ci/run` on a clean clone with an empty HOME, 2026-12-25, unless na
    weighed with the macro's extracted conversions, which add more.
 
 Best figure: 186.7 CPU minutes (CI6).
+
+## Measured since (no attempt)
+
+The trim's rows moved to slopes (the trimdac bench: thirteen transients a corner, each from its
+own operating point, where the earlier bench ran one transient of 512 us): at tt by hand 233 CPU
+seconds against 108 s for the earlier bench, each measured with the ramp bench beside it as a
+gauge of the machine's speed (38 s and 31 s). Whole CI runs on clean clones, each `bash .ci/run`
+with an empty HOME: CI9 (a0cbbf7) 147.8 CPU minutes, 20 minutes wall, with one planted fault's
+runs ending early (docs/notes.md); CI10 (0920a03) 215.7 and 31.5 minutes; CI11 (090b2ed, documents
+only since CI10) 202.8 and 29.6 minutes. crossings.toml, whose work did not change between them,
+took 34.4, 49.1 and 41.6 CPU minutes: the machine's load moves the total by about a quarter.
+
