@@ -595,12 +595,7 @@ class Channel:
         """One transient; returns RST's release time and the on-state checks before it.
         tstop defaults to the PWL release time (parameter trel) plus T_STOP - T_REL; tmax is the
         largest internal step."""
-        if tstop is None:
-            tstop = self.trel + (T_STOP - T_REL)
-        cmds = ["reset"] + ([f"option temp={self.temp}"] if self.temp is not None else [])
-        out = self.session.run(cmds + [f"tran 2n {tstop} 0 {tmax:g}"])
-        if self.temp is not None:
-            check_analysis_temp(out, self.temp)
+        self.run_tran(self.ramp_stop() if tstop is None else tstop, tmax)
         search, window = (T_SEARCH_CTRL, WINDOW_CTRL) if self.counter else (T_SEARCH, WINDOW)
         trel = self.measure([f"meas tran trel when v(rst)={self.vdd / 2} fall=1 td={search}"],
                             ["trel"])["trel"]
@@ -610,6 +605,22 @@ class Channel:
         v = self.on_state(trel - window, trel - 20e-9)
         v["trel"] = trel
         return v
+
+    def run_tran(self, tstop, tmax):
+        """reset, the temperature set again (reset restores the deck's), and one transient to
+        tstop with internal steps of at most tmax; it must run at that temperature."""
+        cmds = ["reset"] + ([f"option temp={self.temp}"] if self.temp is not None else [])
+        out = self.session.run(cmds + [f"tran 2n {tstop} 0 {tmax:g}"])
+        if self.temp is not None:
+            check_analysis_temp(out, self.temp)
+
+    def ramp_stop(self, expect=None):
+        """A ramp transient's end: with `expect` (V/us), once a ramp of SLOPE_SPARE times that
+        slope, released at trel, would have passed RAMP_TOP, and RAMP_TAIL after (a slower ramp
+        fails its measure: it is never read short); without it, trel + T_STOP - T_REL."""
+        if expect is None:
+            return self.trel + (T_STOP - T_REL)
+        return self.trel + RAMP_TOP / (SLOPE_SPARE * expect * 1e6) + RAMP_TAIL
 
     def on_state(self, t0, t1, extra=()):
         """The channel's state averaged over t0..t1 (RAMP's largest value there), checked by
@@ -630,11 +641,10 @@ class Channel:
         v = self.measure([f"meas tran t02 when v(ramp)=0.2 rise=1 td={trel}",
                           f"meas tran t06 when v(ramp)=0.6 rise=1 td={trel}"],
                          ["t02", "t06"])
-        s = slope_vus(v["t02"] - trel, v["t06"] - trel)
         # echo gives six digits, print all ten: the time between the crossings, formed in
         # ngspice, at full precision (the trim's steps are read to 1e-5 of a slope)
         dt = printed_value(self.session, "m_t06 - m_t02", "m_dt")
-        if not abs(dt - (v["t06"] - v["t02"])) <= 1e-5 * dt:
+        if not abs(dt - (v["t06"] - v["t02"])) <= 1e-5 * abs(dt):
             raise BenchError(f"ramp crossings read twice disagree: {dt!r}, {v['t06'] - v['t02']!r}")
         s = slope_vus(v["t02"] - trel, v["t02"] - trel + dt)
         # meas max takes a vector, not an expression: the error is formed first
@@ -654,19 +664,16 @@ class Channel:
         if self.counter:
             raise BenchError("slopes are measured on the deck without the controller")
         self.set(temp=temp, vdd=vdd, code=code)
-        tstop = None
-        if expect is not None:
-            tstop = self.trel + RAMP_TOP / (SLOPE_SPARE * expect * 1e6) + RAMP_TAIL
         # a slope is read from RAMP's crossings of a straight ramp: steps of up to 20 ns (the
         # comparator's timing, which wants 10 ns, is not read here)
-        op = self.transient(tstop, tmax=20e-9)
+        op = self.transient(self.ramp_stop(expect), tmax=20e-9)
         s = self.ramp_slope(op["trel"])
         self.log.append(f"slope code={code} temp={temp} vdd={self.vdd} s={s:.6f} V/us")
         return s
 
     def held_ramp(self, code, expect=None):
         """On the hold deck (trimdac): I(RAMP) in A with RAMP held at 0 V, the mean over the
-        WINDOW before the switch opens at T_REL, and the slope in V/us of the ramp that
+        WINDOW before the switch opens at trel, and the slope in V/us of the ramp that
         follows, at a trim code, from one operating point. The channel must hold its on state
         over the window (as Channel.transient checks it before RST's release) and RAMP sit
         within RAMP_RESET_MAX of 0 V. With `expect` (V/us), the run ends once a ramp of
@@ -674,14 +681,8 @@ class Channel:
         if not self.hold:
             raise BenchError("held ramps need the deck with the hold switch")
         self.set(code=code)
-        tstop = T_STOP
-        if expect is not None:
-            tstop = T_REL + RAMP_TOP / (SLOPE_SPARE * expect * 1e6) + RAMP_TAIL
-        out = self.session.run(["reset"] + ([f"option temp={self.temp}"] if self.temp is not None
-                                            else []) + [f"tran 2n {tstop} 0 {20e-9:g}"])
-        if self.temp is not None:
-            check_analysis_temp(out, self.temp)
-        v = self.on_state(T_REL - WINDOW, T_REL - 20e-9,
+        self.run_tran(self.ramp_stop(expect), 20e-9)
+        v = self.on_state(self.trel - WINDOW, self.trel - 20e-9,
                           [("rst", "max v(rst)"), ("iramp", "avg i(vhold)")])
         if v["rst"] > 0.1 * v["vdd"]:
             raise BenchError(f"RST at {v['rst']:.3f} V while RAMP is held")
@@ -689,7 +690,7 @@ class Channel:
         i = printed_value(self.session, "m_iramp", "m_iramp_full")
         if not (i > 0 and abs(i - v["iramp"]) <= 1e-5 * i):
             raise BenchError(f"code {code}: I(RAMP) {i!r} (read twice: {v['iramp']!r})")
-        s = self.ramp_slope(T_REL)
+        s = self.ramp_slope(self.trel)
         self.log.append(f"held ramp code={code} iramp={i:.9g} A s={s:.9f} V/us")
         return i, s
 
