@@ -29,8 +29,9 @@ bench read I(RAMP) with RAMP held at 0.4 V, where C(RAMP) never enters, so its r
    the groups' lines at minimum width. RS at tt: step 31 to 32 from 1.05 to 0.86 % of the
    centre slope, range from 25.08 to 24.96 %. Not enough: the node itself still joined RAMP.
    The trimdac bench, read on slopes (commit 2992df1): range 24.91 / 25.03 / 24.63 %, largest
-   step 0.909 / 0.824 / 1.058 % at tt / ss_cold / ff_hot; trimscan at tt (the bench's first
-   form, the same slopes): 24.963 % and 0.861 %.
+   step 0.909 / 0.824 / 1.058 % at tt / ss_cold / ff_hot; trimscan at tt (2026-12-25, the
+   bench's form just before 2992df1, whose slope measurement was the same and whose currents came
+   from a DC staircase; output stage extracted): 24.963 % and 0.861 %.
 2. **Steering at the cascodes' sources, one dump switch a group** (commit 694fc5c): every trim
    unit's cascode ends on RAMP; a group's source nodes are joined on S_b, which an nfet_01v8
    (0.42 / 1) pulls to VSS when the group's bit is low, so that its cascodes turn off. A fault
@@ -39,7 +40,8 @@ bench read I(RAMP) with RAMP held at 0.4 V, where C(RAMP) never enters, so its r
    bound on S_b's coupling to RAMP. trimdac (commit 694fc5c, superposition over single bits):
    range 25.078 / 25.079 / 25.076 %, largest step 0.7995 / 0.7991 / 0.8004 % at tt / ss_cold /
    ff_hot, code 63 against its superposition -0.005 / -0.004 / -0.005 %; ff_hot read as a miss.
-   trimscan at tt: 25.080 % and 0.7977 %: the bench, not the circuit, was 0.0018 points off.
+   trimscan at tt (the same bench and output stage, 2026-12-25): 25.080 % and 0.7977 %: the
+   bench, not the circuit, was 0.0018 points off.
 3. **The bench's superposition given a term for each pair of neighbouring bits** (commit
    c0ed8c6; no circuit change). Each group's source node follows RAMP by about 1/(g_m r_o) of
    its cascodes and loads it by about a hundredth of its capacitance; neighbouring groups'
