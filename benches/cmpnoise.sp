@@ -20,7 +20,9 @@ cmpnoise: lakra_cmp alone, input-referred noise at its trip point (an estimate)
 * - Not included: flicker noise below 10 Hz (slower than any trim or conversion sequence
 *   matters for), the ramp capacitor's kT/C and the source's noise beyond its 1 kohm and 100 ohm
 *   (both in the figure, together about 4 nV/sqrt(Hz)). The figure is the small-signal noise at
-*   balance; it does not model the decision under a moving ramp.
+*   balance; it does not model the decision under a moving ramp. It is a lower bound: at
+*   balance the last stages set a band far narrower than that of the preamplifiers, which a
+*   moving ramp passes through.
 
 Vdd vdd 0 DC {vdd}
 * EN high (channel on), as the controller's output would hold it: through 2 kohm from the supply

@@ -211,7 +211,10 @@ def noise_lsb(vn_cmp, c_r, temp_c, vin=0.4, gm_over_id=0.0, vn_gate=0.0, lsb=LSB
 
     vn_cmp: the comparator's noise from .noise at its trip point, integrated to its bandwidth;
     kT/C_R: the ramp capacitor's reset noise; the last term, the output units' gate-line noise
-    vn_gate (V rms) turned into a slope error (gm/Id times it) seen at vin."""
+    vn_gate (V rms) turned into a slope error (gm/Id times it) seen at vin.
+    A lower bound: it leaves out the ramp current's own noise (the core's, the amplifier's and
+    the mirror's, integrated by the ramp over the conversion), and vn_cmp is itself low (its
+    band is the whole comparator's at balance, not the preamplifiers')."""
     kt = K_BOLTZMANN * (temp_c + 273.15)
     return math.sqrt(vn_cmp ** 2 + kt / c_r + (vin * gm_over_id * vn_gate) ** 2) / lsb
 

@@ -86,7 +86,7 @@ Pins, operation, every figure with its source and the main curves: **docs/datash
 | pm_amp: the amplifier's loop | at least 45 deg | 60.7 | 60.7 | 59.1 | loopamp | CI10 | met |
 | pm_amp_drawn (own, amp.toml): the drawn amplifier, other leaves schematic | at least 45 deg | 61.5 | 61.8 | 59.7 | loopamp | CI10 | met |
 | startup_vref | within 1 % | 6e-05 % | 6e-05 % | 1e-05 % | startup | CI10 | met |
-| startup_time | at most 100 us | 45.9 us | 80.2 us | 38.4 us | startup | CI10 | met |
+| startup_time: VREF's settling after the supply ramp, not a readiness time (a first conversion waits for ready) | at most 100 us | 45.9 us | 80.2 us | 38.4 us | startup | CI10 | met |
 | idd_pd (own): VDD current, EN low | at most 1 uA (target 0.1 at tt) | 0.0047 uA | 0.0045 uA | 0.0068 uA | pd | CI10 | met |
 | wake_time (own): EN's rise to ready | at most 200 us | 200 us | 200 us | 200 us | wake | CI10 | met |
 | wake_slope (own): first ramp after the wake against a settled one | within 0.4 % | -0.000 % | -0.000 % | -0.000 % | wake | CI10 | met |
@@ -94,7 +94,7 @@ Pins, operation, every figure with its source and the main curves: **docs/datash
 | cmp_offset (reported): trip error at the ramp's slope, delay in it | - | 2.58 mV | 2.68 mV | 2.56 mV | cmp | CI10 | - |
 | cmp_offset_drawn (own, cmp.toml): the drawn comparator, within 1 LSB | within 3.125 mV | 2.58 mV | 2.68 mV | 2.56 mV | cmp | CI10 | met |
 | cmp_offset_sigma, 30 samples (reported) | - | 2.68 mV |  |  | cmp | CI10 | - |
-| cmp_noise, .noise estimate (reported) | - | 17.1 uV | 13.8 uV | 26.2 uV | cmpnoise | CI10 | - |
+| cmp_noise, .noise estimate (reported): a lower bound, its band set by the whole chain at balance, not by the preamplifiers that a moving ramp passes through | - | 17.1 uV | 13.8 uV | 26.2 uV | cmpnoise | CI10 | - |
 | logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | logic | CI10 | met |
 | flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.48 ns, 0.086 ns |  |  | flow | CI10 | met |
 | flow_violations | 0 | 0 |  |  | flow | CI10 | met |
@@ -103,7 +103,7 @@ Pins, operation, every figure with its source and the main curves: **docs/datash
 | trip time, model minus transistors (reported) | - | -0.25 LSB | -0.26 LSB | -0.36 LSB | model | CI10 | - |
 | inl (stretch), over 256 codes at the trim code, from the model | at most 0.5 LSB | 0.089 | 0.095 | 0.112 | model | CI10 | met |
 | inl_model (own): the same, held as a bar | at most 0.5 LSB | 0.089 | 0.095 | 0.112 | model | CI10 | met |
-| noise of one conversion, an estimate (reported) | - | 0.039 LSB | 0.037 LSB | 0.043 LSB | model | CI10 | - |
+| noise of one conversion, an estimate (reported): a lower bound, leaving out the ramp current's own noise and taking cmp_noise as it stands | - | 0.039 LSB | 0.037 LSB | 0.043 LSB | model | CI10 | - |
 | DRC, LVS of the four drawn leaves (core, out, amp, cmp configurations) | clean, match | clean, match | | | signoff | CI10 | met |
 
 What drawing the output stage, the amplifier and the comparator moved (CI2, only the core's
@@ -146,7 +146,7 @@ At the crossings (CI10; the project's rows of signoff/crossings.toml):
 | pm_core_crossings (deg) | at least 45 | 61.2 | 62.8 | 59.6 | 64.6 | loopcore |
 | pm_core2_crossings (deg) | at least 45 | 57.2 | 54.0 | 59.3 | 53.6 | loopcore2 |
 | startup_vref_crossings | within 1 % | 3e-05 % | 1e-05 % | 3e-05 % | 4e-05 % | startup |
-| startup_time_crossings | at most 100 us | 37.3 us | 61.6 us | 75.2 us | 61.1 us | startup |
+| startup_time_crossings: VREF's settling, not a readiness time | at most 100 us | 37.3 us | 61.6 us | 75.2 us | 61.1 us | startup |
 | psrr_min_crossings: lowest rejection, 10 Hz..1 MHz | at least 40 dB | 38.4 dB | 35.3 dB | 34.6 dB | 36.5 dB | psrr (**unmet**, pending) |
 | idd_pd_crossings: VDD current, EN low | at most 1 uA | 0.0046 uA | 0.0067 uA | 0.0043 uA | 0.0069 uA | pd |
 | wake_slope_crossings | within 0.4 % | -0.000 % | -0.000 % | -0.000 % | -0.000 % | wake |

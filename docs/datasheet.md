@@ -54,7 +54,7 @@ The analog channel (spice/lakra.spice, subcircuit lakra):
 | T0..T5 | input, static | trim code, 0 to 63; 32 is untrimmed; code c gives a ramp current of I_ZTC (94 + c) / 100; after a change, wait 50 us before a conversion (Operation) |
 | CMP | output | rises when RAMP passes VIN (to lakra_ctrl's cmp) |
 | VREF | output | the core's reference voltage, M4's gate (0.85 to 0.88 V); observation only |
-| RAMP | output | the ramp, top of C_R; observation only |
+| RAMP | output | the ramp, top of C_R; observation only. Leave it unloaded in use (no pad, probe or test bus): any load adds to C_R (17.4 / 19.4 / 15.5 pF on RAMP at tt / ss_cold / ff_hot, CI10, model) and lowers the slope in proportion |
 
 The controller (rtl/lakra_ctrl.sv, synthesisable SystemVerilog; routed through the kit's
 standard-cell flow):
@@ -104,9 +104,15 @@ WAKE_CYCLES edges after en's rise, 200 us with the 50 MHz clock; a slower or pau
 lengthens the wake, a faster one needs WAKE_CYCLES scaled with it (the analog wake is fixed in
 time).
 
-Start-up: the core starts by itself from a supply ramp of 1 us to 1 ms; allow 100 us after the
-supply settles before the first conversion (longest start-up over corners and crossings:
-80.0 us, CI6).
+Start-up: the core starts by itself from a supply ramp of 1 us to 1 ms. The first conversion
+waits for ready: hold rst_n or enable low until the supply has settled; ready then rises
+WAKE_CYCLES cycles (200 us at 50 MHz) after en, the wake that the power-down figures below
+judge. The startup_time rows (VREF within 1 % of its settled value, at most 80.2 us after the
+supply ramp over the corners and crossings, CI10) are VREF's settling, not a readiness time:
+after VREF the amplifier's output VG and the output units' gate line VGF still settle (VGF
+within 0.3 mV 148.9 us after EN's rise at ss_cold; wake bench, CI2, core array extracted, other
+leaves schematic), so a ramp started 100 us after a fast supply ramp at ss_cold runs far slow.
+No bench times a first conversion from the supply itself.
 
 ## Figures at the corners
 
@@ -143,7 +149,7 @@ Every row of the specification, then the project's own rows (CI10, extracted, un
 | pm_amp: the amplifier's loop | at least 45 deg | 60.7 | 60.7 | 59.1 | CI10 |
 | pm_amp_drawn (own, amp.toml): the drawn amplifier, other leaves schematic | at least 45 deg | 61.5 | 61.8 | 59.7 | CI10 |
 | startup_vref | within 1 % | 6e-05 % | 6e-05 % | 1e-05 % | CI10 |
-| startup_time | at most 100 us | 45.9 us | 80.2 us | 38.4 us | CI10 |
+| startup_time: VREF's settling after the supply ramp, not a readiness time (a first conversion waits for ready) | at most 100 us | 45.9 us | 80.2 us | 38.4 us | CI10 |
 | idd_pd (own): VDD current, EN low | at most 1 uA (target 0.1 at tt) | 0.0047 uA | 0.0045 uA | 0.0068 uA | CI10 |
 | wake_time (own): EN's rise to ready | at most 200 us | 200 us | 200 us | 200 us | CI10 |
 | wake_slope (own): first ramp after the wake against a settled one | within 0.4 % | -0.000 % | -0.000 % | -0.000 % | CI10 |
@@ -151,7 +157,7 @@ Every row of the specification, then the project's own rows (CI10, extracted, un
 | cmp_offset (reported): trip error at the ramp's slope, delay in it | - | 2.58 mV | 2.68 mV | 2.56 mV | CI10 |
 | cmp_offset_drawn (own, cmp.toml): the drawn comparator, within 1 LSB | within 3.125 mV | 2.58 mV | 2.68 mV | 2.56 mV | CI10 |
 | cmp_offset_sigma, 30 samples (reported) | - | 2.68 mV |  |  | CI10 |
-| cmp_noise, .noise estimate (reported) | - | 17.1 uV | 13.8 uV | 26.2 uV | CI10 |
+| cmp_noise, .noise estimate (reported): a lower bound, its band set by the whole chain at balance, not by the preamplifiers that a moving ramp passes through | - | 17.1 uV | 13.8 uV | 26.2 uV | CI10 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI10 (digital simulation) |
 | flow_setup, flow_hold (slow and fast corners, 5 % derate) | at least 0 | 13.48 ns, 0.086 ns |  |  | CI10 (flow) |
 | flow_violations | 0 | 0 |  |  | CI10 (flow) |
@@ -160,7 +166,7 @@ Every row of the specification, then the project's own rows (CI10, extracted, un
 | trip time, model minus transistors (reported) | - | -0.25 LSB | -0.26 LSB | -0.36 LSB | CI10, model against extracted |
 | inl (stretch), over 256 codes at the trim code, from the model | at most 0.5 LSB | 0.089 | 0.095 | 0.112 | CI10, model |
 | inl_model (own): the same, held as a bar | at most 0.5 LSB | 0.089 | 0.095 | 0.112 | CI10, model |
-| noise of one conversion, an estimate (reported) | - | 0.039 LSB | 0.037 LSB | 0.043 LSB | CI10, model |
+| noise of one conversion, an estimate (reported): a lower bound, leaving out the ramp current's own noise and taking cmp_noise as it stands | - | 0.039 LSB | 0.037 LSB | 0.043 LSB | CI10, model |
 | DRC, LVS of the four drawn leaves (core, out, amp, cmp configurations) | clean, match | clean, match |  |  | CI10 |
 
 ## Power-down
@@ -213,7 +219,7 @@ corners above only. The comparator's bench also ran there once (schematic; READM
 | pm_core_crossings (deg) | at least 45 | 61.2 | 62.8 | 59.6 | 64.6 |
 | pm_core2_crossings (deg) | at least 45 | 57.2 | 54.0 | 59.3 | 53.6 |
 | startup_vref_crossings | within 1 % | 3e-05 % | 1e-05 % | 3e-05 % | 4e-05 % |
-| startup_time_crossings | at most 100 us | 37.3 us | 61.6 us | 75.2 us | 61.1 us |
+| startup_time_crossings: VREF's settling, not a readiness time | at most 100 us | 37.3 us | 61.6 us | 75.2 us | 61.1 us |
 | psrr_min_crossings: lowest rejection, 10 Hz..1 MHz | at least 40 dB | 38.4 dB | 35.3 dB | 34.6 dB | 36.5 dB |
 | idd_pd_crossings: VDD current, EN low | at most 1 uA | 0.0046 uA | 0.0067 uA | 0.0043 uA | 0.0069 uA |
 | wake_slope_crossings | within 0.4 % | -0.000 % | -0.000 % | -0.000 % | -0.000 % |
@@ -252,7 +258,7 @@ RAMP held, the comparator alone, the ramp's transient, the controller's conversi
 | trim code at 27 C, 1.8 V: model / conv bench | 39 / 40 | 58 / 59 | 22 / 23 |
 | trimmed slope's drift over 0..85 C x 1.62..1.98 V from I_ZTC (%) | 0.66 | 0.72 | 0.60 |
 | INL over 256 codes at the trim code (LSB) | 0.089 | 0.095 | 0.112 |
-| noise of one conversion, an estimate (LSB rms) | 0.039 | 0.037 | 0.043 |
+| noise of one conversion, an estimate, a lower bound (LSB rms) | 0.039 | 0.037 | 0.043 |
 
 The model's drift (I_ZTC alone) sits near the trim bench's, which measures the whole channel:
 0.65 / 0.70 / 0.66 % (CI10). The model's trip time runs 0.25 to 0.36 LSB early against the
@@ -260,9 +266,13 @@ transistors' at every corner (CI10); at ss_cold that moves the code of 0.4 V by 
 against 155, within the row's 1 LSB); it was 0.12 to 0.28 LSB with only the core's array drawn
 (M3).
 
-The noise figure is **an estimate**: the comparator's .noise at its trip point, C_R's kT/C and
-the output units' gate-line kT/C, added in quadrature (ngspice's transient devices are
-noiseless and it has no periodic noise analysis).
+The noise figure is **an estimate and a lower bound**: the comparator's .noise at its trip
+point, C_R's kT/C and the output units' gate-line kT/C, added in quadrature (ngspice's
+transient devices are noiseless and it has no periodic noise analysis). It leaves out the ramp
+current's own noise, the noise of the core, the amplifier and the mirror that the ramp
+integrates over the conversion. Its comparator term is itself low: cmp_noise divides the noise
+at CMP by the whole chain's gain at balance, where the last stages set a band far narrower than
+that of the preamplifiers, which a moving ramp passes through.
 
 ![model transfer and INL](plots/model_transfer.png)
 

@@ -173,6 +173,7 @@ Magic rules.
 | D11 | The planted faults on the amplifier and the output stage patched their schematics only; with those leaves extracted, a schematic-only patch no longer reaches the simulation and breaks the layout's match | amp_ci_one_tile and out_cascode_bias change the schematic (and the generator) and the layout script alike, and rebuild the leaf | CI6: both caught (pm_amp, inl_model). **Handled** |
 | D12 | The comparator's noise estimate moved with its layout: 56.8 uV at tt on the first drawn comparator (signoff sim cmpnoise, tt, before the delay pass), 17.1 uV on the second, with the same schematic; 51.8 uV on the schematic (CI3) | Not understood: the estimate is .noise at the trip point, divided by a gain of about 129 dB there, and may hang on that operating point more than on the devices | CI6: cmp_noise 17.1 / 13.8 / 26.2 uV (reported, no limit); the model's noise of one conversion uses it. **Open** |
 | D13 | CI's CPU time: 216 CPU minutes with the three leaves extracted (a run on 9ec9538), against 141.6 before and the 160 aimed at; the conversions with the controller are the largest part (the main job alone 7.6 CPU minutes at tt) | KLU in every configuration (SPARSE kept for .noise), slopes read with steps of up to 20 ns (trim, conv's trim search, ramp deck), the ramp deck ends at 6.5 us, the crossings convert 0.2, 0.4 and 0.6 V only; lakra.toml runs beside the other configurations | CI6: 186.7 CPU minutes, 27 minutes wall. **Open** (signoff/pending, ci:cpu_minutes) |
+| D14 | The datasheet timed a first conversion from the supply, gave both noise figures unqualified and RAMP no load | A first conversion waits for ready; both noise figures named lower bounds; RAMP left unloaded | Text only, no run. **Handled** |
 
 ## Fault hunt on the trim steered at the cascodes' sources
 
