@@ -220,8 +220,8 @@ V_dsat on the netlists of 91d8abe: 0.126 / 0.119 / 0.138 V, docs/review.md, S4):
 
 CI13 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a fresh clone of 702200f, whose changes since
 CI10's 0920a03 are documents, comments, a plot, the open list and one rearrangement of the
-benches' measurement code; 8 cores): exit 0, every figure of lakra.toml and crossings.toml
-equal to CI10's. `make test`
+benches' measurement code; 8 cores): exit 0; in the reports of lakra.toml and crossings.toml
+each row's worst value and range equal to CI10's. `make test`
 and `make conv-tt` passed; SIGNOFF PASS on signoff/core.toml, out.toml, amp.toml and cmp.toml
 (DRC, LVS, their rows, each planted layout fault caught by LVS); SIGNOFF OPEN on
 signoff/crossings.toml and signoff/lakra.toml, each open only on psrr_min (listed in
