@@ -26,9 +26,9 @@ Prints (model.*): agree_lsb = |model code - transistor code|; agree_time_lsb = (
 c_ramp_pf, mirror_err_pct, lam_per_v, v_ped_mv, v_os_mv, t_d_ns, d_rst_ns; slope_vus (the model's
 code-32 slope at the corner), trim_code (the model's choice at 27 C, 1.8 V), drift_pct (the
 model's worst drift of the trimmed slope over 0..85 C x 1.62..1.98 V), noise_lsb (an estimate
-and a lower bound, from the comparator's .noise and kT/C, see model.lakra.noise_lsb). The bench runs at the
-corner's nominal devices only: its block decks hold different device lists, so mismatch draws
-would not be the same devices' draws.
+and a lower bound, from the comparator's .noise and kT/C, see model.lakra.noise_lsb). The bench
+runs at the corner's nominal devices only: its block decks hold different device lists, so
+mismatch draws would not be the same devices' draws.
 """
 import json
 import math

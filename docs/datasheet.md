@@ -108,11 +108,11 @@ Start-up: the core starts by itself from a supply ramp of 1 us to 1 ms. The firs
 waits for ready: hold rst_n or enable low until the supply has settled; ready then rises
 WAKE_CYCLES cycles (200 us at 50 MHz) after en, the wake that the power-down figures below
 judge. The startup_time rows (VREF within 1 % of its settled value, at most 80.2 us after the
-supply ramp over the corners and crossings, CI10) are VREF's settling, not a readiness time:
-after VREF the amplifier's output VG and the output units' gate line VGF still settle (VGF
-within 0.3 mV 148.9 us after EN's rise at ss_cold; wake bench, CI2, core array extracted, other
-leaves schematic), so a ramp started 100 us after a fast supply ramp at ss_cold runs far slow.
-No bench times a first conversion from the supply itself.
+supply ramp over the corners and crossings, CI10, extracted) are VREF's settling, not a
+readiness time: after VREF the amplifier's output VG and the output units' gate line VGF still
+settle (VGF within 0.3 mV 148.9 us after EN's rise at ss_cold; wake bench, CI2, core array
+extracted, other leaves schematic), so a ramp started 100 us after a fast supply ramp at
+ss_cold runs far slow. No bench times a first conversion from the supply itself.
 
 ## Figures at the corners
 
