@@ -218,7 +218,7 @@ V_dsat on the netlists of 91d8abe: 0.126 / 0.119 / 0.138 V, docs/review.md, S4):
 | output unit V_SD, source / cascode (V) | 0.299 / 0.651 | 0.280 / 0.490 | 0.331 / 0.799 |
 | I(RAMP) at 0.85 V against 0.4 V | -0.016 % | -0.018 % | -0.014 % |
 
-CI13 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a fresh clone of 702200f, whose changes since
+CI14 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a fresh clone of 783e206, whose changes since
 CI10's 0920a03 are documents, comments, a plot, the open list and one rearrangement of the
 benches' measurement code; 8 cores): exit 0; in the reports of lakra.toml and crossings.toml
 each row's worst value and range equal to CI10's. `make test`
@@ -227,27 +227,28 @@ and `make conv-tt` passed; SIGNOFF PASS on signoff/core.toml, out.toml, amp.toml
 signoff/crossings.toml and signoff/lakra.toml, each open only on psrr_min (listed in
 signoff/pending); 37 of 38 rows of lakra.toml met; the five planted faults of lakra.toml
 caught. lakra.toml runs on every core, the other configurations and the main job beside it at
-a lower priority. 32.7 minutes wall and 227.7 CPU minutes (user plus sys) for everything CI
+a lower priority. 37.1 minutes wall and 255.2 CPU minutes (user plus sys) for everything CI
 ran: **over the 30 minutes wall and the 160 CPU minutes aimed at, and over the 200 that is the
 limit** (signoff/pending, ci:cpu_minutes):
 
 | run | wall (min) | CPU (min) |
 |---|---|---|
-| lakra | 31.7 | 159.2 |
-| crossings | 8.5 | 46.6 |
-| conv-tt (the main job) | 22.7 | 10.2 |
-| amp | 14.5 | 4.6 |
-| core | 1.2 | 2.4 |
-| cmp | 4.3 | 2.0 |
-| out | 0.8 | 1.8 |
+| lakra | 36.0 | 172.2 |
+| crossings | 10.7 | 58.5 |
+| conv-tt (the main job) | 24.9 | 11.7 |
+| amp | 15.0 | 4.6 |
+| core | 1.3 | 2.8 |
+| cmp | 4.8 | 2.2 |
+| out | 0.9 | 2.1 |
 
 (Wall times overlap; the smaller configurations wait at a lower priority while lakra.toml fills
 the cores.) The same work takes more or less CPU with the machine's load: crossings.toml, whose
 benches and leaves other than the output stage have not changed since CI6, took 43.3 (CI6),
-34.4 (CI9, on a0cbbf7), 49.1 (CI10), 41.6 (CI11, on 090b2ed), 40.6 (CI12, on fe2bd3e) and
-46.6 (CI13) CPU minutes, and the whole of CI 147.8 (CI9, where one planted fault's runs ended
-early), 215.7 (CI10, 31.5 minutes wall), 202.8 (CI11, 29.6 minutes), 199.0 (CI12, 29 minutes)
-and 227.7 (CI13, 32.7 minutes). The trimdac bench now runs thirteen
+34.4 (CI9, on a0cbbf7), 49.1 (CI10), 41.6 (CI11, on 090b2ed), 40.6 (CI12, on fe2bd3e), 46.6
+(CI13, on 702200f) and 58.5 (CI14) CPU minutes, and the whole of CI 147.8 (CI9, where one
+planted fault's runs ended early), 215.7 (CI10, 31.5 minutes wall), 202.8 (CI11, 29.6 minutes),
+199.0 (CI12, 29 minutes), 227.7 (CI13, 32.7 minutes) and 255.2 (CI14, 37.1 minutes). The
+trimdac bench now runs thirteen
 transients a corner, each from its own operating point, where it ran one: at tt by hand 233 CPU
 seconds (the ramp bench took 38 s in the same hour) against 108 s for the earlier bench (the
 ramp bench then 31 s).

@@ -2,8 +2,8 @@
 
 Aim (the plan, "The macro", CI budget; the developers' guide): CI at most 30 minutes wall on
 8 cores and 160 CPU minutes (user plus sys) on a clean clone, 200 the limit. Status: wall
-**unmet** (32.7 minutes, CI13; 29 in CI12), CPU **unmet** and over the limit (227.7 minutes,
-CI13; 199.0 in CI12, 186.7 in CI6), listed in signoff/pending as ci:cpu_minutes. Nothing below eases a row, a corner, a sample count or a
+**unmet** (37.1 minutes, CI14; 29 in CI12), CPU **unmet** and over the limit (255.2 minutes,
+CI14; 227.7 in CI13, 199.0 in CI12, 186.7 in CI6), listed in signoff/pending as ci:cpu_minutes. Nothing below eases a row, a corner, a sample count or a
 check.
 
 ## Cause
@@ -52,7 +52,8 @@ gauge of the machine's speed (38 s and 31 s). Whole CI runs on clean clones, eac
 with an empty HOME: CI9 (a0cbbf7) 147.8 CPU minutes, 20 minutes wall, with one planted fault's
 runs ending early (docs/notes.md); CI10 (0920a03) 215.7 and 31.5 minutes; CI11 (090b2ed, documents
 only since CI10) 202.8 and 29.6 minutes; CI12 (fe2bd3e, the same figures) 199.0 and 29 minutes; CI13 (702200f, documents and comments
-only since CI12; the same figures) 227.7 and 32.7 minutes. crossings.toml, whose work did not
-change between them, took 34.4, 49.1, 41.6, 40.6 and 46.6 CPU minutes: the machine's load moves
+only since CI12; the same figures) 227.7 and 32.7 minutes; CI14 (783e206, a docstring and
+documents since CI13; the same figures) 255.2 and 37.1 minutes. crossings.toml, whose work did
+not change between them, took 34.4, 49.1, 41.6, 40.6, 46.6 and 58.5 CPU minutes: the machine's load moves
 the total by about a quarter, and with the work as it stands the total crosses the 200 limit.
 
